@@ -1,0 +1,26 @@
+Quoshift power
+.include ../spice/quoshift_stage.spice
+.include ../spice/quoshift_load.spice
+.include ../spice/switch_drivers.spice
+.include ../build/netlist/control_gates.spice
+.include stage_harness.sp
+.include stage_timing.sp
+
+* inputs through X, Y and Z, one a conversion
+vvid vid 0 pwl(0 0 {tfirst + 9 * tper} 0 {tfirst + 9 * tper + 100p} 0.3
++ {tfirst + 25 * tper} 0.3 {tfirst + 25 * tper + 100p} -0.05
++ {tfirst + 41 * tper} -0.05 {tfirst + 41 * tper + 100p} -0.3
++ {tfirst + 57 * tper} -0.3 {tfirst + 57 * tper + 100p} 0.05
++ {tfirst + 73 * tper} 0.05 {tfirst + 73 * tper + 100p} 0.3)
+
+* average over conversions 1 to 8 (20 MS/s)
+.tran 25p {tfirst + 10 * 16 * tper}
+.save i(vvdda) i(vvddd) i(vvddl)
+.meas tran supply_analog avg i(vvdda) from={tfirst + 16 * tper} to={tfirst + 9 * 16 * tper}
+.meas tran supply_drivers avg i(vvddd) from={tfirst + 16 * tper} to={tfirst + 9 * 16 * tper}
+.meas tran supply_logic avg i(vvddl) from={tfirst + 16 * tper} to={tfirst + 9 * 16 * tper}
+.meas tran analog_mw param='-1e3 * vdd * supply_analog'
+.meas tran drivers_mw param='-1e3 * vddd * supply_drivers'
+.meas tran logic_mw param='-1e3 * vddd * supply_logic'
+.meas tran total_mw param='analog_mw + drivers_mw + logic_mw'
+.end

@@ -1,0 +1,103 @@
+Design review
+=============
+
+The plan was reviewed before design work by reviewers who had no part in it.
+Each finding below gives the failing case, its severity, the fix taken and the
+test or run that covers it. Where the covering run is not built yet, the item
+is on the pending list (``signoff/pending``).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1
+     - With offset storage only the C2 side of the floating node moves, and
+       its parasitic raises the gain by about 1.6 %, 2.9 mV after trim.
+     - serious
+     - C2 faces the floating node with its MIM top plate. A cross-coupled
+       Ck per side returns the parasitic's charge. C3 is dropped.
+     - ``core_step`` bench (Y-mode gain fit at ±0.05 V and ±0.10 V);
+       ``residue`` bench, worst of nine inputs including ±0.5 V. The
+       extracted-core run is pending with the layout.
+   * - R2
+     - A load copy without its OTA presented 0.8 pF instead of 1.35 pF, so
+       the phase margin was judged on the wrong load.
+     - serious
+     - Every whole-stage bench and ``ota_loop`` load the stage with a full
+       copy of its front end and core (``quoshift_load``).
+     - ``ota_loop`` (differential, common-mode and sampling margins);
+       ``residue`` at ±0.5 V and ±0.3 V.
+   * - R3
+     - Swapped phases could not run a copy of the stage.
+     - moderate
+     - The next stage's phases are this stage's shifted by 8 periods.
+     - Logic bench assertions (D after the sampling instant, window of two
+       periods, 4 periods to the next sampling instant, no phase overlap);
+       the whole-stage benches run the load on ``nphi*``.
+   * - R4
+     - d_cosim draws no supply current, so the power row missed the logic.
+     - moderate
+     - The power bench runs the control as sg13g2 cells from its synthesized
+       netlist on a supply of its own (``vddl``).
+     - ``power`` bench (analog, driver and logic parts); flip-flop
+       known-answer deck.
+   * - R5
+     - Plain switches had no gate drive at ss_m40.
+     - serious
+     - Every capnet switch takes a boosted phase (``clock_boost``), with a
+       PMOS beside it where the node swings wide.
+     - ``switch_ron`` bench at ss_m40; ``residue`` sequence +0.5 V, -0.5 V,
+       0 V; ``boost`` and ``input_switch`` stress figures at ff_125.
+   * - R6
+     - No OTA input pair fitted the φ2 input common mode at ss_m40.
+     - serious
+     - The stage exports ``vcm`` for the input driver, so the φ2 input common
+       mode stays within vcm_b ± 50 mV; NMOS pair with VGS ≤ 0.50 V.
+     - ``ota_loop`` saturation margins at vcm ± 25 mV at every corner.
+   * - R7
+     - Ratioed-pair thresholds followed the overdrive across corners.
+     - serious
+     - The comparator pairs take their tail current from the bias block in
+       series with the clock device.
+     - ``comparator`` bench, 10 samples at every corner; runs at vcm ± 25 mV
+       recorded in the design notes.
+   * - R8
+     - A full-scale input left the OTA no time to recover after a long
+       window.
+     - serious
+     - Two-period window at 10 µA per source, 14 ns after it.
+     - ``residue`` at ±0.5 V, printing the settling residual.
+   * - R9
+     - The settling line assumed one pole.
+     - serious
+     - Phase margin ≥ 65° and closed-loop time constant ≤ 1.3 ns as design
+       targets.
+     - ``residue`` settling residual; ``ota_loop`` margins.
+   * - R10
+     - A model written as Eq. 3.22 would miss by about 50 mV.
+     - serious
+     - The model takes the full shift (Ip + In)·Tw/Ceq and a separate
+       settling term.
+     - Model unit tests and the model bench (pending).
+   * - R11
+     - The CPU budget did not close.
+     - serious for CI
+     - Trim by interpolation and one check, the nine inputs in one transient.
+     - CPU time per conversion in the design notes; CI wall time.
+   * - R12
+     - The noise budget undercounted the shift sources and their gate lines.
+     - moderate
+     - At least 1 pF on each gate line, overdrive ≥ 0.25 V at 125 °C.
+     - ``noise`` bench at 125 °C, with the window integral tested on a known
+       white source.
+   * - R13
+     - The untrimmed residue row cannot be met with an external bias current.
+     - finding
+     - None inside this architecture. The row is a stretch row and stays
+       printed.
+     - ``residue`` prints ``error_untrimmed_mv`` at every corner.

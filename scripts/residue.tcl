@@ -1,0 +1,90 @@
+#!/usr/bin/env tclsh
+# Residue bench
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here stage_lib.tcl]
+source [file join $here stage_run.tcl]
+
+foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDD} {
+    if {![info exists env($name)]} {
+        puts stderr "residue: $name is not set; run this through signoff"
+        exit 2
+    }
+}
+set root [file dirname $here]
+set folder $env(SIGNOFF_DIR)
+set corner_vdd $env(SIGNOFF_VDD)
+set corner_vddd $env(SIGNOFF_VDDD)
+set shift 0.5
+set step 0.01
+set nine {0.50 -0.50 0.0 0.30 -0.30 0.20 -0.20 0.05 -0.05}
+
+# Print one conversion table
+proc report {label results} {
+    foreach result $results {
+        puts [format "  %-10s vin %+6.3f V  D %+d  residue %+8.4f V  error %+7.3f mV  settling %.3f mV" \
+            $label [dict get $result input] [dict get $result decision] [dict get $result residue] \
+            [expr {1e3 * [dict get $result error]}] [expr {1e3 * [dict get $result settling]}]]
+    }
+}
+
+# Worst figures of a list of conversions
+proc worst_of {results key} {
+    set values {}
+    foreach result $results {
+        lappend values [dict get $result $key]
+    }
+    return [stage::worst $values]
+}
+
+# Count decisions that differ from the ideal thresholds
+proc wrong_decisions {results} {
+    set wrong 0
+    foreach result $results {
+        if {[dict get $result decision] != [dict get $result expected]} {
+            incr wrong
+        }
+    }
+    return $wrong
+}
+
+if {[catch {
+    # Measure the shift at mid code at 27 C and 1.2 V
+    set trim_inputs {0.0 0.30 -0.30}
+    set base [dict create root $root temp 27 vdd 1.2 vddd 1.2 codes {16 16} later {16 16} switch -1 inputs $trim_inputs]
+    stage::write_deck $folder/trim_search.sp $base
+    set search [stage::conversion_errors [stage::run_deck $folder/trim_search.sp] $trim_inputs 1.2]
+    report search $search
+    set error_x [dict get [lindex $search 0] error]
+    set error_z [dict get [lindex $search 1] error]
+    set codes [stage::trim_codes $error_x $error_z $shift $step]
+    puts "trim codes p [lindex $codes 0] n [lindex $codes 1]"
+
+    # Check the chosen codes once
+    dict set base codes $codes
+    dict set base later $codes
+    stage::write_deck $folder/trim_check.sp $base
+    set check [stage::conversion_errors [stage::run_deck $folder/trim_check.sp] $trim_inputs 1.2]
+    report check $check
+
+    # Run the nine inputs trimmed, then at mid code, at the corner
+    set inputs [concat 0.0 $nine $nine]
+    set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch 10 inputs $inputs]
+    stage::write_deck $folder/corner.sp $corner
+    set results [stage::conversion_errors [stage::run_deck $folder/corner.sp] $inputs $corner_vddd]
+    set trimmed [lrange $results 0 8]
+    set untrimmed [lrange $results 9 17]
+    report trimmed $trimmed
+    report untrimmed $untrimmed
+} message]} {
+    puts stderr "residue: $message"
+    exit 1
+}
+
+puts [format "error_mv = %.4f" [expr {1e3 * abs([worst_of $trimmed error])}]]
+puts [format "error_untrimmed_mv = %.4f" [expr {1e3 * abs([worst_of $untrimmed error])}]]
+puts [format "settling_mv = %.4f" [expr {1e3 * abs([worst_of $trimmed settling])}]]
+puts [format "trim_check_mv = %.4f" [expr {1e3 * abs([worst_of $check error])}]]
+puts [format "trim_code_p = %d" [lindex $codes 0]]
+puts [format "trim_code_n = %d" [lindex $codes 1]]
+puts [format "wrong_decisions = %d" [expr {[wrong_decisions $trimmed] + [wrong_decisions $untrimmed]}]]

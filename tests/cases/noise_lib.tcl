@@ -1,0 +1,40 @@
+# Noise integration cases
+
+source [file join $root scripts noise_lib.tcl]
+
+# A flat current density from 1 kHz to 100 GHz
+proc flat_spectrum {density} {
+    set frequencies {}
+    set densities {}
+    for {set n 0} {$n <= 160} {incr n} {
+        lappend frequencies [expr {1e3 * 10 ** ($n / 20.0)}]
+        lappend densities $density
+    }
+    return [list $frequencies $densities]
+}
+
+check window_white_source_known_answer {
+    # 40 uS at 125 C and gamma 2/3 over 6.25 ns on 250 fF gives 171 uV (Eq. 3.31)
+    set density [noise::white_current 40e-6 125 [expr {2.0 / 3}]]
+    lassign [flat_spectrum $density] frequencies densities
+    set rms [expr {sqrt([noise::window_variance $frequencies $densities 6.25e-9 250e-15])}]
+    near $rms 171.2e-6 2e-6
+}
+
+check window_scales_with_length {
+    set density [noise::white_current 40e-6 125 [expr {2.0 / 3}]]
+    lassign [flat_spectrum $density] frequencies densities
+    set short [noise::window_variance $frequencies $densities 6.25e-9 250e-15]
+    set long [noise::window_variance $frequencies $densities 12.5e-9 250e-15]
+    near [expr {$long / $short}] 2.0 0.02
+}
+
+check integrate_flat_band {
+    near [noise::integrate {0 1e6 2e6} {1e-12 1e-12 1e-12}] 2e-6 1e-15
+}
+
+check density_file_garbled_fails {
+    waveform $scratch/spectrum.dat " frequency onoise_spectrum\n 1e3 1e-9\n 2e3 x\n"
+    fails {noise::read_density $scratch/spectrum.dat} "*garbled*"
+    fails {noise::read_density $scratch/nothing.dat} "no spectrum file*"
+}

@@ -1,0 +1,214 @@
+# Stage measurement cases
+
+check crossings_rise_and_fall {
+    set times {0 1 2 3 4}
+    set values {0 1 0 1 0}
+    set rises [stage::crossings $times $values 0.5 rise]
+    set falls [stage::crossings $times $values 0.5 fall]
+    if {[llength $rises] != 2 || [llength $falls] != 2} {
+        error "rises $rises falls $falls"
+    }
+    near [lindex $rises 0] 0.5 1e-12
+    near [lindex $falls 0] 1.5 1e-12
+}
+
+check crossings_reject_edge {
+    fails {stage::crossings {0 1} {0 1} 0.5 up} "edge is*"
+}
+
+check value_at_interpolates {
+    near [stage::value_at {0 1e-9 2e-9} {0.0 1.0 3.0} 1.5e-9] 2.0 1e-12
+    near [stage::value_at {0 1e-9 2e-9} {0.0 1.0 3.0} 0.25e-9] 0.25 1e-12
+}
+
+check value_at_outside_fails {
+    fails {stage::value_at {0 1} {0 1} 2} "*outside*"
+}
+
+check worst_keeps_sign_either_order {
+    near [stage::worst {1.0 -3.0 2.0}] -3.0 0
+    near [stage::worst {-3.0 1.0}] -3.0 0
+    near [stage::worst {1.0 -3.0}] -3.0 0
+    near [stage::worst {2.5 -1.0}] 2.5 0
+    near [stage::worst {-1.0 2.5}] 2.5 0
+}
+
+check worst_of_nothing_fails {
+    fails {stage::worst {}} "no values*"
+}
+
+check decision_levels {
+    near [stage::decision 1.2 0.0 0.6] 1 0
+    near [stage::decision 0.0 1.2 0.6] -1 0
+    near [stage::decision 0.0 0.0 0.6] 0 0
+    fails {stage::decision 1.2 1.2 0.6} "*both*"
+}
+
+check ideal_residue_signs {
+    near [stage::ideal_residue 0.30 1] 0.10 1e-12
+    near [stage::ideal_residue -0.30 -1] -0.10 1e-12
+    near [stage::ideal_residue 0.05 0] 0.10 1e-12
+    near [stage::ideal_residue 0.50 1] 0.50 1e-12
+}
+
+check expected_decision_thresholds {
+    near [stage::expected_decision 0.2] 1 0
+    near [stage::expected_decision -0.2] -1 0
+    near [stage::expected_decision 0.05] 0 0
+}
+
+check trim_codes_low_shift {
+    # 20 mV short at mid code: 1.68 + 0.01 * 40 brings 0.48 V to 0.4992 V
+    if {[stage::trim_codes 0.020 -0.020 0.5 0.01] ne {20 20}} {
+        error "got [stage::trim_codes 0.020 -0.020 0.5 0.01]"
+    }
+}
+
+check trim_codes_high_shift {
+    # 20 mV long at mid code: total 24 gives 0.4992 V
+    if {[stage::trim_codes -0.020 0.020 0.5 0.01] ne {12 12}} {
+        error "got [stage::trim_codes -0.020 0.020 0.5 0.01]"
+    }
+}
+
+check trim_codes_odd_total {
+    # 13 mV short: total 37 gives 0.4992 V, split 19 and 18
+    if {[stage::trim_codes 0.013 -0.013 0.5 0.01] ne {19 18}} {
+        error "got [stage::trim_codes 0.013 -0.013 0.5 0.01]"
+    }
+}
+
+check trim_codes_nominal {
+    if {[stage::trim_codes 0.001 0.001 0.5 0.01] ne {16 16}} {
+        error "got [stage::trim_codes 0.001 0.001 0.5 0.01]"
+    }
+}
+
+check code_bits_order {
+    if {[stage::code_bits 16] ne {0 0 0 0 1}} {
+        error "16 gives [stage::code_bits 16]"
+    }
+    if {[stage::code_bits 5] ne {1 0 1 0 0}} {
+        error "5 gives [stage::code_bits 5]"
+    }
+    fails {stage::code_bits 32} "*not 0 to 31*"
+    fails {stage::code_bits x} "*not 0 to 31*"
+}
+
+check bin_amplitude_known_tone {
+    set samples {}
+    for {set n 0} {$n < 20} {incr n} {
+        lappend samples [expr {0.3 + 1e-3 * sin(2 * acos(-1) * $n / 20.0 + 0.4)}]
+    }
+    near [stage::bin_amplitude $samples 1] 1e-3 1e-9
+    near [stage::bin_amplitude $samples 2] 0.0 1e-9
+}
+
+check bin_amplitude_too_short_fails {
+    fails {stage::bin_amplitude {1 2} 1} "too few*"
+}
+
+check read_wrdata_good {
+    waveform $scratch/good.dat " time v(a) v(b)\n 0 1 2\n 1e-9 3 4\n 2e-9 5 6\n"
+    set data [stage::read_wrdata $scratch/good.dat]
+    if {[stage::column $data v(b)] ne {2 4 6}} {
+        error "column v(b) is [stage::column $data v(b)]"
+    }
+}
+
+check read_wrdata_missing_fails {
+    fails {stage::read_wrdata $scratch/none.dat} "no waveform file*"
+}
+
+check read_wrdata_garbled_fails {
+    waveform $scratch/bad.dat " time v(a)\n 0 1\n 1e-9 nan?\n 2e-9 3\n"
+    fails {stage::read_wrdata $scratch/bad.dat} "*no number*"
+    waveform $scratch/short.dat " time v(a)\n 0 1\n 1e-9\n 2e-9 3\n"
+    fails {stage::read_wrdata $scratch/short.dat} "*values for*"
+}
+
+check column_missing_fails {
+    fails {stage::column [dict create time {0 1}] v(x)} "no column*"
+}
+
+# Synthetic stage waveform: phi1e falls at 10 ns, residue 0.1 V after 8 periods
+proc synthetic_stage {path residue decision} {
+    set period 3.125e-9
+    set text " time v(voutp) v(voutn) v(xdut.phi1e) v(d_x) v(d_z)\n"
+    for {set n 0} {$n <= 800} {incr n} {
+        set t [expr {$n * 50e-12}]
+        set phi [expr {$t < 10e-9 ? 1.2 : ($t < 10.1e-9 ? 1.2 * (10.1e-9 - $t) / 0.1e-9 : 0.0)}]
+        set out [expr {$t < 20e-9 ? 0.0 : $residue}]
+        set d_x [expr {$decision > 0 ? 1.2 : 0.0}]
+        set d_z [expr {$decision < 0 ? 1.2 : 0.0}]
+        append text [format " %.6e %.6f %.6f %.3f %.1f %.1f\n" $t [expr {0.7 + $out / 2}] [expr {0.7 - $out / 2}] $phi $d_x $d_z]
+    }
+    waveform $path $text
+}
+
+check residues_known_answer {
+    synthetic_stage $scratch/stage.dat 0.1 1
+    set found [stage::residues [stage::read_wrdata $scratch/stage.dat] 3.125e-9 1.2]
+    if {[llength $found] != 1} {
+        error "found [llength $found] conversions"
+    }
+    lassign [lindex $found 0] fall residue d_x d_z settling
+    near $fall 10.05e-9 1e-12
+    near $residue 0.1 1e-6
+    near $d_x 1.2 1e-9
+    near $settling 0.0 1e-6
+}
+
+check residues_sign_of_output {
+    synthetic_stage $scratch/negative.dat -0.2 -1
+    set found [stage::residues [stage::read_wrdata $scratch/negative.dat] 3.125e-9 1.2]
+    near [lindex $found 0 1] -0.2 1e-6
+    near [stage::decision [lindex $found 0 2] [lindex $found 0 3] 0.6] -1 0
+}
+
+check sampling_instants_frame {
+    near [expr {[stage::sampling_instant 1] - [stage::sampling_instant 0]}] 50e-9 1e-15
+}
+
+check input_pwl_changes_after_sampling {
+    set text [stage::input_pwl {0.0 0.3}]
+    set numbers [regexp -all -inline {[-+0-9.e]+} $text]
+    near [lindex $numbers 2] [expr {[stage::sampling_instant 0] + 2 * 3.125e-9}] 1e-13
+    near [lindex $numbers 5] 0.3 1e-12
+}
+
+check load_timing_garbled_fails {
+    waveform $scratch/timing.sp ".param tper=3.125e-9\n.param trst=abc\n.param tfirst=2e-8\n"
+    fails {stage::load_timing $scratch/timing.sp} "*no number for trst*"
+    stage::load_timing [file join $root benches stage_timing.sp]
+}
+
+check load_timing_missing_fails {
+    fails {stage::load_timing $scratch/none.sp} "*"
+    stage::load_timing [file join $root benches stage_timing.sp]
+}
+
+check conversion_picks_nearest_instant {
+    set instant [stage::sampling_instant 3]
+    set found [list [list [expr {$instant - 50e-9}] 0.1] [list [expr {$instant + 20e-12}] 0.2] [list [expr {$instant + 50e-9}] 0.3]]
+    near [lindex [stage::conversion $found 3] 1] 0.2 0
+    fails {stage::conversion $found 7} "no sampling instant*"
+}
+
+set startup_test 1
+source [file join $root scripts startup_post.tcl]
+unset startup_test
+
+check startup_count_known_answer {
+    set residues {0.9 0.3 0.103 0.1015 0.1 0.1 0.1}
+    set modes {0.2 0.5 0.69 0.70 0.70 0.70 0.70}
+    # conversion 2 is the first inside both bounds, so three conversions
+    near [settled_count $residues $modes 0.70] 3 0
+}
+
+check startup_count_common_mode_late {
+    set residues {0.1 0.1 0.1 0.1}
+    set modes {0.6 0.65 0.74 0.70}
+    near [settled_count $residues $modes 0.70] 4 0
+    near [settled_count {0.1 0.1 0.2 0.1} {0.7 0.7 0.7 0.7} 0.70] 4 0
+}
