@@ -38,7 +38,7 @@ unit:
 signoff: all
 	signoff run $(CONFIG)
 
-test: all unit logic-figures signoff
+test: all unit logic reset-test signoff
 	@echo "open items (signoff/pending):"
 	@cat signoff/pending
 

@@ -4,10 +4,11 @@
 * input with 100 ps edges. It may set the trim bits tpb0..tpb4 and tnb0..tnb4
 * (tpa, tna after tswitch), a supply tone and a supply ramp.
 
-* defaults: mid code, no tone, full supplies from the start
+* defaults: mid code, no tone, supplies ramped from zero in 5 ns (decks run
+* with uic, because an operating point of the whole stage does not converge)
 .param tpb0=0 tpb1=0 tpb2=0 tpb3=0 tpb4=1 tnb0=0 tnb1=0 tnb2=0 tnb3=0 tnb4=1
 .param tpa0=0 tpa1=0 tpa2=0 tpa3=0 tpa4=1 tna0=0 tna1=0 tna2=0 tna3=0 tna4=1
-.param tswitch=1 tone=0 tone_start=0 ramp_start=1 tramp=1n
+.param tswitch=1 tone=0 tone_start=0 ramp_start=0 tramp=5n
 
 * supplies, the load's apart; vdda carries the tone in series
 vvdda vdda_ramp 0 pwl(0 {vdd * ramp_start} {tramp} {vdd})
