@@ -14,7 +14,7 @@ vvid vid 0 pwl(0 0 {tfirst + 9 * tper} 0 {tfirst + 9 * tper + 100p} 0.3
 + {tfirst + 73 * tper} 0.05 {tfirst + 73 * tper + 100p} 0.3)
 
 * average over conversions 1 to 8 (20 MS/s)
-.tran 25p {tfirst + 10 * 16 * tper} uic
+.tran 100p {tfirst + 10 * 16 * tper} uic
 .save i(vvdda) i(vvddd) i(vvddl)
 .meas tran supply_analog avg i(vvdda) from={tfirst + 16 * tper} to={tfirst + 9 * 16 * tper}
 .meas tran supply_drivers avg i(vvddd) from={tfirst + 16 * tper} to={tfirst + 9 * 16 * tper}

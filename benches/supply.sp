@@ -10,7 +10,7 @@ Quoshift supply tone
 .param tone=10m tone_start={tfirst + 2 * 16 * tper}
 vvid vid 0 0.3
 
-.tran 25p {tfirst + (22 * 16 + 9) * tper} uic
+.tran 100p {tfirst + (22 * 16 + 9) * tper} uic
 .save v(voutp) v(voutn) v(xdut.phi1e) v(d_x) v(d_z)
 .control
 run

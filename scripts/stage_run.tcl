@@ -90,7 +90,7 @@ proc stage::write_deck {path settings} {
         }
     }
     lappend lines "vvid vid 0 [input_pwl $inputs]"
-    lappend lines ".tran 25p [format %.6e $stop] uic"
+    lappend lines ".tran 100p [format %.6e $stop] uic"
     lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=8"
     lappend lines "wrdata [file rootname $path].dat v(voutp) v(voutn) v(xdut.phi1e) v(d_x) v(d_z)"
     lappend lines "quit" ".endc" ".end"

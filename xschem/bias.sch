@@ -4,133 +4,177 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {L 4u: mirror match, low noise} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {L 2u: small gate, fast start} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
-T {copy of MN0} 440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2 w=4u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2x MN0: fast pgate line} 440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=ib_srcp}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {copy of MN0} 840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=MN3 w=8u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1220 -30 0 1 {name=l13 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 1220 30 0 1 {name=l15 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vss}
-T {2x MN0: 20 uA buffer tail} 1240 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP0 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1620 30 0 1 {name=l17 sig_type=std_logic lab=pgate}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP0 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vdda}
+T {2x MP1: 20 uA diode, fast line} 1240 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=MP1 w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 30 0 1 {name=l17 sig_type=std_logic lab=ib_ota}
 C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1620 -30 0 1 {name=l19 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=vdda}
-T {16u/4u: VSG 0.64 V at ss_m40} 1640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP1 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 30 0 1 {name=l21 sig_type=std_logic lab=ib_ota}
+T {L 2u: 10 uA within 5 %} 1640 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MP2 w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 30 0 1 {name=l21 sig_type=std_logic lab=ib_cmph}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {copy of MP0} 2040 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP2 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2420 30 0 1 {name=l25 sig_type=std_logic lab=ib_cmph}
+T {copy of MP1} 2040 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP3 w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2420 30 0 1 {name=l25 sig_type=std_logic lab=ib_cmpl}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2420 -30 0 1 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 sig_type=std_logic lab=vdda}
-T {copy of MP0} 2440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP3 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 30 0 1 {name=l29 sig_type=std_logic lab=ib_cmpl}
+T {copy of MP1} 2440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP4 w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 1 {name=l29 sig_type=std_logic lab=ib_srcn}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 sig_type=std_logic lab=vdda}
-T {copy of MP0} 2840 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP4 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 330 0 1 {name=l33 sig_type=std_logic lab=ib_srcn}
+T {copy of MP1} 2840 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP5 w=12u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 330 0 1 {name=l33 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 20 270 0 1 {name=l35 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 300 0 1 {name=l36 sig_type=std_logic lab=vdda}
-T {copy of MP0} 40 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MP5 w=16u l=4u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 420 330 0 1 {name=l37 sig_type=std_logic lab=vcm}
+T {1.5x MP1: RA and MRP} 40 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 300 0 0 {name=MP6 w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 330 0 1 {name=l37 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 380 300 0 0 {name=l38 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 420 270 0 1 {name=l39 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 420 300 0 1 {name=l40 sig_type=std_logic lab=vdda}
-T {copy of MP0: level chain} 440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 800 300 0 0 {name=RA w=0.5u l=820u b=0 m=1 model=rsil body=vss spiceprefix=X}
-C {lab_pin.sym} 800 270 0 1 {name=l41 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 800 330 0 1 {name=l42 sig_type=std_logic lab=vcb}
-T {rsil: rising R offsets falling VGS} 840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1200 300 0 0 {name=RB w=0.5u l=400u b=0 m=1 model=rsil body=vss spiceprefix=X}
-C {lab_pin.sym} 1200 270 0 1 {name=l43 sig_type=std_logic lab=vcb}
-C {lab_pin.sym} 1200 330 0 1 {name=l44 sig_type=std_logic lab=nref}
-T {vcb tap about 0.55 V} 1240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 300 0 0 {name=MN4 w=5u l=8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 1620 270 0 1 {name=l45 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1580 300 0 0 {name=l46 sig_type=std_logic lab=nref}
-C {lab_pin.sym} 1620 330 0 1 {name=l47 sig_type=std_logic lab=vss}
-C {lab_pin.sym} 1620 300 0 1 {name=l48 sig_type=std_logic lab=vss}
-T {5u/8u: VGS near its flat point over T} 1640 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 300 0 0 {name=MN5 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 270 0 1 {name=l49 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 1980 300 0 0 {name=l50 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 2020 330 0 1 {name=l51 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2020 300 0 1 {name=l52 sig_type=std_logic lab=vss}
-T {L 2u: low VT, room for tail at 0.68 V} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MN6 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2420 270 0 1 {name=l53 sig_type=std_logic lab=vcm_b}
-C {lab_pin.sym} 2380 300 0 0 {name=l54 sig_type=std_logic lab=vcm_b}
-C {lab_pin.sym} 2420 330 0 1 {name=l55 sig_type=std_logic lab=tail}
-C {lab_pin.sym} 2420 300 0 1 {name=l56 sig_type=std_logic lab=vss}
-T {copy of MN5} 2440 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 300 0 0 {name=MP6 w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 330 0 1 {name=l57 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 2780 300 0 0 {name=l58 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 2820 270 0 1 {name=l59 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 2820 300 0 1 {name=l60 sig_type=std_logic lab=vdda}
-T {16u/1u: VSG near 0.5 V} 2840 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MP7 w=16u l=1u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 20 630 0 1 {name=l61 sig_type=std_logic lab=vcm_b}
-C {lab_pin.sym} -20 600 0 0 {name=l62 sig_type=std_logic lab=fold}
-C {lab_pin.sym} 20 570 0 1 {name=l63 sig_type=std_logic lab=vdda}
-C {lab_pin.sym} 20 600 0 1 {name=l64 sig_type=std_logic lab=vdda}
-T {copy of MP6} 40 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 600 0 0 {name=CN w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 400 570 0 1 {name=l65 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 400 630 0 1 {name=l66 sig_type=std_logic lab=vss}
-T {1 pF gate line} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 600 0 0 {name=CP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 800 570 0 1 {name=l67 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 800 630 0 1 {name=l68 sig_type=std_logic lab=vdda}
-T {1 pF gate line} 840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1200 600 0 0 {name=CM w=37u l=37u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1200 570 0 1 {name=l69 sig_type=std_logic lab=vcm}
-C {lab_pin.sym} 1200 630 0 1 {name=l70 sig_type=std_logic lab=vss}
-T {2 pF} 1240 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 600 0 0 {name=CB w=37u l=37u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1600 570 0 1 {name=l71 sig_type=std_logic lab=vcb}
-C {lab_pin.sym} 1600 630 0 1 {name=l72 sig_type=std_logic lab=vss}
-T {2 pF: boost circuits draw fC} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 600 0 0 {name=CCMB w=82u l=82u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 2000 570 0 1 {name=l73 sig_type=std_logic lab=vcm_b}
-C {lab_pin.sym} 2000 630 0 1 {name=l74 sig_type=std_logic lab=vss}
-T {10 pF: C2 sampling charge, buffer pole} 2040 540 0 0 0.2 0.2 {}
-C {ipin.sym} -200 1000 0 0 {name=p1 lab=ibias}
-C {opin.sym} -200 1040 0 0 {name=p2 lab=vcm}
-C {opin.sym} -200 1080 0 0 {name=p3 lab=vcm_b}
-C {opin.sym} -200 1120 0 0 {name=p4 lab=vcb}
-C {opin.sym} -200 1160 0 0 {name=p5 lab=ib_ota}
-C {opin.sym} -200 1200 0 0 {name=p6 lab=ib_cmph}
-C {opin.sym} -200 1240 0 0 {name=p7 lab=ib_cmpl}
-C {opin.sym} -200 1280 0 0 {name=p8 lab=ib_srcp}
-C {opin.sym} -200 1320 0 0 {name=p9 lab=ib_srcn}
-C {iopin.sym} -200 1360 0 0 {name=p10 lab=vdda}
-C {iopin.sym} -200 1400 0 0 {name=p11 lab=vss}
+T {copy of MP1: vcb level} 440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 300 0 0 {name=MN4 w=4.5u l=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 270 0 1 {name=l41 sig_type=std_logic lab=vcbref}
+C {lab_pin.sym} 780 300 0 0 {name=l42 sig_type=std_logic lab=vcbref}
+C {lab_pin.sym} 820 330 0 1 {name=l43 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 300 0 1 {name=l44 sig_type=std_logic lab=vss}
+T {4.5u/4u at 20 uA: VGS nearly flat over T} 840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 300 0 0 {name=MRA w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 270 0 1 {name=l45 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 1180 300 0 0 {name=l46 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 1220 330 0 1 {name=l47 sig_type=std_logic lab=vcbref}
+C {lab_pin.sym} 1220 300 0 1 {name=l48 sig_type=std_logic lab=vss}
+T {replica of M1A} 1240 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1600 300 0 0 {name=RA w=0.5u l=654u b=0 m=1 model=rsil body=vss spiceprefix=X}
+C {lab_pin.sym} 1600 270 0 1 {name=l49 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 1600 330 0 1 {name=l50 sig_type=std_logic lab=vcbref}
+T {rsil: vcm above vcb} 1640 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 300 0 0 {name=MRP w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 330 0 1 {name=l51 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1980 300 0 0 {name=l52 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2020 270 0 1 {name=l53 sig_type=std_logic lab=vcmref}
+C {lab_pin.sym} 2020 300 0 1 {name=l54 sig_type=std_logic lab=vdda}
+T {replica of M1B} 2040 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MSP w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 270 0 1 {name=l55 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 2380 300 0 0 {name=l56 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2420 330 0 1 {name=l57 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 300 0 1 {name=l58 sig_type=std_logic lab=vss}
+T {half MN0: 5 uA} 2440 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 300 0 0 {name=M1A w=20u l=0.5u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 270 0 1 {name=l59 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 2780 300 0 0 {name=l60 sig_type=std_logic lab=ga}
+C {lab_pin.sym} 2820 330 0 1 {name=l61 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 2820 300 0 1 {name=l62 sig_type=std_logic lab=vss}
+T {L 0.5u: low VT, gate below vdda} 2840 240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 600 0 0 {name=MLA w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 630 0 1 {name=l63 sig_type=std_logic lab=xa}
+C {lab_pin.sym} -20 600 0 0 {name=l64 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 20 570 0 1 {name=l65 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 20 600 0 1 {name=l66 sig_type=std_logic lab=vdda}
+T {copy of MP1} 40 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 600 0 0 {name=M2A w=40u l=0.13u ng=8 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 630 0 1 {name=l67 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 380 600 0 0 {name=l68 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 420 570 0 1 {name=l69 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 420 600 0 1 {name=l70 sig_type=std_logic lab=vdda}
+T {40u/0.13u: VSG < 0.5 V at ss_m40} 440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MSA w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 570 0 1 {name=l71 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 780 600 0 0 {name=l72 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 820 630 0 1 {name=l73 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 600 0 1 {name=l74 sig_type=std_logic lab=vss}
+T {2x MN0} 840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 600 0 0 {name=M1B w=48u l=0.5u ng=12 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 630 0 1 {name=l75 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1180 600 0 0 {name=l76 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1220 570 0 1 {name=l77 sig_type=std_logic lab=vcm_b}
+C {lab_pin.sym} 1220 600 0 1 {name=l78 sig_type=std_logic lab=vdda}
+T {6x MRP at 30 uA, L 0.5u} 1240 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M2B w=6u l=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 630 0 1 {name=l79 sig_type=std_logic lab=vcm_b}
+C {lab_pin.sym} 1580 600 0 0 {name=l80 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1620 570 0 1 {name=l81 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 1620 600 0 1 {name=l82 sig_type=std_logic lab=vdda}
+T {6u/1u: keeps xb below vcm_b at ff_125} 1640 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSB w=12u l=2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 570 0 1 {name=l83 sig_type=std_logic lab=xb}
+C {lab_pin.sym} 1980 600 0 0 {name=l84 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2020 630 0 1 {name=l85 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2020 600 0 1 {name=l86 sig_type=std_logic lab=vss}
+T {3x MN0} 2040 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 2400 600 0 0 {name=RM w=0.5u l=7u b=0 m=1 model=rsil body=vss spiceprefix=X}
+C {lab_pin.sym} 2400 570 0 1 {name=l87 sig_type=std_logic lab=vcm_b}
+C {lab_pin.sym} 2400 630 0 1 {name=l88 sig_type=std_logic lab=vcm}
+T {isolates the vcm pin} 2440 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CN w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2800 570 0 1 {name=l89 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2800 630 0 1 {name=l90 sig_type=std_logic lab=vss}
+T {1 pF gate line} 2840 540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CNU w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 0 870 0 1 {name=l91 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 0 930 0 1 {name=l92 sig_type=std_logic lab=vdda}
+T {0.5 pF: presets ibias at power-up} 40 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 400 870 0 1 {name=l93 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 400 930 0 1 {name=l94 sig_type=std_logic lab=vdda}
+T {1 pF gate line} 440 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CPD w=34u l=34u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 800 870 0 1 {name=l95 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 800 930 0 1 {name=l96 sig_type=std_logic lab=vss}
+T {1.7 pF: presets pgate at power-up} 840 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CGP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 870 0 1 {name=l97 sig_type=std_logic lab=gp}
+C {lab_pin.sym} 1200 930 0 1 {name=l98 sig_type=std_logic lab=vss}
+T {1 pF: holds M1B gate} 1240 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 900 0 0 {name=CB w=100u l=100u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 870 0 1 {name=l99 sig_type=std_logic lab=vcb}
+C {lab_pin.sym} 1600 930 0 1 {name=l100 sig_type=std_logic lab=vss}
+T {15 pF: 0.2 pC boost draw} 1640 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CCMB w=63u l=63u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 2000 870 0 1 {name=l101 sig_type=std_logic lab=vcm_b}
+C {lab_pin.sym} 2000 930 0 1 {name=l102 sig_type=std_logic lab=vss}
+T {6 pF: C2 sampling charge} 2040 840 0 0 0.2 0.2 {}
+C {ipin.sym} -200 1300 0 0 {name=p1 lab=ibias}
+C {opin.sym} -200 1340 0 0 {name=p2 lab=vcm}
+C {opin.sym} -200 1380 0 0 {name=p3 lab=vcm_b}
+C {opin.sym} -200 1420 0 0 {name=p4 lab=vcb}
+C {opin.sym} -200 1460 0 0 {name=p5 lab=ib_ota}
+C {opin.sym} -200 1500 0 0 {name=p6 lab=ib_cmph}
+C {opin.sym} -200 1540 0 0 {name=p7 lab=ib_cmpl}
+C {opin.sym} -200 1580 0 0 {name=p8 lab=ib_srcp}
+C {opin.sym} -200 1620 0 0 {name=p9 lab=ib_srcn}
+C {iopin.sym} -200 1660 0 0 {name=p10 lab=vdda}
+C {iopin.sym} -200 1700 0 0 {name=p11 lab=vss}
 T {Bias and common-mode levels} 0 -200 0 0 0.3 0.3 {}
