@@ -38,6 +38,8 @@ module control (
   logic       decide_z;
   logic       phir_late;
   logic       nphir_late;
+  logic       init_next;
+  logic       init_before;
 
   // Release reset on a rising edge
   always_ff @(posedge clk or negedge rst_n)
@@ -47,6 +49,7 @@ module control (
   assign reset_n = reset_sync[1];
 
   assign count_next = count + 4'd1;
+  assign init_next = init & ~(running & count == FRAME_LAST);
   assign decide_x = cmp_hi & ~cmp_lo;
   assign decide_z = cmp_lo & ~cmp_hi;
 
@@ -71,11 +74,11 @@ module control (
       nstrobe <= 1'b0;
     end else begin
       phi1    <= count_next <= LAST_TRACK;
-      phi1e   <= count_next <= LAST_TRACK;
-      strobe  <= count_next == SAMPLE;
+      phi1e   <= count_next <= LAST_TRACK && !init_next;
+      strobe  <= count_next == SAMPLE && !init_next;
       nphi1   <= count_next >= DECIDE && count_next <= AMPLIFY_LAST;
-      nphi1e  <= count_next >= DECIDE && count_next <= AMPLIFY_LAST;
-      nstrobe <= count_next == FRAME_LAST;
+      nphi1e  <= count_next >= DECIDE && count_next <= AMPLIFY_LAST && !init_next;
+      nstrobe <= count_next == FRAME_LAST && !init_next;
     end
 
   // Latch the decision at E8
@@ -94,14 +97,21 @@ module control (
       shx <= 1'b0;
       shz <= 1'b0;
     end else begin
-      shx <= (count_next == DECIDE && decide_x) || (count_next == WINDOW_LAST && d_x);
-      shz <= (count_next == DECIDE && decide_z) || (count_next == WINDOW_LAST && d_z);
+      shx <= !init && ((count_next == DECIDE && decide_x) || (count_next == WINDOW_LAST && d_x));
+      shz <= !init && ((count_next == DECIDE && decide_z) || (count_next == WINDOW_LAST && d_z));
     end
 
-  // Hold init through the first conversion
+  // Hold init through the first conversion. The unity-gain, amplification
+  // and reset phases stay off meanwhile, so that the OTA inputs can be held
+  // at vcm and the CMFB capacitors preset without the OTA fighting the ties.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n)                          init <= 1'b1;
     else if (running && count == FRAME_LAST) init <= 1'b0;
+
+  // Remember an init conversion for the next stage's late phases
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n)                 init_before <= 1'b1;
+    else if (count == FRAME_LAST) init_before <= init;
 
   // Decode half-period edges on falling edges
   always_ff @(negedge clk or negedge reset_n)
@@ -111,9 +121,9 @@ module control (
       nphi2      <= 1'b0;
       nphir_late <= 1'b0;
     end else begin
-      phi2       <= count >= DECIDE && count <= AMPLIFY_LAST;
-      phir_late  <= count == SAMPLE;
-      nphi2      <= count <= LAST_TRACK && !init;
+      phi2       <= count >= DECIDE && count <= AMPLIFY_LAST && !init;
+      phir_late  <= count == SAMPLE && !init;
+      nphi2      <= count <= LAST_TRACK && !init_before;
       nphir_late <= count == FRAME_LAST;
     end
 

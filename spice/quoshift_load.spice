@@ -11,11 +11,11 @@ xdrv clk nphi1 nphi1e nphi2 nphir nstrobe vss vss init
 + o_phi1 o_phi1_n o_p1e o_p1e_n o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe
 + o_shx o_shx_n o_shz o_shz_n o_shd o_shd_n vddd vss switch_drivers
 
-* boosted phases
+* boosted phases; init stays at the logic level, because a boost circuit
+* cannot charge while its input is high from power-up
 xb1e o_p1e vcb p1e_h vddd vss clock_boost
 xb2 o_p2 vcb p2_h vddd vss clock_boost
 xbr o_pr vcb pr_h vddd vss clock_boost
-xbi o_init vcb init_h vddd vss clock_boost
 
 * input switches
 xswp vinp a1p a2p kn o_phi1 o_phi1_n bstp vddd vss input_switch
@@ -23,7 +23,7 @@ xswn vinn a1n a2n kp o_phi1 o_phi1_n bstn vddd vss input_switch
 
 * core
 xcore a1p a2p kp a1n a2n kn inp inn voutp voutn cmc vcm vcm_b ib_ota
-+ p1e_h o_p1e_n p2_h o_p2_n pr_h o_pr_n init_h o_init_n vdda vss mdac_core
++ p1e_h o_p1e_n p2_h o_p2_n pr_h o_pr_n o_init o_init_n vdda vss mdac_core
 
 * comparators
 xcmph vinp vinn o_strobe cmp_hi cmp_hi_n ib_cmph vdda vss comparator

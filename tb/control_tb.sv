@@ -157,9 +157,11 @@ module control_tb;
     rst_n = 1'b1;
     released = 1'b1;
 
-    @(posedge phi1e);
+    @(posedge phi1);
     $display("logic: first conversion starts at %0.1f ps", $realtime);
     check(init == 1'b1, "init low in the first conversion");
+    #(HALF);
+    check({phi1e, phi2, phir, strobe} == '0, "unity gain or amplification during init");
     @(posedge phi1e);
     #(1.0);
     check(init == 1'b0, "init still high after the first conversion");

@@ -1,0 +1,253 @@
+v {xschem version=3.4.8RC file_version=1.3}
+G {}
+K {}
+V {}
+S {}
+E {}
+T {Two-stage Miller OTA} 0 -200 0 0 0.4 0.4 {}
+C {ipin.sym} -300 0 0 0 {name=p1 lab=inp}
+C {ipin.sym} -300 40 0 0 {name=p2 lab=inn}
+C {opin.sym} -300 80 0 0 {name=p3 lab=outp}
+C {opin.sym} -300 120 0 0 {name=p4 lab=outn}
+C {ipin.sym} -300 160 0 0 {name=p5 lab=cmc}
+C {iopin.sym} -300 200 0 0 {name=p6 lab=ib}
+C {iopin.sym} -300 240 0 0 {name=p7 lab=vdda}
+C {iopin.sym} -300 280 0 0 {name=p8 lab=vss}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=M0 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 lab=ib}
+C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
+C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
+C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
+T {bias diode 10 uA, L 2u for ratio accuracy} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M9 l=2u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 130 0 1 {name=l5 lab=tail}
+C {lab_pin.sym} -20 160 0 0 {name=l6 lab=ib}
+C {lab_pin.sym} 20 190 0 1 {name=l7 lab=vss}
+C {lab_pin.sym} 20 160 0 1 {name=l8 lab=vss}
+T {fixed tail 40 uA, wide: 0.15 V headroom at ss_m40} 60 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M10 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 290 0 1 {name=l9 lab=pb}
+C {lab_pin.sym} -20 320 0 0 {name=l10 lab=ib}
+C {lab_pin.sym} 20 350 0 1 {name=l11 lab=vss}
+C {lab_pin.sym} 20 320 0 1 {name=l12 lab=vss}
+T {feeds PMOS bias diode} 60 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 480 0 0 {name=M11 l=1u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 20 510 0 1 {name=l13 lab=pb}
+C {lab_pin.sym} -20 480 0 0 {name=l14 lab=pb}
+C {lab_pin.sym} 20 450 0 1 {name=l15 lab=vdda}
+C {lab_pin.sym} 20 480 0 1 {name=l16 lab=vdda}
+T {PMOS bias diode 10 uA} 60 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 640 0 0 {name=M1 l=0.5u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 610 0 1 {name=l17 lab=sp}
+C {lab_pin.sym} -20 640 0 0 {name=l18 lab=inp}
+C {lab_pin.sym} 20 670 0 1 {name=l19 lab=tail}
+C {lab_pin.sym} 20 640 0 1 {name=l20 lab=vss}
+T {pair: L 0.5u, VGS under 0.5 V at ss_m40} 60 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M2 l=0.5u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 770 0 1 {name=l21 lab=sn}
+C {lab_pin.sym} -20 800 0 0 {name=l22 lab=inn}
+C {lab_pin.sym} 20 830 0 1 {name=l23 lab=tail}
+C {lab_pin.sym} 20 800 0 1 {name=l24 lab=vss}
+T {pair, own instance for mismatch} 60 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 960 0 0 {name=M3 l=0.3u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 930 0 1 {name=l25 lab=xn}
+C {lab_pin.sym} -20 960 0 0 {name=l26 lab=vcn}
+C {lab_pin.sym} 20 990 0 1 {name=l27 lab=sp}
+C {lab_pin.sym} 20 960 0 1 {name=l28 lab=vss}
+T {wide cascode: low VDSAT under the first-stage node} 60 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1120 0 0 {name=M4 l=0.3u w=32u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1090 0 1 {name=l29 lab=xp}
+C {lab_pin.sym} -20 1120 0 0 {name=l30 lab=vcn}
+C {lab_pin.sym} 20 1150 0 1 {name=l31 lab=sn}
+C {lab_pin.sym} 20 1120 0 1 {name=l32 lab=vss}
+T {cascode} 60 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1280 0 0 {name=M12 l=2u w=1.1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1250 0 1 {name=l33 lab=vcn}
+C {lab_pin.sym} -20 1280 0 0 {name=l34 lab=vcn}
+C {lab_pin.sym} 20 1310 0 1 {name=l35 lab=tail}
+C {lab_pin.sym} 20 1280 0 1 {name=l36 lab=vss}
+T {narrow: cascode gate rides on the tail node} 60 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=M13 l=1u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 30 0 1 {name=l37 lab=vcn}
+C {lab_pin.sym} 380 0 0 0 {name=l38 lab=pb}
+C {lab_pin.sym} 420 -30 0 1 {name=l39 lab=vdda}
+C {lab_pin.sym} 420 0 0 1 {name=l40 lab=vdda}
+T {10 uA into the tail node} 460 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 160 0 0 {name=M5 l=1u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 190 0 1 {name=l41 lab=xn}
+C {lab_pin.sym} 380 160 0 0 {name=l42 lab=pb}
+C {lab_pin.sym} 420 130 0 1 {name=l43 lab=vdda}
+C {lab_pin.sym} 420 160 0 1 {name=l44 lab=vdda}
+T {load 45 uA, L 1u for gain} 460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M6 l=1u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 350 0 1 {name=l45 lab=xp}
+C {lab_pin.sym} 380 320 0 0 {name=l46 lab=pb}
+C {lab_pin.sym} 420 290 0 1 {name=l47 lab=vdda}
+C {lab_pin.sym} 420 320 0 1 {name=l48 lab=vdda}
+T {load} 460 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M29 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 450 0 1 {name=l49 lab=vdda}
+C {lab_pin.sym} 380 480 0 0 {name=l50 lab=cmc}
+C {lab_pin.sym} 420 510 0 1 {name=l51 lab=lsa}
+C {lab_pin.sym} 420 480 0 1 {name=l52 lab=vss}
+T {follower, cmc sits near vdda} 460 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=M30 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 610 0 1 {name=l53 lab=vdda}
+C {lab_pin.sym} 380 640 0 0 {name=l54 lab=vdda}
+C {lab_pin.sym} 420 670 0 1 {name=l55 lab=lsb}
+C {lab_pin.sym} 420 640 0 1 {name=l56 lab=vss}
+T {follower, reference side} 460 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 770 0 1 {name=l57 lab=lsa}
+C {lab_pin.sym} 380 800 0 0 {name=l58 lab=ib}
+C {lab_pin.sym} 420 830 0 1 {name=l59 lab=vss}
+C {lab_pin.sym} 420 800 0 1 {name=l60 lab=vss}
+T {10 uA} 460 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 960 0 0 {name=M32 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 930 0 1 {name=l61 lab=lsb}
+C {lab_pin.sym} 380 960 0 0 {name=l62 lab=ib}
+C {lab_pin.sym} 420 990 0 1 {name=l63 lab=vss}
+C {lab_pin.sym} 420 960 0 1 {name=l64 lab=vss}
+T {10 uA} 460 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1120 0 0 {name=M14 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1090 0 1 {name=l65 lab=pe}
+C {lab_pin.sym} 380 1120 0 0 {name=l66 lab=lsa}
+C {lab_pin.sym} 420 1150 0 1 {name=l67 lab=cmtail}
+C {lab_pin.sym} 420 1120 0 1 {name=l68 lab=vss}
+T {weak inversion for loop gain} 460 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1280 0 0 {name=M15 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1250 0 1 {name=l69 lab=pd}
+C {lab_pin.sym} 380 1280 0 0 {name=l70 lab=lsb}
+C {lab_pin.sym} 420 1310 0 1 {name=l71 lab=cmtail}
+C {lab_pin.sym} 420 1280 0 1 {name=l72 lab=vss}
+T {weak inversion} 460 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=M16 l=2u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l73 lab=cmtail}
+C {lab_pin.sym} 780 0 0 0 {name=l74 lab=ib}
+C {lab_pin.sym} 820 30 0 1 {name=l75 lab=vss}
+C {lab_pin.sym} 820 0 0 1 {name=l76 lab=vss}
+T {40 uA} 860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 160 0 0 {name=M33 l=0.5u w=2.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 190 0 1 {name=l77 lab=pe}
+C {lab_pin.sym} 780 160 0 0 {name=l78 lab=pe}
+C {lab_pin.sym} 820 130 0 1 {name=l79 lab=vdda}
+C {lab_pin.sym} 820 160 0 1 {name=l80 lab=vdda}
+T {matches the drain of M15} 860 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 320 0 0 {name=M17 l=0.5u w=2.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 350 0 1 {name=l81 lab=pd}
+C {lab_pin.sym} 780 320 0 0 {name=l82 lab=pd}
+C {lab_pin.sym} 820 290 0 1 {name=l83 lab=vdda}
+C {lab_pin.sym} 820 320 0 1 {name=l84 lab=vdda}
+T {20 uA, short for a fast common-mode path} 860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=M25 l=0.5u w=2.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 510 0 1 {name=l85 lab=ctl}
+C {lab_pin.sym} 780 480 0 0 {name=l86 lab=pd}
+C {lab_pin.sym} 820 450 0 1 {name=l87 lab=vdda}
+C {lab_pin.sym} 820 480 0 1 {name=l88 lab=vdda}
+T {20 uA at balance} 860 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=M27 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 610 0 1 {name=l89 lab=ctl}
+C {lab_pin.sym} 780 640 0 0 {name=l90 lab=ctl}
+C {lab_pin.sym} 820 670 0 1 {name=l91 lab=vss}
+C {lab_pin.sym} 820 640 0 1 {name=l92 lab=vss}
+T {tail control diode, small gates for speed} 860 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 800 0 0 {name=M28 l=0.5u w=1u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 770 0 1 {name=l93 lab=tail}
+C {lab_pin.sym} 780 800 0 0 {name=l94 lab=ctl}
+C {lab_pin.sym} 820 830 0 1 {name=l95 lab=vss}
+C {lab_pin.sym} 820 800 0 1 {name=l96 lab=vss}
+T {controlled tail 60 uA} 860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 960 0 0 {name=M7 l=0.3u w=90u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 990 0 1 {name=l97 lab=outn}
+C {lab_pin.sym} 780 960 0 0 {name=l98 lab=xn}
+C {lab_pin.sym} 820 930 0 1 {name=l99 lab=vdda}
+C {lab_pin.sym} 820 960 0 1 {name=l100 lab=vdda}
+T {output 170 uA, short L for the second pole} 860 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1120 0 0 {name=M8 l=0.3u w=90u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1150 0 1 {name=l101 lab=outp}
+C {lab_pin.sym} 780 1120 0 0 {name=l102 lab=xp}
+C {lab_pin.sym} 820 1090 0 1 {name=l103 lab=vdda}
+C {lab_pin.sym} 820 1120 0 1 {name=l104 lab=vdda}
+T {output} 860 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1280 0 0 {name=M18 l=0.3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1250 0 1 {name=l105 lab=outn}
+C {lab_pin.sym} 780 1280 0 0 {name=l106 lab=vcn2}
+C {lab_pin.sym} 820 1310 0 1 {name=l107 lab=on}
+C {lab_pin.sym} 820 1280 0 1 {name=l108 lab=vss}
+T {sink cascode for gain} 860 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 0 0 0 {name=M19 l=0.3u w=20u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 -30 0 1 {name=l109 lab=outp}
+C {lab_pin.sym} 1180 0 0 0 {name=l110 lab=vcn2}
+C {lab_pin.sym} 1220 30 0 1 {name=l111 lab=op}
+C {lab_pin.sym} 1220 0 0 1 {name=l112 lab=vss}
+T {sink cascode} 1260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=M20 l=1u w=68u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 130 0 1 {name=l113 lab=on}
+C {lab_pin.sym} 1180 160 0 0 {name=l114 lab=ib}
+C {lab_pin.sym} 1220 190 0 1 {name=l115 lab=vss}
+C {lab_pin.sym} 1220 160 0 1 {name=l116 lab=vss}
+T {sink 170 uA} 1260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=M21 l=1u w=68u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 290 0 1 {name=l117 lab=op}
+C {lab_pin.sym} 1180 320 0 0 {name=l118 lab=ib}
+C {lab_pin.sym} 1220 350 0 1 {name=l119 lab=vss}
+C {lab_pin.sym} 1220 320 0 1 {name=l120 lab=vss}
+T {sink} 1260 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 480 0 0 {name=M22 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 450 0 1 {name=l121 lab=vcn2}
+C {lab_pin.sym} 1180 480 0 0 {name=l122 lab=vcn2}
+C {lab_pin.sym} 1220 510 0 1 {name=l123 lab=vss}
+C {lab_pin.sym} 1220 480 0 1 {name=l124 lab=vss}
+T {narrow: sink drains near 0.2 V} 1260 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 640 0 0 {name=M23 l=1u w=5u ng=1 m=2 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 670 0 1 {name=l125 lab=vcn2}
+C {lab_pin.sym} 1180 640 0 0 {name=l126 lab=pb}
+C {lab_pin.sym} 1220 610 0 1 {name=l127 lab=vdda}
+C {lab_pin.sym} 1220 640 0 1 {name=l128 lab=vdda}
+T {10 uA} 1260 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 800 0 0 {name=M34 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 830 0 1 {name=l129 lab=kd}
+C {lab_pin.sym} 1180 800 0 0 {name=l130 lab=pb}
+C {lab_pin.sym} 1220 770 0 1 {name=l131 lab=vdda}
+C {lab_pin.sym} 1220 800 0 1 {name=l132 lab=vdda}
+T {about 1 uA} 1260 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 960 0 0 {name=M35 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 930 0 1 {name=l133 lab=kd}
+C {lab_pin.sym} 1180 960 0 0 {name=l134 lab=inp}
+C {lab_pin.sym} 1220 990 0 1 {name=l135 lab=vss}
+C {lab_pin.sym} 1220 960 0 1 {name=l136 lab=vss}
+T {either input above 0.5 V clears kd} 1260 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1120 0 0 {name=M36 l=1u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1090 0 1 {name=l137 lab=kd}
+C {lab_pin.sym} 1180 1120 0 0 {name=l138 lab=inn}
+C {lab_pin.sym} 1220 1150 0 1 {name=l139 lab=vss}
+C {lab_pin.sym} 1220 1120 0 1 {name=l140 lab=vss}
+T {small gate load on the input} 1260 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1280 0 0 {name=M37 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 1250 0 1 {name=l141 lab=xn}
+C {lab_pin.sym} 1180 1280 0 0 {name=l142 lab=kd}
+C {lab_pin.sym} 1220 1310 0 1 {name=l143 lab=vss}
+C {lab_pin.sym} 1220 1280 0 1 {name=l144 lab=vss}
+T {off in normal operation} 1260 1270 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=M38 l=0.5u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1620 -30 0 1 {name=l145 lab=xp}
+C {lab_pin.sym} 1580 0 0 0 {name=l146 lab=kd}
+C {lab_pin.sym} 1620 30 0 1 {name=l147 lab=vss}
+C {lab_pin.sym} 1620 0 0 1 {name=l148 lab=vss}
+T {off in normal operation} 1660 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1600 160 0 0 {name=R1 w=0.5u l=280u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 130 0 1 {name=l149 lab=xn}
+C {lab_pin.sym} 1600 190 0 1 {name=l150 lab=zn}
+T {nulling 3.9 kohm: zero near the second pole} 1660 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1600 320 0 0 {name=R2 w=0.5u l=280u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {lab_pin.sym} 1600 290 0 1 {name=l151 lab=xp}
+C {lab_pin.sym} 1600 350 0 1 {name=l152 lab=zp}
+T {nulling 3.9 kohm} 1660 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 450 0 1 {name=l153 lab=zn}
+C {lab_pin.sym} 1600 510 0 1 {name=l154 lab=outn}
+T {Miller 0.6 pF, top plate on the high-impedance side} 1660 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {lab_pin.sym} 1600 610 0 1 {name=l155 lab=zp}
+C {lab_pin.sym} 1600 670 0 1 {name=l156 lab=outp}
+T {Miller 0.6 pF} 1660 630 0 0 0.2 0.2 {}

@@ -11,3 +11,45 @@ Each entry records a design failure met while building the stage, its cause and 
 **KLU made the stage slower.** With `option klu` a 20 ns stretch of the whole stage ran for more than 13 minutes against 51 s with the default solver, so KLU is not used.
 
 **CPU time per conversion.** The budget of the plan is 25 s of CPU per conversion of the stage with its next-stage copy. Measured at tt with 809 PSP devices (440 in the stage, 369 in the load copy, 284 of them in the two switch_drivers instances): 2.5 s per ns of simulated time with `reltol=1e-4` and a 25 ps step limit, 1.0 s per ns with `reltol=1e-3` and a 100 ps step limit, about 50 s per conversion. The budget is not met.
+
+**The init boost never rose.** The control raises init at once when reset is asserted, which at power-up is while the supplies ramp. The boost circuit charges its capacitor only while its input is low, so init_h stayed at 0.79 V instead of vcb + vddd, and the ties of the OTA inputs to vcm hardly conducted (tt, whole-stage transient from 0 V).
+
+## Control and drivers
+
+**Window shorter than two periods.** The window's two edges come from flip-flops on the same clock edge, but the flip-flop's rising and falling delays differ, so the window was 6185 ps to 6224 ps wide over the corners. Two inverters after each flip-flop bring it to 6214 ps (ss_m40), 6224 ps (tt) and 6243 ps (ff_125), against 6250 ps. The rest is about 1 mV of shift and is mostly removed by the trim. (benches/drivers.sp, control in d_cosim)
+
+**Strobe ahead of the sampling instant.** The strobe rose 51 ps before the boosted φ1e fell. The strobe path now passes a delay cell and follows the sampling instant by 108 ps to 189 ps over the corners.
+
+**Driver bench operating point.** Plates floating behind open switches stopped the operating point. The driver bench uses `.option rshunt=1e12`. Bridge outputs at mid-rail made it worse, so the bridges drive 0 until the control first drives them.
+
+**Flip-flop power against the plan's figure.** A toggling sg13g2 flip-flop draws 14.9 µW at 320 MHz (46.6 fJ a cycle, within 0.3 % of the typical Liberty), 1.29 times the 11.5 µW of the plan's known answer, outside its 20 % line. The measurement agrees with the Liberty, so the plan's 36 fJ a cycle is taken to be low. (benches/flop_power.sp, tt)
+
+## Clock boost and input switch
+
+**Boost high level and fall time.** The output leaned on the capacitor alone and the gate of the output PMOS floated below ground at the fall, giving 1.51 V and a 660 ps fall. The capacitor is 1.5 pF and a PMOS from vddd now turns the output device off.
+
+**Boost bottom plate below ground.** The bottom plate floated before the output rose, dipping to -0.45 V (1.61 V across a device, 230 ps rise at ss_m40). The plate is now released through a two-inverter delay, which brings the stress to 1.47 V and the rise to 148 ps.
+
+## Comparator
+
+**Ratio of 4 gave half the threshold.** With 2 µm by 1.75 µm devices at 20 µA the pair sat in moderate inversion and the threshold was 45 mV to 50 mV. Devices of L 2.8 µm, a 40 µA tail and three switched-off balancing units on the signal side give +127 mV and -120 mV at tt.
+
+**Threshold asymmetry at start.** A deck that started the bias from 0 V with `uic` left the latches unevaluated for about 300 ns. The bench now starts from the operating point with the output latches set by `.ic`.
+
+## Shift source
+
+**PMOS source in triode.** The source device had 0.12 V to 0.16 V across it and its current moved 0.33 % per 100 mV. A 0.4 µm cascode bias diode gives 0.29 V at tt and 0.23 V at ss_m40.
+
+**Sink headroom.** The NMOS reference put the ibn pin at 0.915 V at ss_m40, squeezing the bias mirror to 9.70 µA. Cascodes of 16 µm by 1 µm bring the pin to 0.88 V.
+
+## Bias
+
+**vcm too close to its limit.** vcm was 696.7 mV at ff_125 against 700 mV. The level resistor was shortened.
+
+**Start-up of about 300 ns.** The long mirrors put about 8 pF of gate on the PMOS line and 2 pF on the ibias line, against 10 µA. The mirrors are now L 2 µm, the PMOS diode carries 20 µA and both lines are preset at power-up by a second capacitor to the other rail. The levels settle in 144 ns (tt) to 213 ns (ff_125).
+
+**vcb stuck at 1.19 V.** With the PMOS line starting at vdda the vcb amplifier's load was off and its pass device fully on. Presetting the PMOS line fixed it.
+
+**vcm_b ringing.** Kicks on vcm_b coupled through the sense device's gate into the follower's own reference node and made a slow second loop (60 ns). A 1 pF capacitor on that node brought the recovery to about 16 ns.
+
+**vcm jumped on load.** Behind 1 kΩ the vcm pin moved 90 mV when 100 fF connected. vcm is now tied to vcm_b through 100 Ω, so both sit at the same level (666.7 mV at tt).
