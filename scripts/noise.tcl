@@ -111,7 +111,7 @@ vmeasn inn_held inn 0
 xsrc inp inn vcm_b logic 0 0 logic 0 logic 0 0 0 0 logic 0 0 0 0 logic ib_srcp ib_srcn vdda 0 cmrs_source
 * current into inp plus current out of inn, as volts per microampere
 bout sense 0 v = 1e6 * (i(vmeasn) - i(vmeasp))
-.noise v(sense) vdrive_dummy dec 40 1 100g
+.noise v(sense) vdrive_dummy dec 40 1k 100g
 vdrive_dummy dummy 0 dc 0 ac 1
 rdummy dummy 0 1k noisy=0
 "
@@ -167,5 +167,5 @@ dict for {name variance} $parts {
     puts [format "%s_uvrms = %.2f" $name [expr {1e6 * $input}]]
     set total [expr {$total + $variance / 4.0}]
 }
-puts "noise: estimate from .noise at $env(SIGNOFF_TEMP) C, not a periodic noise analysis"
+puts "noise: estimate from .noise at $env(SIGNOFF_TEMP) C from 1 kHz to 100 GHz, not a periodic noise analysis"
 puts [format "input_estimate_uvrms = %.2f" [expr {1e6 * sqrt($total)}]]

@@ -62,21 +62,39 @@ proc noise::density_at {frequencies densities frequency} {
 
 # Output voltage variance of a current density integrated over a window
 # (Eq. 3.31 for white noise): the integral of S(f) (sin(pi f T) / (pi f))^2 over
-# Ceq^2. Past 20/T the sine squared is taken at its mean of one half.
+# Ceq^2 from the lowest analysed frequency. Below 1/(10 T) the weight is smooth
+# and flicker noise needs a log grid; up to 20/T a fine linear grid follows the
+# sine; past 20/T the sine squared is taken at its mean of one half.
 proc noise::window_variance {frequencies densities window capacitance} {
     set pi [expr {acos(-1)}]
+    set bottom [lindex $frequencies 0]
+    set split [expr {0.1 / $window}]
     set knee [expr {20.0 / $window}]
-    set steps 20000
-    set step [expr {$knee / $steps}]
     set total 0.0
-    set previous [expr {[density_at $frequencies $densities 0.0] * $window ** 2}]
+
+    # integrate the flicker region on a log grid
+    set factor [expr {pow(10, 0.01)}]
+    set f $bottom
+    while {$f < $split} {
+        set next [expr {min($f * $factor, $split)}]
+        set s0 [expr {[density_at $frequencies $densities $f] * [window_weight $f $window]}]
+        set s1 [expr {[density_at $frequencies $densities $next] * [window_weight $next $window]}]
+        set total [expr {$total + 0.5 * ($s0 + $s1) * ($next - $f)}]
+        set f $next
+    }
+
+    # integrate the sine region on a linear grid
+    set steps 20000
+    set step [expr {($knee - $split) / $steps}]
+    set previous [expr {[density_at $frequencies $densities $split] * [window_weight $split $window]}]
     for {set n 1} {$n <= $steps} {incr n} {
-        set f [expr {$n * $step}]
-        set weight [expr {(sin($pi * $f * $window) / ($pi * $f)) ** 2}]
-        set value [expr {[density_at $frequencies $densities $f] * $weight}]
+        set f [expr {$split + $n * $step}]
+        set value [expr {[density_at $frequencies $densities $f] * [window_weight $f $window]}]
         set total [expr {$total + 0.5 * ($previous + $value) * $step}]
         set previous $value
     }
+
+    # add the tail at the mean of the sine squared
     set f $knee
     set top [lindex $frequencies end]
     set factor [expr {pow($top / $knee, 1.0 / 400)}]
@@ -88,6 +106,12 @@ proc noise::window_variance {frequencies densities window capacitance} {
         set f $next
     }
     return [expr {$total / $capacitance ** 2}]
+}
+
+# Window weight (sin(pi f T) / (pi f))^2
+proc noise::window_weight {frequency window} {
+    set x [expr {acos(-1) * $frequency}]
+    return [expr {(sin($x * $window) / $x) ** 2}]
 }
 
 # White drain current density 4 k T gamma gm

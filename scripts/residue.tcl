@@ -60,31 +60,43 @@ if {[catch {
     set codes [stage::trim_codes $error_x $error_z $shift $step]
     puts "trim codes p [lindex $codes 0] n [lindex $codes 1]"
 
-    # Check the chosen codes once
+    # Check the chosen codes once, unless the corner itself is at 27 C and 1.2 V
     dict set base codes $codes
     dict set base later $codes
-    stage::write_deck $folder/trim_check.sp $base
-    set check [stage::conversion_errors [stage::run_deck $folder/trim_check.sp] $trim_inputs 1.2]
-    report check $check
+    set at_trim_point [expr {abs($env(SIGNOFF_TEMP) - 27) < 0.01 && abs($corner_vdd - 1.2) < 1e-6 && abs($corner_vddd - 1.2) < 1e-6}]
+    if {!$at_trim_point} {
+        stage::write_deck $folder/trim_check.sp $base
+        set check [stage::conversion_errors [stage::run_deck $folder/trim_check.sp] $trim_inputs 1.2]
+        report check $check
+    }
 
-    # Run the nine inputs trimmed, then at mid code, at the corner
-    set inputs [concat 0.0 $nine $nine]
-    set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch 10 inputs $inputs]
+    # Run the nine inputs trimmed at the corner, then at mid code. A mismatch
+    # sample skips the untrimmed half, which only the nominal run is judged on.
+    set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+    set inputs [expr {$sampled ? [concat 0.0 $nine] : [concat 0.0 $nine $nine]}]
+    set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch [expr {$sampled ? -1 : 10}] inputs $inputs]
     stage::write_deck $folder/corner.sp $corner
     set results [stage::conversion_errors [stage::run_deck $folder/corner.sp] $inputs $corner_vddd]
     set trimmed [lrange $results 0 8]
     set untrimmed [lrange $results 9 17]
     report trimmed $trimmed
-    report untrimmed $untrimmed
+    if {!$sampled} {
+        report untrimmed $untrimmed
+    }
+    if {$at_trim_point} {
+        set check [lrange $trimmed 3 4]
+    }
 } message]} {
     puts stderr "residue: $message"
     exit 1
 }
 
 puts [format "error_mv = %.4f" [expr {1e3 * abs([worst_of $trimmed error])}]]
-puts [format "error_untrimmed_mv = %.4f" [expr {1e3 * abs([worst_of $untrimmed error])}]]
+if {!$sampled} {
+    puts [format "error_untrimmed_mv = %.4f" [expr {1e3 * abs([worst_of $untrimmed error])}]]
+}
 puts [format "settling_mv = %.4f" [expr {1e3 * abs([worst_of $trimmed settling])}]]
 puts [format "trim_check_mv = %.4f" [expr {1e3 * abs([worst_of $check error])}]]
 puts [format "trim_code_p = %d" [lindex $codes 0]]
 puts [format "trim_code_n = %d" [lindex $codes 1]]
-puts [format "wrong_decisions = %d" [expr {[wrong_decisions $trimmed] + [wrong_decisions $untrimmed]}]]
+puts [format "wrong_decisions = %d" [expr {[wrong_decisions $trimmed] + ($sampled ? 0 : [wrong_decisions $untrimmed])}]]

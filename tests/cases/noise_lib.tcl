@@ -38,3 +38,16 @@ check density_file_garbled_fails {
     fails {noise::read_density $scratch/spectrum.dat} "*garbled*"
     fails {noise::read_density $scratch/nothing.dat} "no spectrum file*"
 }
+
+check window_flicker_known_answer {
+    # K/f from 1 Hz: K T^2 (ln(1/(pi T)) + 3/2 - Euler's constant - ln 2), 106.0 uV on 250 fF
+    set frequencies {}
+    set densities {}
+    for {set n 0} {$n <= 220} {incr n} {
+        set f [expr {10 ** ($n / 20.0)}]
+        lappend frequencies $f
+        lappend densities [expr {1e-18 / $f}]
+    }
+    set rms [expr {sqrt([noise::window_variance $frequencies $densities 6.25e-9 250e-15])}]
+    near $rms 106.0e-6 2e-6
+}

@@ -14,6 +14,34 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **The init boost never rose.** The control raises init at once when reset is asserted, which at power-up is while the supplies ramp. The boost circuit charges its capacitor only while its input is low, so init_h stayed at 0.79 V instead of vcb + vddd, and the ties of the OTA inputs to vcm hardly conducted (tt, whole-stage transient from 0 V).
 
+**The OTA fought the init ties.** The first init scheme tied the OTA inputs and outputs to vcm and cmc to vdda while φ1e closed the unity-gain loop. With cmc held, the OTA has no common-mode loop and drove its outputs toward vdda, and the ties dragged the vcm pin up to 1.17 V (tt, whole stage). The control now keeps φ1e, φ2, φr and the strobe off during init, and the CMFB sense capacitors are disconnected from the outputs during init by transmission gates and preset between vcm and vdda, so the OTA is never overdriven. The ties are transmission gates at the logic level, because a boost circuit whose input is high from power-up never charges. Reset is released after 140 ns so that the bias levels have settled before the preset.
+
+**Common-mode collapse in φ2.** After the sampling instant the OTA input common mode sat near 0.55 V to 0.6 V (vcm is 0.663 V and the CMFB holds the output common mode 23 mV below vcm, which enters the φ2 input common mode twice). A dip of the output common mode then pulled the input common mode down through the series capacitors, the input pair's tail left saturation, and the common-mode control lost its gain, so the outputs fell to the rail within 20 ns (tt, +0.3 V, whole stage). The input pair was widened from 14 µm to 28 µm, which lowers its VGS, and the collapse no longer occurred in that run. The sampling-configuration phase margin fell from 73° to 58.5° at tt with the wider pair. The root cause (too little input common-mode headroom at vcm = 0.663 V, where the plan assumed 0.70 V) is still open.
+
+**The shift came out at about half.** In the first whole-stage runs that converted (tt), +0.30 V gave a residue of +0.339 V and -0.30 V gave -0.280 V, so the shift was about 0.26 V and 0.32 V in X and Z mode against 0.5 V, with an offset of about 30 mV. The block bench of the shift source alone gives 256 mV per side at tt. The cause is not found yet. The OTA inputs moved by up to 0.25 V during the window, far from a virtual ground.
+
+## MDAC core
+
+**Common-mode loop sign and reference.** One device driven by a passive switched-capacitor CMFB had the wrong sign through the two stages and could not refer the output to vcm. An error amplifier inside the OTA now compares cmc with vdda, and the CMFB refresh puts cmc at vdda + Vocm - vcm.
+
+**Error amplifier headroom.** An NMOS pair with its gate at vdda into a PMOS diode sat in triode. Source followers shift both inputs down by about 0.6 V ahead of a weak-inversion pair.
+
+**Dead state of the OTA.** With inputs and outputs at 0 V in unity gain the OTA stayed there, both in the DC solution and after init. A start-up clamp pulls the first-stage nodes down while both inputs are low.
+
+**Common-mode margin of 42°.** The tail-control node was slow (L 2 µm gates). Devices of 1 µm by 0.5 µm raised the margin to 61.6° to 68.7° (ota_loop, three corners, at their own temperatures).
+
+**Cascode out of saturation.** The cascode-gate generator had the wrong temperature coefficient, so the pair lost its margin at ss_m40 and the cascode at ff_125. The cascode was widened to 32 µm; at ff_125 with the input common mode 25 mV low it still lacks 38 mV.
+
+**Bottom-plate switch too weak.** The b2-to-vcm_b switch was 5.5 kΩ at ss_m40. The b2, k and unity-gain switches were widened to 1.5 µm, 1.2 µm and 1.5 µm (1.46 kΩ to 1.91 kΩ at ss_m40, switch_ron).
+
+**Parasitic of the floating node larger than planned.** The Y-mode gain error went from +0.93 % to -0.11 % at ss_m40 as Ck went from 8.3 fF to 17.6 fF (core_step), so the parasitic on the C2 side of F is about 17 fF to 18 fF, mostly the junctions of the a1-b2 transmission gate, twice the plan's estimate.
+
+**A cmc capacitor helped one corner and broke another.** 150 fF from cmc to vss raised the common-mode margin and made ss_m40 clean in core_step, but lost the sense-capacitor charge whenever the OTA left regulation and collapsed tt every second conversion. It was removed.
+
+## Measurement scripts
+
+**Flicker noise integrated on a coarse grid.** The first window integral of the shift-source noise started its linear grid at 0 Hz with 160 kHz steps and took the 1 Hz density for the whole first step, which gave 6.3 mV instead of about 0.25 mV. The flicker region is now integrated on a log grid, and a test with a 1/f density of known integral (K T² (ln(1/(πT)) + 3/2 - γ - ln 2)) guards it. The noise estimate integrates from 1 kHz.
+
 ## Control and drivers
 
 **Window shorter than two periods.** The window's two edges come from flip-flops on the same clock edge, but the flip-flop's rising and falling delays differ, so the window was 6185 ps to 6224 ps wide over the corners. Two inverters after each flip-flop bring it to 6214 ps (ss_m40), 6224 ps (tt) and 6243 ps (ff_125), against 6250 ps. The rest is about 1 mV of shift and is mostly removed by the trim. (benches/drivers.sp, control in d_cosim)
