@@ -101,3 +101,41 @@ is on the pending list (``signoff/pending``).
      - None inside this architecture. The row is a stretch row and stays
        printed.
      - ``residue`` prints ``error_untrimmed_mv`` at every corner.
+
+Second review
+-------------
+
+A second reading of the plan found two more cases. Both held for the plan.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The OTA has a stable dead state with its inputs and outputs at 0 V,
+       and in φ2 the series capacitors push the inputs further down, so a
+       supply dip can leave the stage dead.
+     - serious
+     - The OTA has a start-up clamp on its first-stage nodes. During reset
+       and the init conversion the control keeps φ1e, φ2, φr and the strobe
+       off, the OTA inputs are tied to vcm by transmission gates at the
+       logic level, and the CMFB sense capacitors are taken off the outputs
+       and preset between vcm and vdda.
+     - ``startup`` bench, which starts with every node at 0 V and ramps the
+       supplies; every whole-stage bench starts the same way.
+   * - S2
+     - The window width in the residue runs came from ideal d_cosim events,
+       so a difference between the rising and falling delays of the real
+       flip-flops and drivers (about 0.08 mV a picosecond) was never seen.
+     - moderate
+     - The window is retimed in sg13g2 flip-flops inside ``switch_drivers``,
+       clocked directly by clk, and simulated as transistors in every
+       whole-stage run. Its width is 6214 ps to 6243 ps over the corners.
+     - ``residue``, ``supply``, ``startup`` and ``power`` benches (the
+       drivers are transistors in all of them); ``drivers`` deck prints the
+       width.

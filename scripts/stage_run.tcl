@@ -72,9 +72,20 @@ proc stage::write_deck {path settings} {
     }
     lappend lines ".include $::env(SIGNOFF_NETLIST)"
     lappend lines ".include $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
-    foreach file {quoshift_stage quoshift_load switch_drivers control_cosim} {
+    foreach file {quoshift_stage quoshift_load switch_drivers} {
         lappend lines ".include $root/spice/$file.spice"
     }
+
+    # Give the control wrapper the project's root, which signoff fills in
+    # only for the decks that it reads itself
+    set handle [open $root/spice/control_cosim.spice r]
+    set control [string map [list {$ROOT} $root] [read $handle]]
+    close $handle
+    set copy [file rootname $path]_control.spice
+    set handle [open $copy w]
+    puts -nonewline $handle $control
+    close $handle
+    lappend lines ".include $copy"
     lappend lines ".include $root/benches/stage_harness.sp"
     lappend lines ".include $root/benches/stage_timing.sp"
     set switch [dict get $settings switch]
@@ -110,7 +121,8 @@ proc stage::run_deck {path} {
     set handle [open $log r]
     set text [read $handle]
     close $handle
-    foreach pattern {{(?im)^\s*error\b.*$} {(?i)timestep too small.*} {(?i)simulation interrupted.*}} {
+    foreach pattern {{(?im)^\s*error\b.*$} {(?i)timestep too small.*} {(?i)simulation interrupted.*}
+            {(?i)cannot open shared library.*} {(?i)failed to load.*} {(?im)^\s*warning: model issue.*$}} {
         if {[regexp $pattern $text found]} {
             error "ngspice on [file tail $path]: [string trim $found] (see $log)"
         }
