@@ -35,13 +35,14 @@ if {[catch {
     set target [stage::value_at $times [stage::column $data v(vcm)] [lindex $times end]]
     set residues {}
     set common {}
-    for {set k 0} {$k < 12} {incr k} {
+    # Conversion 0 is the init conversion, which has no sampling instant
+    for {set k 1} {$k < 12} {incr k} {
         set entry [stage::conversion $found $k]
         lappend residues [lindex $entry 1]
         lappend common [lindex $modes [lsearch -exact $found $entry]]
         puts [format "startup: conversion %2d residue %+8.4f V common mode %.4f V" $k [lindex $residues end] [lindex $common end]]
     }
-    set count [settled_count $residues $common $target]
+    set count [expr {[settled_count $residues $common $target] + 1}]
 } message]} {
     puts stderr "startup_post: $message"
     exit 1

@@ -16,9 +16,31 @@ The stage needs no reference voltage. It is a current-mode reference shifting (C
 
 ## Results
 
-RESULTS_TABLE
+All figures below come from the schematic (no layout is drawn yet), from the sign-off run of `make test` on the whole configuration, at tt (1.20 V, 27 °C), ss_m40 (1.14 V, -40 °C) and ff_125 (1.26 V, 125 °C). The stage does not meet its main rows yet; every unmet row is on the list of open items (`signoff/pending`) with its reason.
 
-Errors are taken after trim unless marked otherwise. The sign-off run (`make test`) makes every figure above; `spec/table.md` lists each row at each corner after a run.
+| Row | Limit | Worst figure | Bench and where | Status |
+|---|---|---|---|---|
+| Residue error after trim | ≤ 4 mV | 284 mV | residue, tt | not met |
+| Residue error after trim, every corner | ≤ 4 mV | 495 mV | residue, ff_125 | not met |
+| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 497 mV | residue, ff_125 sample 3 | not met |
+| Residue error before trim (stretch) | ≤ 12 mV | 208 mV | residue, ss_m40 (48.8 mV at tt) | not met |
+| Comparator threshold error, +125 mV (3σ, 10 samples) | ±70 mV | 45.8 mV | comparator, ff_125 | met |
+| Comparator threshold error, -125 mV (3σ, 10 samples) | ±70 mV | -36.1 mV | comparator, ff_125 | met |
+| OTA phase margin, amplification | ≥ 55° | 61.7° | ota_loop, ff_125 at -40 °C | met |
+| OTA phase margin, sampling | ≥ 55° | 53.5° | ota_loop, ss_m40 at 27 °C | not met |
+| Common-mode phase margin | ≥ 55° | 52.9° | ota_loop, ff_125 at -40 °C | not met |
+| Supply spur, input-referred | ≤ 1 mV | 46.2 mV | supply, ss_m40 | not met |
+| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 372 µV | noise, ff_125 | not met |
+| Power, logic included | ≤ 3 mW | 1.17 mW (analog 0.91, drivers 0.06, logic 0.20) | power, tt | met |
+| Start-up | ≤ 10 conversions | not settled in 12 | startup, tt | not met |
+| Logic bench failures | 0 | 0 | logic | met |
+| Outputs unknown after reset | 0 | 0 | logic | met |
+
+The model, its agreement row, the pipeline record and the OpenROAD flow of the control are not built yet.
+
+When the stage has settled, it converts at tt with 0.6 mV of error in Y mode and 48.8 mV in X and Z mode at mid-scale trim, which is a shift 9.7 % high and within the trim range (residue bench, tt, untrimmed half). The trim search still reads conversions that have not settled after start-up, which is why the trimmed error is far larger. doc/design_notes.md records this and the other open causes.
+
+Errors are taken after trim unless marked otherwise. `spec/table.md` lists each row at each corner after a sign-off run.
 
 ## Getting started
 

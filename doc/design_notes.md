@@ -10,7 +10,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **KLU made the stage slower.** With `option klu` a 20 ns stretch of the whole stage ran for more than 13 minutes against 51 s with the default solver, so KLU is not used.
 
-**CPU time per conversion.** The budget of the plan is 25 s of CPU per conversion of the stage with its next-stage copy. Measured at tt with 809 PSP devices (440 in the stage, 369 in the load copy, 284 of them in the two switch_drivers instances): 2.5 s per ns of simulated time with `reltol=1e-4` and a 25 ps step limit, 1.0 s per ns with `reltol=1e-3` and a 100 ps step limit, about 50 s per conversion. The budget is not met.
+**CPU time per conversion.** The budget of the plan is 25 s of CPU per conversion of the stage with its next-stage copy (809 PSP devices: 440 in the stage, 369 in the load copy, 284 of them in the two switch_drivers instances). With `reltol=1e-4` and a 25 ps step limit the stage ran at 2.5 s per ns of simulated time, so the sign-off configuration uses `reltol=1e-3` and the whole-stage decks a 100 ps step limit. In the CI sign-off run, the residue bench's nominal run of 1.10 µs (reset, init and 18 conversions) took 1090 s at tt, 1183 s at ss_m40 and 1067 s at ff_125, about 50 s, 54 s and 49 s per 50 ns of simulated time. The budget is not met, and the sign-off run took 50 minutes for its rows.
 
 **The init boost never rose.** The control raises init at once when reset is asserted, which at power-up is while the supplies ramp. The boost circuit charges its capacitor only while its input is low, so init_h stayed at 0.79 V instead of vcb + vddd, and the ties of the OTA inputs to vcm hardly conducted (tt, whole-stage transient from 0 V).
 
@@ -19,6 +19,12 @@ Each entry records a design failure met while building the stage, its cause and 
 **Common-mode collapse in φ2.** After the sampling instant the OTA input common mode sat near 0.55 V to 0.6 V (vcm is 0.663 V and the CMFB holds the output common mode 23 mV below vcm, which enters the φ2 input common mode twice). A dip of the output common mode then pulled the input common mode down through the series capacitors, the input pair's tail left saturation, and the common-mode control lost its gain, so the outputs fell to the rail within 20 ns (tt, +0.3 V, whole stage). The input pair was widened from 14 µm to 28 µm, which lowers its VGS, and the collapse no longer occurred in that run. The sampling-configuration phase margin fell from 73° to 58.5° at tt with the wider pair. The root cause (too little input common-mode headroom at vcm = 0.663 V, where the plan assumed 0.70 V) is still open.
 
 **The shift came out at about half.** In the first whole-stage runs that converted (tt), +0.30 V gave a residue of +0.339 V and -0.30 V gave -0.280 V, so the shift was about 0.26 V and 0.32 V in X and Z mode against 0.5 V, with an offset of about 30 mV. The block bench of the shift source alone gives 256 mV per side at tt. The cause is not found yet. The OTA inputs moved by up to 0.25 V during the window, far from a virtual ground.
+
+**The shift settles over about seven conversions after init.** In the start-up run at tt (+0.30 V held) the residue went +0.300, +0.294, +0.163, -0.037, -0.119, -0.009, +0.044, +0.050, +0.051 V over conversions 1 to 9 and then held to 1 mV. The residue bench's trim search reads conversions 1 and 2 after init, so it saw the unsettled shift and chose codes 31 and 31, and the trimmed error at tt was 284 mV. Settled at mid code the same run gave 0.6 mV in Y mode and 48.8 mV in X and Z mode, a shift 9.7 % high (the bias block's source currents are 7 % high), which the trim covers. The slow node is not identified yet. The trim search and the supply bench both need the stage settled before they measure (CI sign-off run, residue and startup benches).
+
+**Output common mode 26 mV below vcm.** The CMFB and the OTA's internal error amplifier leave the output common mode about 26 mV below vcm at tt, just outside the start-up row's 25 mV bound, so the start-up count never closes in the 12 simulated conversions (startup bench, tt).
+
+**The startup script expected a sampling instant in the init conversion.** Since φ1e stays off during init, conversion 0 has none, and the script stopped. It now starts at conversion 1 and counts the init conversion as one.
 
 ## MDAC core
 
