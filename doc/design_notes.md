@@ -44,6 +44,10 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **A cmc capacitor helped one corner and broke another.** 150 fF from cmc to vss raised the common-mode margin and made ss_m40 clean in core_step, but lost the sense-capacitor charge whenever the OTA left regulation and collapsed tt every second conversion. It was removed.
 
+## Planted faults
+
+**A comparator fault that the bench could not judge.** The first planted circuit fault built the comparator's ratio on the wrong input, which moves the threshold to -125 mV. The comparator bench's ramp formula then read the same threshold in all ten samples at tt, which signoff refuses as a measurement that shows no mismatch, so the fault gave an error rather than a failed row. It was replaced by Miller capacitors drawn at a 6 µm square instead of 20 µm, which takes the amplification-phase margin to 16.7° at tt (ota_loop).
+
 ## Measurement scripts
 
 **Flicker noise integrated on a coarse grid.** The first window integral of the shift-source noise started its linear grid at 0 Hz with 160 kHz steps and took the 1 Hz density for the whole first step, which gave 6.3 mV instead of about 0.25 mV. The flicker region is now integrated on a log grid, and a test with a 1/f density of known integral (K T² (ln(1/(πT)) + 3/2 - γ - ln 2)) guards it. The noise estimate integrates from 1 kHz.
