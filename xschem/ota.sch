@@ -42,7 +42,7 @@ C {lab_pin.sym} 20 610 0 1 {name=l17 lab=sp}
 C {lab_pin.sym} -20 640 0 0 {name=l18 lab=inp}
 C {lab_pin.sym} 20 670 0 1 {name=l19 lab=tail}
 C {lab_pin.sym} 20 640 0 1 {name=l20 lab=vss}
-T {pair: L 0.5u, VGS under 0.5 V at ss_m40} 60 630 0 0 0.2 0.2 {}
+T {pair: L 0.5u, W 28u keeps VGS low for phi2 input common-mode headroom} 60 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 800 0 0 {name=M2 l=0.5u w=28u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 770 0 1 {name=l21 lab=sn}
 C {lab_pin.sym} -20 800 0 0 {name=l22 lab=inn}
