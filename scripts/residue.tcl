@@ -18,6 +18,7 @@ set corner_vddd $env(SIGNOFF_VDDD)
 set shift 0.5
 set step 0.01
 set nine {0.50 -0.50 0.0 0.30 -0.30 0.20 -0.20 0.05 -0.05}
+set settle 0.5e-3
 
 # Print one conversion table
 proc report {label results} {
@@ -49,11 +50,15 @@ proc wrong_decisions {results} {
 }
 
 if {[catch {
-    # Measure the shift at mid code at 27 C and 1.2 V
-    set trim_inputs {0.0 0.30 -0.30}
+    # Measure the shift at mid code at 27 C and 1.2 V, after one unmeasured
+    # conversion in each of X and Z mode
+    set trim_inputs {0.0 0.30 -0.30 0.30 -0.30}
     set base [dict create root $root temp 27 vdd 1.2 vddd 1.2 codes {16 16} later {16 16} switch -1 inputs $trim_inputs]
     stage::write_deck $folder/trim_search.sp $base
     set search [stage::conversion_errors [stage::run_deck $folder/trim_search.sp] $trim_inputs 1.2]
+    report warm-up [lrange $search 0 1]
+    stage::require_settled $search 2 $settle
+    set search [lrange $search 2 3]
     report search $search
     set error_x [dict get [lindex $search 0] error]
     set error_z [dict get [lindex $search 1] error]
@@ -67,18 +72,24 @@ if {[catch {
     if {!$at_trim_point} {
         stage::write_deck $folder/trim_check.sp $base
         set check [stage::conversion_errors [stage::run_deck $folder/trim_check.sp] $trim_inputs 1.2]
+        stage::require_settled $check 2 $settle
+        set check [lrange $check 2 3]
         report check $check
     }
 
-    # Run the nine inputs trimmed at the corner, then at mid code. A mismatch
-    # sample skips the untrimmed half, which only the nominal run is judged on.
+    # Run the nine inputs trimmed at the corner, then at mid code, after the
+    # first two of them unmeasured. A mismatch sample skips the untrimmed
+    # half, which only the nominal run is judged on.
     set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
-    set inputs [expr {$sampled ? [concat 0.0 $nine] : [concat 0.0 $nine $nine]}]
-    set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch [expr {$sampled ? -1 : 10}] inputs $inputs]
+    set warm [lrange $nine 0 1]
+    set inputs [expr {$sampled ? [concat 0.0 $warm $nine] : [concat 0.0 $warm $nine $nine]}]
+    set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch [expr {$sampled ? -1 : 12}] inputs $inputs]
     stage::write_deck $folder/corner.sp $corner
     set results [stage::conversion_errors [stage::run_deck $folder/corner.sp] $inputs $corner_vddd]
-    set trimmed [lrange $results 0 8]
-    set untrimmed [lrange $results 9 17]
+    report warm-up [lrange $results 0 1]
+    stage::require_settled $results 2 $settle
+    set trimmed [lrange $results 2 10]
+    set untrimmed [lrange $results 11 19]
     report trimmed $trimmed
     if {!$sampled} {
         report untrimmed $untrimmed

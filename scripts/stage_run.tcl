@@ -53,9 +53,12 @@ proc stage::input_pwl {inputs} {
 # Write one whole-stage deck
 # settings: dict with temp, vdd, vddd (empty to keep the corner's), codes
 # {p n}, later {p n}, switch (conversion index where later codes start, set
-# in its tracking phase after the last window), inputs
+# in its tracking phase after the last window), inputs, and optionally tone
+# (peak volts on vdda) with tone_from (the conversion that it starts in)
 proc stage::write_deck {path settings} {
     variable period
+    variable frame
+    variable first_edge
     set root [dict get $settings root]
     set inputs [dict get $settings inputs]
     set count [llength $inputs]
@@ -100,6 +103,10 @@ proc stage::write_deck {path settings} {
             lappend lines ".param tn$side$index=$bit"
         }
     }
+    if {[dict exists $settings tone]} {
+        set start [expr {$first_edge + [dict get $settings tone_from] * $frame}]
+        lappend lines ".param tone=[dict get $settings tone] tone_start=[format %.6e $start]"
+    }
     lappend lines "vvid vid 0 [input_pwl $inputs]"
     lappend lines ".tran 100p [format %.6e $stop] uic"
     lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=8"
@@ -110,25 +117,53 @@ proc stage::write_deck {path settings} {
     close $handle
 }
 
-# Run a deck in ngspice and return its waveforms; fail on any error
-proc stage::run_deck {path} {
-    set log [file rootname $path].log
-    puts "running [file tail $path]"
-    set start [clock milliseconds]
-    if {[catch {exec ngspice -b $path >& $log} message]} {
-        error "ngspice failed on $path: $message (see $log)"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    foreach pattern {{(?im)^\s*error\b.*$} {(?i)timestep too small.*} {(?i)simulation interrupted.*}
-            {(?i)cannot open shared library.*} {(?i)failed to load.*} {(?im)^\s*warning: model issue.*$}} {
+# Fail on an error line of an ngspice log
+proc stage::check_log {text what log} {
+    foreach pattern {{(?in)^[ \t]*error\y.*$} {(?i)timestep too small.*} {(?i)simulation interrupted.*}
+            {(?i)cannot open shared library.*} {(?i)failed to load.*} {(?in)^[ \t]*warning: model issue.*$}} {
         if {[regexp $pattern $text found]} {
-            error "ngspice on [file tail $path]: [string trim $found] (see $log)"
+            error "$what: [string trim $found] (see $log)"
         }
     }
-    puts [format "done %s in %.1f s" [file tail $path] [expr {([clock milliseconds] - $start) / 1000.0}]]
-    return [read_wrdata [file rootname $path].dat]
+}
+
+# Run decks side by side in ngspice and return their waveforms in order;
+# fail on any error
+proc stage::run_decks {paths} {
+    set start [clock milliseconds]
+    set runs {}
+    foreach path $paths {
+        set log [file rootname $path].log
+        puts "running [file tail $path]"
+        lappend runs [open [list | ngspice -b $path 2>@1] r] $path $log
+    }
+    set failures {}
+    foreach {channel path log} $runs {
+        set handle [open $log w]
+        puts -nonewline $handle [read $channel]
+        close $handle
+        if {[catch {close $channel} message]} {
+            lappend failures "ngspice failed on $path: $message (see $log)"
+        }
+    }
+    if {[llength $failures] > 0} {
+        error [join $failures "; "]
+    }
+    set results {}
+    foreach {channel path log} $runs {
+        set handle [open $log r]
+        set text [read $handle]
+        close $handle
+        check_log $text "ngspice on [file tail $path]" $log
+        lappend results [read_wrdata [file rootname $path].dat]
+    }
+    puts [format "done %s in %.1f s" [join [lmap path $paths {file tail $path}] ", "] [expr {([clock milliseconds] - $start) / 1000.0}]]
+    return $results
+}
+
+# Run one deck
+proc stage::run_deck {path} {
+    return [lindex [run_decks [list $path]] 0]
 }
 
 # The measured conversion whose sampling instant is that of conversion k
@@ -158,4 +193,37 @@ proc stage::conversion_errors {data inputs logic_high} {
             residue $residue error $error settling $settling]
     }
     return $results
+}
+
+# Fail unless the warm-up conversions have settled
+# The first count results are warm-ups, and the next count repeat their
+# inputs. Each pair must agree within tolerance (volts).
+proc stage::require_settled {results count tolerance} {
+    if {[llength $results] < 2 * $count} {
+        error "[llength $results] conversions, too few to check $count warm-ups"
+    }
+    for {set k 0} {$k < $count} {incr k} {
+        set warm [lindex $results $k]
+        set again [lindex $results [expr {$k + $count}]]
+        if {[dict get $warm input] != [dict get $again input]} {
+            error "conversions [expr {$k + 1}] and [expr {$k + $count + 1}] have different inputs"
+        }
+        set drift [expr {[dict get $again residue] - [dict get $warm residue]}]
+        if {abs($drift) > $tolerance} {
+            error [format "not settled: the residue of %+.3f V moved by %+.3f mV from conversion %d to %d" \
+                [dict get $warm input] [expr {1e3 * $drift}] [expr {$k + 1}] [expr {$k + $count + 1}]]
+        }
+    }
+}
+
+# Amplitude of a tone in the per-conversion difference of two records
+proc stage::difference_amplitude {with without bin} {
+    if {[llength $with] != [llength $without]} {
+        error "records of [llength $with] and [llength $without] conversions"
+    }
+    set difference {}
+    foreach a $with b $without {
+        lappend difference [expr {$a - $b}]
+    }
+    return [bin_amplitude $difference $bin]
 }

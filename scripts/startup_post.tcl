@@ -40,7 +40,8 @@ if {[catch {
         set entry [stage::conversion $found $k]
         lappend residues [lindex $entry 1]
         lappend common [lindex $modes [lsearch -exact $found $entry]]
-        puts [format "startup: conversion %2d residue %+8.4f V common mode %.4f V" $k [lindex $residues end] [lindex $common end]]
+        puts [format "startup: conversion %2d residue %+8.4f V common mode %.4f V (%+.1f mV from vcm)" \
+            $k [lindex $residues end] [lindex $common end] [expr {1e3 * ([lindex $common end] - $target)}]]
     }
     set count [expr {[settled_count $residues $common $target] + 1}]
 } message]} {

@@ -212,3 +212,54 @@ check startup_count_common_mode_late {
     near [settled_count $residues $modes 0.70] 4 0
     near [settled_count {0.1 0.1 0.2 0.1} {0.7 0.7 0.7 0.7} 0.70] 4 0
 }
+
+# Conversion results as conversion_errors returns them
+proc results_of {inputs residues} {
+    set results {}
+    foreach input $inputs residue $residues {
+        lappend results [dict create input $input decision 0 expected 0 residue $residue error 0.0 settling 0.0]
+    }
+    return $results
+}
+
+check settled_record_passes {
+    stage::require_settled [results_of {0.3 -0.3 0.3 -0.3 0.0} {0.1003 -0.1 0.1 -0.1004 0.0}] 2 0.5e-3
+}
+
+check unsettled_record_fails {
+    # the X conversion still moves by 0.8 mV, the Z one is settled
+    fails {stage::require_settled [results_of {0.3 -0.3 0.3 -0.3} {0.1008 -0.1 0.1 -0.1}] 2 0.5e-3} "not settled*"
+    fails {stage::require_settled [results_of {0.3 -0.3 0.3 -0.3} {0.1 -0.1 0.1 -0.1008}] 2 0.5e-3} "not settled*"
+}
+
+check settled_needs_repeated_inputs {
+    fails {stage::require_settled [results_of {0.3 -0.3 -0.3 0.3} {0.1 -0.1 -0.1 0.1}] 2 0.5e-3} "*different inputs*"
+    fails {stage::require_settled [results_of {0.3 -0.3 0.3} {0.1 -0.1 0.1}] 2 0.5e-3} "*too few*"
+}
+
+check tone_on_drifting_record {
+    # both records drift by 30 mV over the record, one carries 1 mV at bin 1
+    set with {}
+    set without {}
+    for {set n 0} {$n < 20} {incr n} {
+        set drift [expr {0.1 + 0.03 * exp(-$n / 4.0)}]
+        lappend without $drift
+        lappend with [expr {$drift + 1e-3 * sin(2 * acos(-1) * $n / 20.0 + 1.1)}]
+    }
+    near [stage::difference_amplitude $with $without 1] 1e-3 1e-9
+    near [stage::difference_amplitude $without $with 1] 1e-3 1e-9
+    # the drift alone would read as a tone
+    if {[stage::bin_amplitude $with 1] < 2e-3} {
+        error "drift hides in the plain bin"
+    }
+}
+
+check tone_records_of_unequal_length_fail {
+    fails {stage::difference_amplitude {1 2 3 4} {1 2 3} 1} "records of*"
+}
+
+check log_error_line_fails {
+    fails {stage::check_log "Circuit: x\n\nError: no such vector zz\n" run log} "run: Error: no such vector zz*"
+    fails {stage::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-9" run log} "*Timestep too small*"
+    stage::check_log "Circuit: x\nNo errors found\nreference value :  1.0\n" run log
+}

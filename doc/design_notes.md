@@ -24,6 +24,10 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Output common mode 26 mV below vcm.** The CMFB and the OTA's internal error amplifier leave the output common mode about 26 mV below vcm at tt, just outside the start-up row's 25 mV bound, so the start-up count never closes in the 12 simulated conversions (startup bench, tt).
 
+**Benches read conversions that had not settled.** The trim search read conversions 1 and 2 after init, the trimmed nine inputs were conversions 1 to 9 and the supply record started at conversion 2, all inside the start-up transient, so the 284 mV, 495 mV and 497 mV residue figures and the 12 mV to 46 mV spur figures were start-up artefacts. Every whole-stage run now converts two unmeasured conversions first (X and Z mode), repeats their inputs as its first measured conversions, and stops with "not settled" when a pair differs by more than 0.5 mV. The supply spur is taken from the per-conversion difference between a run with the tone and the same run without it, so a drift that both share drops out. The power deck averages conversions 3 to 10.
+
+**The run script never saw an ngspice error line.** Its pattern for error lines used `\b`, which in a Tcl regular expression is a backspace, not a word boundary, so "Error: no such vector" went through and only a missing waveform file stopped the run. The pattern now uses `\y`, and a test holds an error line that must fail.
+
 **The startup script expected a sampling instant in the init conversion.** Since φ1e stays off during init, conversion 0 has none, and the script stopped. It now starts at conversion 1 and counts the init conversion as one.
 
 ## MDAC core
