@@ -30,7 +30,7 @@ C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vdda}
 T {sets source VSD near 0.25 V} 1240 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 0 0 0 {name=MNB w=0.72u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 -30 0 1 {name=l17 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {24 % of the N source: 2.4 uA} 1640 -60 0 0 0.2 0.2 {}
@@ -217,113 +217,107 @@ C {lab_pin.sym} 2380 1200 0 0 {name=l154 sig_type=std_logic lab=shd_n}
 C {lab_pin.sym} 2420 1170 0 1 {name=l155 sig_type=std_logic lab=pcd}
 C {lab_pin.sym} 2420 1200 0 1 {name=l156 sig_type=std_logic lab=vdda}
 T {copy of MSXP} 2440 1140 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1200 0 0 {name=MNCR w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 1170 0 1 {name=l157 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 2780 1200 0 0 {name=l158 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 2820 1230 0 1 {name=l159 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 2820 1200 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {copy of MNC} 2840 1140 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1500 0 0 {name=MNR0 w=2.52u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 1470 0 1 {name=l161 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} -20 1500 0 0 {name=l162 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 20 1470 0 1 {name=l161 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} -20 1500 0 0 {name=l162 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 1530 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {84 % piece} 40 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR1 w=0.48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 1470 0 1 {name=l165 sig_type=std_logic lab=vgn}
-C {lab_pin.sym} 380 1500 0 0 {name=l166 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 420 1470 0 1 {name=l165 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 380 1500 0 0 {name=l166 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 420 1530 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1500 0 1 {name=l168 sig_type=std_logic lab=vss}
 T {16 % piece: code 16 = reference} 440 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNF w=2.52u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l169 sig_type=std_logic lab=nsum}
-C {lab_pin.sym} 780 1500 0 0 {name=l170 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 780 1500 0 0 {name=l170 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 820 1530 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1500 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {84 %, Vov 0.28 V at 125 C} 840 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MN4 w=0.48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l173 sig_type=std_logic lab=nb4}
-C {lab_pin.sym} 1180 1500 0 0 {name=l174 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1180 1500 0 0 {name=l174 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1220 1530 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1500 0 1 {name=l176 sig_type=std_logic lab=vss}
 T {16 %} 1240 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MN3 w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l177 sig_type=std_logic lab=nb3}
-C {lab_pin.sym} 1580 1500 0 0 {name=l178 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1580 1500 0 0 {name=l178 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1620 1530 0 1 {name=l179 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 1500 0 1 {name=l180 sig_type=std_logic lab=vss}
 T {8 %, unit} 1640 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1500 0 0 {name=MN2A w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1470 0 1 {name=l181 sig_type=std_logic lab=nb2}
-C {lab_pin.sym} 1980 1500 0 0 {name=l182 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1980 1500 0 0 {name=l182 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2020 1530 0 1 {name=l183 sig_type=std_logic lab=nk2}
 C {lab_pin.sym} 2020 1500 0 1 {name=l184 sig_type=std_logic lab=vss}
 T {4 %: two units in series} 2040 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1500 0 0 {name=MN2B w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1470 0 1 {name=l185 sig_type=std_logic lab=nk2}
-C {lab_pin.sym} 2380 1500 0 0 {name=l186 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 2380 1500 0 0 {name=l186 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2420 1530 0 1 {name=l187 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2420 1500 0 1 {name=l188 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1500 0 0 {name=MN1A w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1470 0 1 {name=l189 sig_type=std_logic lab=nb1}
-C {lab_pin.sym} 2780 1500 0 0 {name=l190 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 2780 1500 0 0 {name=l190 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2820 1530 0 1 {name=l191 sig_type=std_logic lab=nk1a}
 C {lab_pin.sym} 2820 1500 0 1 {name=l192 sig_type=std_logic lab=vss}
 T {2 %: four units in series} 2840 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1800 0 0 {name=MN1B w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1770 0 1 {name=l193 sig_type=std_logic lab=nk1a}
-C {lab_pin.sym} -20 1800 0 0 {name=l194 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -20 1800 0 0 {name=l194 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 1830 0 1 {name=l195 sig_type=std_logic lab=nk1b}
 C {lab_pin.sym} 20 1800 0 1 {name=l196 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1800 0 0 {name=MN1C w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1770 0 1 {name=l197 sig_type=std_logic lab=nk1b}
-C {lab_pin.sym} 380 1800 0 0 {name=l198 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 380 1800 0 0 {name=l198 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 420 1830 0 1 {name=l199 sig_type=std_logic lab=nk1c}
 C {lab_pin.sym} 420 1800 0 1 {name=l200 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1800 0 0 {name=MN1D w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1770 0 1 {name=l201 sig_type=std_logic lab=nk1c}
-C {lab_pin.sym} 780 1800 0 0 {name=l202 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 780 1800 0 0 {name=l202 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 820 1830 0 1 {name=l203 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1800 0 1 {name=l204 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1800 0 0 {name=MN0A w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1770 0 1 {name=l205 sig_type=std_logic lab=nb0}
-C {lab_pin.sym} 1180 1800 0 0 {name=l206 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1180 1800 0 0 {name=l206 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1220 1830 0 1 {name=l207 sig_type=std_logic lab=nk01}
 C {lab_pin.sym} 1220 1800 0 1 {name=l208 sig_type=std_logic lab=vss}
 T {1 %: eight units in series} 1240 1740 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1800 0 0 {name=MN0B w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1770 0 1 {name=l209 sig_type=std_logic lab=nk01}
-C {lab_pin.sym} 1580 1800 0 0 {name=l210 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1580 1800 0 0 {name=l210 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1620 1830 0 1 {name=l211 sig_type=std_logic lab=nk02}
 C {lab_pin.sym} 1620 1800 0 1 {name=l212 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1800 0 0 {name=MN0C w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 1770 0 1 {name=l213 sig_type=std_logic lab=nk02}
-C {lab_pin.sym} 1980 1800 0 0 {name=l214 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1980 1800 0 0 {name=l214 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2020 1830 0 1 {name=l215 sig_type=std_logic lab=nk03}
 C {lab_pin.sym} 2020 1800 0 1 {name=l216 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1800 0 0 {name=MN0D w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 1770 0 1 {name=l217 sig_type=std_logic lab=nk03}
-C {lab_pin.sym} 2380 1800 0 0 {name=l218 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 2380 1800 0 0 {name=l218 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2420 1830 0 1 {name=l219 sig_type=std_logic lab=nk04}
 C {lab_pin.sym} 2420 1800 0 1 {name=l220 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1800 0 0 {name=MN0E w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 1770 0 1 {name=l221 sig_type=std_logic lab=nk04}
-C {lab_pin.sym} 2780 1800 0 0 {name=l222 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 2780 1800 0 0 {name=l222 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 2820 1830 0 1 {name=l223 sig_type=std_logic lab=nk05}
 C {lab_pin.sym} 2820 1800 0 1 {name=l224 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 2100 0 0 {name=MN0F w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 2070 0 1 {name=l225 sig_type=std_logic lab=nk05}
-C {lab_pin.sym} -20 2100 0 0 {name=l226 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} -20 2100 0 0 {name=l226 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 2130 0 1 {name=l227 sig_type=std_logic lab=nk06}
 C {lab_pin.sym} 20 2100 0 1 {name=l228 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 2100 0 0 {name=MN0G w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 2070 0 1 {name=l229 sig_type=std_logic lab=nk06}
-C {lab_pin.sym} 380 2100 0 0 {name=l230 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 380 2100 0 0 {name=l230 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 420 2130 0 1 {name=l231 sig_type=std_logic lab=nk07}
 C {lab_pin.sym} 420 2100 0 1 {name=l232 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 2100 0 0 {name=MN0H w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 2070 0 1 {name=l233 sig_type=std_logic lab=nk07}
-C {lab_pin.sym} 780 2100 0 0 {name=l234 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 780 2100 0 0 {name=l234 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 820 2130 0 1 {name=l235 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 2100 0 1 {name=l236 sig_type=std_logic lab=vss}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2100 0 0 {name=MNS0 w=0.5u l=0.13u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
@@ -380,10 +374,10 @@ C {lab_pin.sym} 1620 2370 0 1 {name=l275 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1620 2400 0 1 {name=l276 sig_type=std_logic lab=vdda}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2000 2400 0 0 {name=MNC w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 2370 0 1 {name=l277 sig_type=std_logic lab=ncd}
-C {lab_pin.sym} 1980 2400 0 0 {name=l278 sig_type=std_logic lab=ibn}
+C {lab_pin.sym} 1980 2400 0 0 {name=l278 sig_type=std_logic lab=vcn}
 C {lab_pin.sym} 2020 2430 0 1 {name=l279 sig_type=std_logic lab=nsum}
 C {lab_pin.sym} 2020 2400 0 1 {name=l280 sig_type=std_logic lab=vss}
-T {16u/1u: low VGS keeps the ibn pin low} 2040 2340 0 0 0.2 0.2 {}
+T {16u/1u: low VGS, room for the switch at 0.62 V} 2040 2340 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2400 2400 0 0 {name=MSXN w=4u l=0.2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 2370 0 1 {name=l281 sig_type=std_logic lab=inn}
 C {lab_pin.sym} 2380 2400 0 0 {name=l282 sig_type=std_logic lab=shx}
@@ -408,16 +402,34 @@ C {lab_pin.sym} 400 2730 0 1 {name=l294 sig_type=std_logic lab=vdda}
 T {1 pF to vdda} 440 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 800 2700 0 0 {name=CCP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 800 2670 0 1 {name=l295 sig_type=std_logic lab=vcp}
-C {lab_pin.sym} 800 2730 0 1 {name=l296 sig_type=std_logic lab=vdda}
-T {1 pF to vdda} 840 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 800 2730 0 1 {name=l296 sig_type=std_logic lab=vss}
+T {1 pF to vss: cascodes on at power-up} 840 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 2700 0 0 {name=CGN w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1200 2670 0 1 {name=l297 sig_type=std_logic lab=vgn}
+C {lab_pin.sym} 1200 2670 0 1 {name=l297 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1200 2730 0 1 {name=l298 sig_type=std_logic lab=vss}
 T {1 pF to vss} 1240 2640 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 2700 0 0 {name=CCN w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 1600 2670 0 1 {name=l299 sig_type=std_logic lab=ibn}
-C {lab_pin.sym} 1600 2730 0 1 {name=l300 sig_type=std_logic lab=vss}
-T {1 pF to vss} 1640 2640 0 0 0.2 0.2 {}
+C {lab_pin.sym} 1600 2670 0 1 {name=l299 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 1600 2730 0 1 {name=l300 sig_type=std_logic lab=vdda}
+T {1 pF to vdda: cascodes on at power-up} 1640 2640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 2900 0 0 {name=MPN w=8u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 2930 0 1 {name=l302 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 380 2900 0 0 {name=l303 sig_type=std_logic lab=ibp}
+C {lab_pin.sym} 420 2870 0 1 {name=l304 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 420 2900 0 1 {name=l305 sig_type=std_logic lab=vdda}
+T {copy of MPR: 10 uA, vcn settles in one conversion} 440 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 2900 0 0 {name=MNCB w=16u l=1u ng=4 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 2870 0 1 {name=l306 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 780 2900 0 0 {name=l307 sig_type=std_logic lab=vcn}
+C {lab_pin.sym} 820 2930 0 1 {name=l308 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 820 2900 0 1 {name=l309 sig_type=std_logic lab=vss}
+T {copy of MNC} 840 2840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 2900 0 0 {name=MNRB w=3u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 1220 2870 0 1 {name=l310 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 1180 2900 0 0 {name=l311 sig_type=std_logic lab=yb}
+C {lab_pin.sym} 1220 2930 0 1 {name=l312 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 1220 2900 0 1 {name=l313 sig_type=std_logic lab=vss}
+T {copy of MNR0 and MNR1: MNF VDS = VGS} 1240 2840 0 0 0.2 0.2 {}
 C {iopin.sym} -200 3100 0 0 {name=p1 lab=inp}
 C {iopin.sym} -200 3140 0 0 {name=p2 lab=inn}
 C {iopin.sym} -200 3180 0 0 {name=p3 lab=dump}
