@@ -4,26 +4,26 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=ibias}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 0 0 0 {name=MN0 w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 -30 0 1 {name=l1 sig_type=std_logic lab=n0}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 30 0 1 {name=l3 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vss}
-T {L 2u: small gate, fast start} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=pgate}
+T {2u/2u: VGS leaves the cascode 0.1 V at ff_125} 40 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 0 0 0 {name=MN1 w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 -30 0 1 {name=l5 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 30 0 1 {name=l7 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vss}
 T {2x MN0: fast pgate line} 440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2 w=4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=ib_srcp}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 0 0 0 {name=MN2 w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 -30 0 1 {name=l9 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 30 0 1 {name=l11 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 0 0 1 {name=l12 sig_type=std_logic lab=vss}
 T {copy of MN0} 840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 0 0 0 {name=MP0 w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1220 30 0 1 {name=l13 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 1180 0 0 0 {name=l14 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1220 -30 0 1 {name=l15 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1220 0 0 1 {name=l16 sig_type=std_logic lab=vdda}
@@ -47,11 +47,11 @@ C {lab_pin.sym} 2420 -30 0 1 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 sig_type=std_logic lab=vdda}
 T {copy of MP1} 2440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP4 w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 30 0 1 {name=l29 sig_type=std_logic lab=ib_srcn}
+C {lab_pin.sym} 2820 30 0 1 {name=l29 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 sig_type=std_logic lab=vdda}
-T {copy of MP1} 2840 -60 0 0 0.2 0.2 {}
+T {copy of MP1, cascoded} 2840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP5 w=12u l=2u ng=3 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l33 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=pgate}
@@ -76,7 +76,7 @@ C {lab_pin.sym} 1180 300 0 0 {name=l46 sig_type=std_logic lab=ga}
 C {lab_pin.sym} 1220 330 0 1 {name=l47 sig_type=std_logic lab=vcbref}
 C {lab_pin.sym} 1220 300 0 1 {name=l48 sig_type=std_logic lab=vss}
 T {replica of M1A} 1240 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1600 300 0 0 {name=RA w=0.5u l=654u b=0 m=1 model=rsil body=vss spiceprefix=X}
+C {sg13g2_pr/rsil.sym} 1600 300 0 0 {name=RA w=0.5u l=860u b=0 m=1 model=rsil body=vss spiceprefix=X}
 C {lab_pin.sym} 1600 270 0 1 {name=l49 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 1600 330 0 1 {name=l50 sig_type=std_logic lab=vcbref}
 T {rsil: vcm above vcb} 1640 240 0 0 0.2 0.2 {}
@@ -86,7 +86,7 @@ C {lab_pin.sym} 1980 300 0 0 {name=l52 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2020 270 0 1 {name=l53 sig_type=std_logic lab=vcmref}
 C {lab_pin.sym} 2020 300 0 1 {name=l54 sig_type=std_logic lab=vdda}
 T {replica of M1B} 2040 240 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MSP w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 300 0 0 {name=MSP w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2420 270 0 1 {name=l55 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 2380 300 0 0 {name=l56 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2420 330 0 1 {name=l57 sig_type=std_logic lab=vss}
@@ -110,7 +110,7 @@ C {lab_pin.sym} 380 600 0 0 {name=l68 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 420 570 0 1 {name=l69 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 420 600 0 1 {name=l70 sig_type=std_logic lab=vdda}
 T {40u/0.13u: VSG < 0.5 V at ss_m40} 440 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MSA w=8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 600 0 0 {name=MSA w=4u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 570 0 1 {name=l71 sig_type=std_logic lab=vcb}
 C {lab_pin.sym} 780 600 0 0 {name=l72 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 820 630 0 1 {name=l73 sig_type=std_logic lab=vss}
@@ -128,7 +128,7 @@ C {lab_pin.sym} 1580 600 0 0 {name=l80 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1620 570 0 1 {name=l81 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 1620 600 0 1 {name=l82 sig_type=std_logic lab=vdda}
 T {6u/1u: keeps xb below vcm_b at ff_125} 1640 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSB w=12u l=2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 600 0 0 {name=MSB w=6u l=2u ng=3 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2020 570 0 1 {name=l83 sig_type=std_logic lab=xb}
 C {lab_pin.sym} 1980 600 0 0 {name=l84 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2020 630 0 1 {name=l85 sig_type=std_logic lab=vss}
@@ -166,6 +166,80 @@ C {sg13g2_pr/cap_cmim.sym} 2000 900 0 0 {name=CCMB w=63u l=63u m=1 model=cap_cmi
 C {lab_pin.sym} 2000 870 0 1 {name=l101 sig_type=std_logic lab=vcm_b}
 C {lab_pin.sym} 2000 930 0 1 {name=l102 sig_type=std_logic lab=vss}
 T {6 pF: C2 sampling charge} 2040 840 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1000 0 0 {name=MN0C w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 970 0 1 {name=l104 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} -20 1000 0 0 {name=l105 sig_type=std_logic lab=vcnb}
+C {lab_pin.sym} 20 1030 0 1 {name=l106 sig_type=std_logic lab=n0}
+C {lab_pin.sym} 20 1000 0 1 {name=l107 sig_type=std_logic lab=vss}
+T {cascode of the reference} 40 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MN1C w=16u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 970 0 1 {name=l108 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 380 1000 0 0 {name=l109 sig_type=std_logic lab=vcnb}
+C {lab_pin.sym} 420 1030 0 1 {name=l110 sig_type=std_logic lab=n1}
+C {lab_pin.sym} 420 1000 0 1 {name=l111 sig_type=std_logic lab=vss}
+T {holds MN1 VDS to MN0 VDS} 440 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MN2C w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 970 0 1 {name=l112 sig_type=std_logic lab=ib_srcp}
+C {lab_pin.sym} 780 1000 0 0 {name=l113 sig_type=std_logic lab=vcnb}
+C {lab_pin.sym} 820 1030 0 1 {name=l114 sig_type=std_logic lab=n2}
+C {lab_pin.sym} 820 1000 0 1 {name=l115 sig_type=std_logic lab=vss}
+T {holds MN2 VDS to MN0 VDS} 840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MP0C w=16u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1220 1030 0 1 {name=l116 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 1180 1000 0 0 {name=l117 sig_type=std_logic lab=vcpb}
+C {lab_pin.sym} 1220 970 0 1 {name=l118 sig_type=std_logic lab=p0}
+C {lab_pin.sym} 1220 1000 0 1 {name=l119 sig_type=std_logic lab=vdda}
+T {cascode of the PMOS diode} 1240 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MP4C w=8u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 1620 1030 0 1 {name=l120 sig_type=std_logic lab=ib_srcn}
+C {lab_pin.sym} 1580 1000 0 0 {name=l121 sig_type=std_logic lab=vcpb}
+C {lab_pin.sym} 1620 970 0 1 {name=l122 sig_type=std_logic lab=p4}
+C {lab_pin.sym} 1620 1000 0 1 {name=l123 sig_type=std_logic lab=vdda}
+T {holds MP4 VSD to MP0 VSD} 1640 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MP7 w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 1030 0 1 {name=l124 sig_type=std_logic lab=vcnb}
+C {lab_pin.sym} 1980 1000 0 0 {name=l125 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 2020 970 0 1 {name=l126 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 2020 1000 0 1 {name=l127 sig_type=std_logic lab=vdda}
+T {10 uA: vcnb settles in one conversion} 2040 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1000 0 0 {name=MNCB w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 970 0 1 {name=l128 sig_type=std_logic lab=vcnb}
+C {lab_pin.sym} 2380 1000 0 0 {name=l129 sig_type=std_logic lab=vcnb}
+C {lab_pin.sym} 2420 1030 0 1 {name=l130 sig_type=std_logic lab=xcb}
+C {lab_pin.sym} 2420 1000 0 1 {name=l131 sig_type=std_logic lab=vss}
+T {density of MN0C} 2440 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MNBB w=10u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 970 0 1 {name=l132 sig_type=std_logic lab=xcb}
+C {lab_pin.sym} 2780 1000 0 0 {name=l133 sig_type=std_logic lab=xcb}
+C {lab_pin.sym} 2820 1030 0 1 {name=l134 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2820 1000 0 1 {name=l135 sig_type=std_logic lab=vss}
+T {MN0 density / 5: sets MN0 VDS} 2840 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNCP w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1270 0 1 {name=l136 sig_type=std_logic lab=vcpb}
+C {lab_pin.sym} -20 1300 0 0 {name=l137 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 1330 0 1 {name=l138 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 20 1300 0 1 {name=l139 sig_type=std_logic lab=vss}
+T {quarter of MN0: 2.5 uA} 40 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 1300 0 0 {name=MPCB w=2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 420 1330 0 1 {name=l140 sig_type=std_logic lab=vcpb}
+C {lab_pin.sym} 380 1300 0 0 {name=l141 sig_type=std_logic lab=vcpb}
+C {lab_pin.sym} 420 1270 0 1 {name=l142 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} 420 1300 0 1 {name=l143 sig_type=std_logic lab=vdda}
+T {density of MP0C} 440 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 1300 0 0 {name=MPBB w=16u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 820 1330 0 1 {name=l144 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} 780 1300 0 0 {name=l145 sig_type=std_logic lab=xcp}
+C {lab_pin.sym} 820 1270 0 1 {name=l146 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} 820 1300 0 1 {name=l147 sig_type=std_logic lab=vdda}
+T {MP0 density / 8: sets MP0 VSD} 840 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1300 0 0 {name=CNB w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 1270 0 1 {name=l148 sig_type=std_logic lab=vcnb}
+C {lab_pin.sym} 1200 1330 0 1 {name=l149 sig_type=std_logic lab=vdda}
+T {1 pF to vdda: cascodes on at power-up} 1240 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1300 0 0 {name=CPB w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 1270 0 1 {name=l150 sig_type=std_logic lab=vcpb}
+C {lab_pin.sym} 1600 1330 0 1 {name=l151 sig_type=std_logic lab=vss}
+T {1 pF to vss: cascodes on at power-up} 1640 1240 0 0 0.2 0.2 {}
 C {ipin.sym} -200 1300 0 0 {name=p1 lab=ibias}
 C {opin.sym} -200 1340 0 0 {name=p2 lab=vcm}
 C {opin.sym} -200 1380 0 0 {name=p3 lab=vcm_b}
