@@ -142,18 +142,10 @@ C {sg13g2_pr/cap_cmim.sym} 2800 600 0 0 {name=CN w=26u l=26u m=1 model=cap_cmim 
 C {lab_pin.sym} 2800 570 0 1 {name=l89 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 2800 630 0 1 {name=l90 sig_type=std_logic lab=vss}
 T {1 pF gate line} 2840 540 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 900 0 0 {name=CNU w=18u l=18u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 0 870 0 1 {name=l91 sig_type=std_logic lab=ibias}
-C {lab_pin.sym} 0 930 0 1 {name=l92 sig_type=std_logic lab=vdda}
-T {0.5 pF: presets ibias at power-up} 40 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 900 0 0 {name=CP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 400 870 0 1 {name=l93 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 400 930 0 1 {name=l94 sig_type=std_logic lab=vdda}
 T {1 pF gate line} 440 840 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 800 900 0 0 {name=CPD w=34u l=34u m=1 model=cap_cmim spiceprefix=X}
-C {lab_pin.sym} 800 870 0 1 {name=l95 sig_type=std_logic lab=pgate}
-C {lab_pin.sym} 800 930 0 1 {name=l96 sig_type=std_logic lab=vss}
-T {1.7 pF: presets pgate at power-up} 840 840 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 900 0 0 {name=CGP w=26u l=26u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 870 0 1 {name=l97 sig_type=std_logic lab=gp}
 C {lab_pin.sym} 1200 930 0 1 {name=l98 sig_type=std_logic lab=vss}
@@ -208,12 +200,12 @@ C {lab_pin.sym} 2380 1000 0 0 {name=l129 sig_type=std_logic lab=vcnb}
 C {lab_pin.sym} 2420 1030 0 1 {name=l130 sig_type=std_logic lab=xcb}
 C {lab_pin.sym} 2420 1000 0 1 {name=l131 sig_type=std_logic lab=vss}
 T {density of MN0C} 2440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MNBB w=10u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 1000 0 0 {name=MNBB w=5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 970 0 1 {name=l132 sig_type=std_logic lab=xcb}
 C {lab_pin.sym} 2780 1000 0 0 {name=l133 sig_type=std_logic lab=xcb}
 C {lab_pin.sym} 2820 1030 0 1 {name=l134 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 2820 1000 0 1 {name=l135 sig_type=std_logic lab=vss}
-T {MN0 density / 5: sets MN0 VDS} 2840 940 0 0 0.2 0.2 {}
+T {MN0 density / 2.5: MN0 VDS near 0.3 V} 2840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 1300 0 0 {name=MNCP w=0.5u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 1270 0 1 {name=l136 sig_type=std_logic lab=vcpb}
 C {lab_pin.sym} -20 1300 0 0 {name=l137 sig_type=std_logic lab=ibias}
@@ -240,6 +232,32 @@ C {sg13g2_pr/cap_cmim.sym} 1600 1300 0 0 {name=CPB w=26u l=26u m=1 model=cap_cmi
 C {lab_pin.sym} 1600 1270 0 1 {name=l150 sig_type=std_logic lab=vcpb}
 C {lab_pin.sym} 1600 1330 0 1 {name=l151 sig_type=std_logic lab=vss}
 T {1 pF to vss: cascodes on at power-up} 1640 1240 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 1600 0 0 {name=MKF w=1u l=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 20 1570 0 1 {name=l153 sig_type=std_logic lab=vdda}
+C {lab_pin.sym} -20 1600 0 0 {name=l154 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 20 1630 0 1 {name=l155 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 20 1600 0 1 {name=l156 sig_type=std_logic lab=vss}
+T {start-up: lifts ibias while ks is high} 40 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MKS w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 420 1570 0 1 {name=l157 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 380 1600 0 0 {name=l158 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 420 1630 0 1 {name=l159 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 420 1600 0 1 {name=l160 sig_type=std_logic lab=vss}
+T {copy of MN0: clears ks once ibias is up} 440 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MK1 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 820 1570 0 1 {name=l161 sig_type=std_logic lab=pgate}
+C {lab_pin.sym} 780 1600 0 0 {name=l162 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 820 1630 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1600 0 1 {name=l164 sig_type=std_logic lab=vss}
+T {start-up: pulls pgate down while ks is high} 840 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CKS w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1200 1570 0 1 {name=l165 sig_type=std_logic lab=ks}
+C {lab_pin.sym} 1200 1630 0 1 {name=l166 sig_type=std_logic lab=vdda}
+T {0.1 pF: ks follows the supply ramp} 1240 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CXA w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
+C {lab_pin.sym} 1600 1570 0 1 {name=l168 sig_type=std_logic lab=xa}
+C {lab_pin.sym} 1600 1630 0 1 {name=l169 sig_type=std_logic lab=vdda}
+T {0.1 pF: M2A off while pgate starts high} 1640 1540 0 0 0.2 0.2 {}
 C {ipin.sym} -200 1300 0 0 {name=p1 lab=ibias}
 C {opin.sym} -200 1340 0 0 {name=p2 lab=vcm}
 C {opin.sym} -200 1380 0 0 {name=p3 lab=vcm_b}
