@@ -29,6 +29,7 @@ let p_corner = -i(Vdda) * v(vdda)
 * trim point of the same process
 option temp=27
 alter Vdda dc=1.2
+alter Vddd dc=1.2
 op
 let i_trim = i(Vamp) + i(Vamn)
 if i_trim < 15u
