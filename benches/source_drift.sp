@@ -1,6 +1,6 @@
 Drift of the shift current from the trim point
 
-* supplies and reference current
+* apply supplies and reference current
 Vdda vdda 0 {vdd}
 Vddd vddd 0 {vddd}
 Vss vss 0 0
@@ -8,12 +8,12 @@ Ibias vdda ibias 10u
 
 Xbias ibias vcm vcm_b vcb ib_ota ib_cmph ib_cmpl ib_srcp ib_srcn vdda vss bias
 
-* consumer diodes on the other bias outputs
+* load the other bias outputs with diodes
 Xdota ib_ota ib_ota vss vss sg13_lv_nmos w=4u l=4u ng=1
 Xdcmph ib_cmph ib_cmph vss vss sg13_lv_nmos w=4u l=4u ng=1
 Xdcmpl ib_cmpl ib_cmpl vss vss sg13_lv_nmos w=4u l=4u ng=1
 
-* X mode held, code 16 and 16, outputs on a 0.67 V virtual ground
+* hold X mode at codes 16 and 16, outputs on a 0.67 V virtual ground
 Vvg vg 0 0.67
 Vamp inp vg 0
 Vamn vg inn 0
@@ -21,12 +21,12 @@ Xdut inp inn vcm_b vddd vss vss vddd vss vddd vss vss vss vss vddd vss vss vss v
 + ib_srcp ib_srcn vdda vss cmrs_source
 
 .control
-* the corner's own supply and temperature
+* solve at the corner's own supply and temperature
 op
 let i_corner = i(Vamp) + i(Vamn)
 let p_corner = -i(Vdda) * v(vdda)
 
-* trim point of the same process
+* return to the trim point of the same process
 option temp=27
 alter Vdda dc=1.2
 alter Vddd dc=1.2
@@ -37,7 +37,7 @@ if i_trim < 15u
   quit 1
 end
 
-* supply sensitivity and the tt supply ends, at 27 C
+* sweep the supply at 27 C for the sensitivity and the tt supply ends
 dc Vdda 1.14 1.26 0.01
 let isum = i(Vamp) + i(Vamn)
 let sens = 100 * (isum[7] - isum[5]) / (2 * isum[6])

@@ -1,6 +1,6 @@
 Shift source and bias from power-up
 
-* supplies from 0 V in 5 ns, reference current on from the start
+* ramp the supplies from 0 V in 5 ns, reference current on from the start
 Vdda vdda 0 PWL(0 0 5n {vdd})
 Vddd vddd 0 PWL(0 0 5n {vddd})
 Vss vss 0 0
@@ -8,12 +8,12 @@ Ibias vdda ibias 10u
 
 Xbias ibias vcm vcm_b vcb ib_ota ib_cmph ib_cmpl ib_srcp ib_srcn vdda vss bias
 
-* consumer diodes on the other bias outputs
+* load the other bias outputs with diodes
 Xdota ib_ota ib_ota vss vss sg13_lv_nmos w=4u l=4u ng=1
 Xdcmph ib_cmph ib_cmph vss vss sg13_lv_nmos w=4u l=4u ng=1
 Xdcmpl ib_cmpl ib_cmpl vss vss sg13_lv_nmos w=4u l=4u ng=1
 
-* virtual grounds behind 0 V ammeters (current out of the source is positive)
+* hold the outputs on a virtual ground behind 0 V ammeters (current out of the source is positive)
 Vvg vg 0 0.67
 Vamp inp vg 0
 Vamn vg inn 0
@@ -21,11 +21,11 @@ Vamn vg inn 0
 Xdut inp inn vcm_b shx shx_n shz shz_n shd shd_n vss vss vss vss tp4 vss vss vss vss tn4
 + ib_srcp ib_srcn vdda vss cmrs_source
 
-* trim codes 16 and 16
+* set trim codes 16 and 16
 Rtp4 vddd tp4 50
 Rtn4 vddd tn4 50
 
-* windows of 6.25 ns every 50 ns from 225 ns: X in even conversions, Z in odd ones
+* open a 6.25 ns window every 50 ns from 225 ns, X in even conversions and Z in odd ones
 Vx wx 0 PULSE(0 1 225n 100p 100p 6.15n 100n)
 Vz wz 0 PULSE(0 1 275n 100p 100p 6.15n 100n)
 Bshx shx_s 0 V = v(vddd) * v(wx)
@@ -48,7 +48,7 @@ Rshd_n shd_ns shd_n 50
 .control
 run
 
-* shift charge of every window, 1 ns before to 3 ns after it
+* integrate the shift charge of every window, 1 ns before to 3 ns after it
 let isum = i(Vamp) + i(Vamn)
 let q = vector(12)
 let k = 0
@@ -61,7 +61,7 @@ while k < 12
   let k = k + 1
 end
 
-* the settled charges are conversions 10 (X) and 11 (Z)
+* compare with the settled charges of conversions 10 (X) and 11 (Z)
 let q_x = q[10]
 let q_z = q[11]
 if q_x le 0
@@ -85,7 +85,7 @@ echo "q_error_2_pct = $&err2"
 echo "q_error_3_pct = $&err3"
 echo "q_error_max_pct = $&err_max"
 
-* levels at 130 ns against their values before the first window
+* check the levels from 130 ns against their values before the first window
 meas tran vcm_end avg v(vcm) from=200n to=220n
 meas tran vcm_b_end avg v(vcm_b) from=200n to=220n
 meas tran vcb_end avg v(vcb) from=200n to=220n
