@@ -238,18 +238,18 @@ C {lab_pin.sym} -20 1600 0 0 {name=l154 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 20 1630 0 1 {name=l155 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 20 1600 0 1 {name=l156 sig_type=std_logic lab=vss}
 T {start-up: lifts ibias while ks is high} 40 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MKS w=2u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1600 0 0 {name=MKS w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1570 0 1 {name=l157 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 380 1600 0 0 {name=l158 sig_type=std_logic lab=ibias}
 C {lab_pin.sym} 420 1630 0 1 {name=l159 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1600 0 1 {name=l160 sig_type=std_logic lab=vss}
-T {copy of MN0: clears ks once ibias is up} 440 1540 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MK1 w=1u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {half MN0: clears ks once ibias is up} 440 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1600 0 0 {name=MK1 w=2u l=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1570 0 1 {name=l161 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 780 1600 0 0 {name=l162 sig_type=std_logic lab=ks}
-C {lab_pin.sym} 820 1630 0 1 {name=l163 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 820 1630 0 1 {name=l163 sig_type=std_logic lab=k1}
 C {lab_pin.sym} 820 1600 0 1 {name=l164 sig_type=std_logic lab=vss}
-T {start-up: pulls pgate down while ks is high} 840 1540 0 0 0.2 0.2 {}
+T {start-up switch on the pgate kick} 840 1540 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1200 1600 0 0 {name=CKS w=8u l=8u m=1 model=cap_cmim spiceprefix=X}
 C {lab_pin.sym} 1200 1570 0 1 {name=l165 sig_type=std_logic lab=ks}
 C {lab_pin.sym} 1200 1630 0 1 {name=l166 sig_type=std_logic lab=vdda}
@@ -258,6 +258,12 @@ C {sg13g2_pr/cap_cmim.sym} 1600 1600 0 0 {name=CXA w=8u l=8u m=1 model=cap_cmim 
 C {lab_pin.sym} 1600 1570 0 1 {name=l168 sig_type=std_logic lab=xa}
 C {lab_pin.sym} 1600 1630 0 1 {name=l169 sig_type=std_logic lab=vdda}
 T {0.1 pF: M2A off while pgate starts high} 1640 1540 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2400 1600 0 0 {name=MK2 w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2420 1570 0 1 {name=l175 sig_type=std_logic lab=k1}
+C {lab_pin.sym} 2380 1600 0 0 {name=l176 sig_type=std_logic lab=ibias}
+C {lab_pin.sym} 2420 1630 0 1 {name=l177 sig_type=std_logic lab=vss}
+C {lab_pin.sym} 2420 1600 0 1 {name=l178 sig_type=std_logic lab=vss}
+T {4x MN0: pgate kick scales with ibias} 2440 1540 0 0 0.2 0.2 {}
 C {ipin.sym} -200 1300 0 0 {name=p1 lab=ibias}
 C {opin.sym} -200 1340 0 0 {name=p2 lab=vcm}
 C {opin.sym} -200 1380 0 0 {name=p3 lab=vcm_b}
