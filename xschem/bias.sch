@@ -164,30 +164,30 @@ C {lab_pin.sym} -20 1000 0 0 {name=l105 sig_type=std_logic lab=vcnb}
 C {lab_pin.sym} 20 1030 0 1 {name=l106 sig_type=std_logic lab=n0}
 C {lab_pin.sym} 20 1000 0 1 {name=l107 sig_type=std_logic lab=vss}
 T {cascode of the reference} 40 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MN1C w=16u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1000 0 0 {name=MN1C w=12.8u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 970 0 1 {name=l108 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 380 1000 0 0 {name=l109 sig_type=std_logic lab=vcnb}
 C {lab_pin.sym} 420 1030 0 1 {name=l110 sig_type=std_logic lab=n1}
 C {lab_pin.sym} 420 1000 0 1 {name=l111 sig_type=std_logic lab=vss}
-T {holds MN1 VDS to MN0 VDS} 440 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MN2C w=8u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.8 of 2x MN0C: cancels its DIBL offset from MN0C} 440 940 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 1000 0 0 {name=MN2C w=6.4u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 970 0 1 {name=l112 sig_type=std_logic lab=ib_srcp}
 C {lab_pin.sym} 780 1000 0 0 {name=l113 sig_type=std_logic lab=vcnb}
 C {lab_pin.sym} 820 1030 0 1 {name=l114 sig_type=std_logic lab=n2}
 C {lab_pin.sym} 820 1000 0 1 {name=l115 sig_type=std_logic lab=vss}
-T {holds MN2 VDS to MN0 VDS} 840 940 0 0 0.2 0.2 {}
+T {0.8 of MN0C: cancels its DIBL offset from MN0C} 840 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 1200 1000 0 0 {name=MP0C w=16u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1220 1030 0 1 {name=l116 sig_type=std_logic lab=pgate}
 C {lab_pin.sym} 1180 1000 0 0 {name=l117 sig_type=std_logic lab=vcpb}
 C {lab_pin.sym} 1220 970 0 1 {name=l118 sig_type=std_logic lab=p0}
 C {lab_pin.sym} 1220 1000 0 1 {name=l119 sig_type=std_logic lab=vdda}
 T {cascode of the PMOS diode} 1240 940 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MP4C w=8u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1000 0 0 {name=MP4C w=7.2u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1620 1030 0 1 {name=l120 sig_type=std_logic lab=ib_srcn}
 C {lab_pin.sym} 1580 1000 0 0 {name=l121 sig_type=std_logic lab=vcpb}
 C {lab_pin.sym} 1620 970 0 1 {name=l122 sig_type=std_logic lab=p4}
 C {lab_pin.sym} 1620 1000 0 1 {name=l123 sig_type=std_logic lab=vdda}
-T {holds MP4 VSD to MP0 VSD} 1640 940 0 0 0.2 0.2 {}
+T {0.9 of MP0C/2: cancels its DIBL offset from MP0C} 1640 940 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2000 1000 0 0 {name=MP7 w=8u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 1030 0 1 {name=l124 sig_type=std_logic lab=vcnb}
 C {lab_pin.sym} 1980 1000 0 0 {name=l125 sig_type=std_logic lab=pgate}
