@@ -85,10 +85,10 @@ echo "q_error_2_pct = $&err2"
 echo "q_error_3_pct = $&err3"
 echo "q_error_max_pct = $&err_max"
 
-* check the levels from 130 ns against their values before the first window
-meas tran vcm_end avg v(vcm) from=200n to=220n
-meas tran vcm_b_end avg v(vcm_b) from=200n to=220n
-meas tran vcb_end avg v(vcb) from=200n to=220n
+* check the levels from 130 ns to the first window against their final values
+meas tran vcm_end avg v(vcm) from=790n to=820n
+meas tran vcm_b_end avg v(vcm_b) from=790n to=820n
+meas tran vcb_end avg v(vcb) from=790n to=820n
 let late = time ge 130n
 let early = time le 220n
 let dev_vcm = vecmax(abs(v(vcm) - vcm_end) * late * early)
