@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here noise_lib.tcl]
+source [file join $here stage_run.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
     if {![info exists env($name)]} {
@@ -48,6 +49,10 @@ proc core_deck {phase} {
     }
     lassign $boost bstp bstn
     set text "* $phase configuration\n$common"
+    append text "
+* start the operating point in the working state, not the OTA's dead one
+.nodeset v(outp)=0.68 v(outn)=0.68 v(inp)=0.68 v(inn)=0.68
+"
     append text "
 * input driver at vcm through 50 ohm
 bdrive drive 0 v = v(vcm)
@@ -118,7 +123,9 @@ rdummy dummy 0 1k noisy=0
 }
 
 # Write, run and read one noise deck
-proc run_noise {name body} {
+# With outputs given, the operating point must hold them at vcm: a deck
+# that settles elsewhere still gives a spectrum, only a wrong one.
+proc run_noise {name body {outputs {}}} {
     global folder env
     set deck [file join $folder $name.sp]
     set handle [open $deck w]
@@ -126,28 +133,31 @@ proc run_noise {name body} {
     puts $handle ".include $env(SIGNOFF_HEADER)"
     puts $handle ".include $env(SIGNOFF_NETLIST)"
     puts $handle $body
-    puts $handle ".control\nrun\nsetplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\nwrdata [file join $folder $name.dat] onoise_spectrum\nquit\n.endc\n.end"
+    set show [expr {[llength $outputs] > 0 ? "op\nprint v(vcm) [join [lmap node $outputs {format v(%s) $node}] { }]\n" : ""}]
+    puts $handle ".control\n${show}run\nsetplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\nwrdata [file join $folder $name.dat] onoise_spectrum\nquit\n.endc\n.end"
     close $handle
     puts "running $name"
-    if {[catch {exec ngspice -b $deck >& [file join $folder $name.log]} message]} {
+    set log [file join $folder $name.log]
+    if {[catch {exec ngspice -b $deck >& $log} message]} {
         error "ngspice failed on $name: $message"
     }
-    set handle [open [file join $folder $name.log] r]
-    set log [read $handle]
+    set handle [open $log r]
+    set text [read $handle]
     close $handle
-    if {[regexp {(?im)^\s*error\b.*$} $log found]} {
-        error "ngspice on $name: [string trim $found]"
+    stage::check_log $text "ngspice on $name" $log
+    if {[llength $outputs] > 0} {
+        noise::check_outputs $text $outputs 0.05
     }
     return [noise::read_density [file join $folder $name.dat]]
 }
 
 if {[catch {
     # Sampled noise held on C1 and C2 (kT/C and OTA noise stored)
-    lassign [run_noise sample [core_deck sample]] frequencies densities
+    lassign [run_noise sample [core_deck sample] {outp outn}] frequencies densities
     set sampled [noise::integrate $frequencies $densities]
 
     # OTA and switch noise at the output in the amplification phase
-    lassign [run_noise amplify [core_deck amplify]] frequencies densities
+    lassign [run_noise amplify [core_deck amplify] {outp outn}] frequencies densities
     set amplified [noise::integrate $frequencies $densities]
 
     # Shift current noise over the window, 1 V per uA in the deck

@@ -119,3 +119,20 @@ proc noise::white_current {gm temperature_c gamma} {
     variable boltzmann
     return [expr {4 * $boltzmann * ($temperature_c + 273.15) * $gamma * $gm}]
 }
+
+# Fail unless each printed output lies within tolerance of the printed vcm
+proc noise::check_outputs {text outputs tolerance} {
+    if {![regexp {(?n)^v\(vcm\)\s*=\s*(\S+)} $text -> vcm] || ![string is double -strict $vcm]
+            || [string match -nocase *nan* $vcm]} {
+        error "no operating point of vcm in the log"
+    }
+    foreach node $outputs {
+        if {![regexp "(?n)^v\\($node\\)\\s*=\\s*(\\S+)" $text -> value] || ![string is double -strict $value]
+                || [string match -nocase *nan* $value]} {
+            error "no operating point of $node in the log"
+        }
+        if {abs($value - $vcm) > $tolerance} {
+            error [format "operating point of %s is %.4f V, %+.1f mV from vcm" $node $value [expr {1e3 * ($value - $vcm)}]]
+        }
+    }
+}

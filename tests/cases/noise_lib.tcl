@@ -51,3 +51,18 @@ check window_flicker_known_answer {
     set rms [expr {sqrt([noise::window_variance $frequencies $densities 6.25e-9 250e-15])}]
     near $rms 106.0e-6 2e-6
 }
+
+check outputs_near_vcm_pass {
+    noise::check_outputs "v(vcm) = 6.7e-01\nv(outp) = 6.9e-01\nv(outn) = 6.6e-01\n" {outp outn} 0.05
+}
+
+check outputs_off_vcm_fail {
+    # either output, above or below vcm
+    fails {noise::check_outputs "v(vcm) = 6.7e-01\nv(outp) = 2.0e-01\nv(outn) = 6.7e-01\n" {outp outn} 0.05} "*outp is 0.2000 V*"
+    fails {noise::check_outputs "v(vcm) = 6.7e-01\nv(outp) = 6.7e-01\nv(outn) = 7.3e-01\n" {outp outn} 0.05} "*outn is 0.7300 V, +60.0 mV*"
+}
+
+check outputs_missing_or_garbled_fail {
+    fails {noise::check_outputs "v(outp) = 6.7e-01\n" {outp} 0.05} "no operating point of vcm*"
+    fails {noise::check_outputs "v(vcm) = 6.7e-01\nv(outp) = nan\n" {outp} 0.05} "no operating point of outp*"
+}

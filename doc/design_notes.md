@@ -76,6 +76,8 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Ratio of 4 gave half the threshold.** With 2 µm by 1.75 µm devices at 20 µA the pair sat in moderate inversion and the threshold was 45 mV to 50 mV. Devices of L 2.8 µm, a 40 µA tail and three switched-off balancing units on the signal side give +127 mV and -120 mV at tt.
 
+**Thresholds across the input common-mode range.** The comparator bench was run by hand with the input common mode 25 mV below and above vcm, without mismatch. The systematic errors did not move within the bench's 2.5 mV step: +2 mV and +5 mV at tt, -13 mV and +20 mV at ss_m40, +32 mV and -22.5 mV at ff_125 (high and low threshold, both ends alike). (comparator bench with `--at cmoff=-0.025,0.025 --samples 0`, schematic, with the reworked bias cell)
+
 **Threshold asymmetry at start.** A deck that started the bias from 0 V with `uic` left the latches unevaluated for about 300 ns. The bench now starts from the operating point with the output latches set by `.ic`.
 
 ## Shift source
