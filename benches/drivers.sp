@@ -4,6 +4,7 @@
 * sampling plates floating behind open switches.
 .option method=gear reltol=1e-4 rshunt=1e12
 .include ../spice/control_cosim.spice
+.include ../spice/switch_drivers.spice
 
 * Supplies and vcb through the bias block's impedance
 vddd vddd 0 {vddd}
@@ -25,8 +26,8 @@ rlo lo_src cmp_lo 1k
 
 * Control, drivers and boost circuits
 xctl clk rst_n cmp_hi cmp_lo phi1 phi1e phi2 phir strobe shx shz init d_x d_z
-+ nphi1 nphi1e nphi2 nphir nstrobe vddd 0 control
-xdrv clk phi1 phi1e phi2 phir strobe shx shz init o_phi1 o_phi1_n o_p1e o_p1e_n
++ nphi1 nphi1e nphi2 nphir nstrobe retime_enable vddd 0 control
+xdrv clk phi1 phi1e phi2 phir strobe shx shz init retime_enable o_phi1 o_phi1_n o_p1e o_p1e_n
 + o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe o_shx o_shx_n o_shz o_shz_n o_shd o_shd_n vddd 0
 + switch_drivers
 xbp1e o_p1e vcb p1e_h vddd 0 clock_boost

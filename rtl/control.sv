@@ -19,13 +19,15 @@ module control (
   output logic nphi1e,
   output logic nphi2,
   output logic nphir,
-  output logic nstrobe
+  output logic nstrobe,
+  output logic retime_enable
 );
 
   localparam logic [3:0] LAST_TRACK = 4'd6;
   localparam logic [3:0] SAMPLE = 4'd7;
   localparam logic [3:0] DECIDE = 4'd8;
   localparam logic [3:0] WINDOW_LAST = 4'd9;
+  localparam logic [3:0] RETIME_LAST = 4'd11;
   localparam logic [3:0] AMPLIFY_LAST = 4'd14;
   localparam logic [3:0] FRAME_LAST = 4'd15;
 
@@ -100,6 +102,14 @@ module control (
       shx <= !init && ((count_next == DECIDE && decide_x) || (count_next == WINDOW_LAST && d_x));
       shz <= !init && ((count_next == DECIDE && decide_z) || (count_next == WINDOW_LAST && d_z));
     end
+
+  // Enable the window retiming from E7 to E12
+  // Outside this span the drivers stop the retiming clock and hold its
+  // flip-flops in reset. The enable moves just after a rising edge, while
+  // the clock-gating latch on the inverted clock is transparent.
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) retime_enable <= 1'b0;
+    else          retime_enable <= !init_next && count_next >= SAMPLE && count_next <= RETIME_LAST;
 
   // Hold init through the first conversion. The unity-gain, amplification
   // and reset phases stay off meanwhile, so that the OTA inputs can be held

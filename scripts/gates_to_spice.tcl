@@ -8,7 +8,7 @@ if {[llength $argv] != 2} {
 lassign $argv verilog_file spice_file
 
 set ports {clk rst_n cmp_hi cmp_lo phi1 phi1e phi2 phir strobe shx shz init d_x d_z
-    nphi1 nphi1e nphi2 nphir nstrobe}
+    nphi1 nphi1e nphi2 nphir nstrobe retime_enable}
 set stdcell_spice $::env(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice
 
 # Read the pin order of every kit cell

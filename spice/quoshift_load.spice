@@ -6,10 +6,11 @@
 .subckt quoshift_load vinp vinn clk nphi1 nphi1e nphi2 nphir nstrobe init ibias
 + voutp voutn vdda vddd vss
 
-* drivers, window inputs held low
-xdrv clk nphi1 nphi1e nphi2 nphir nstrobe vss vss init
+* phase drivers; the copy has no window, so nothing in it is clocked and
+* its clk port is left unused
+xdrv nphi1 nphi1e nphi2 nphir nstrobe init
 + o_phi1 o_phi1_n o_p1e o_p1e_n o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe
-+ o_shx o_shx_n o_shz o_shz_n o_shd o_shd_n vddd vss switch_drivers
++ vddd vss phase_drivers
 
 * boosted phases; init stays at the logic level, because a boost circuit
 * cannot charge while its input is high from power-up
@@ -35,7 +36,7 @@ xbias ibias vcm vcm_b vcb ib_ota ib_cmph ib_cmpl ib_srcp ib_srcn vdda vss bias
 xdp ib_srcp ib_srcp vdda vdda sg13_lv_pmos w=2u l=2u
 xdn ib_srcn ib_srcn vss vss sg13_lv_nmos w=1u l=2u
 
-* wire loads
+* wire loads; the steering lines of the absent source are tied off
 xwires vinp vinn a1p a2p kp a1n a2n kn inp inn voutp voutn vcm_b vcb
-+ p1e_h p2_h pr_h o_phi1 o_strobe o_shx o_shz o_shd cmp_hi cmp_lo vss stage_wires
++ p1e_h p2_h pr_h o_phi1 o_strobe vss vss vss cmp_hi cmp_lo vss stage_wires
 .ends quoshift_load

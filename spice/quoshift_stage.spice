@@ -6,10 +6,10 @@
 
 * conversion control (d_cosim or gates)
 xctl clk rst_n cmp_hi cmp_lo phi1 phi1e phi2 phir strobe shx shz init d_x d_z
-+ nphi1 nphi1e nphi2 nphir nstrobe vddl vss control
++ nphi1 nphi1e nphi2 nphir nstrobe retime_enable vddl vss control
 
 * drivers and window retiming
-xdrv clk phi1 phi1e phi2 phir strobe shx shz init
+xdrv clk phi1 phi1e phi2 phir strobe shx shz init retime_enable
 + o_phi1 o_phi1_n o_p1e o_p1e_n o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe
 + o_shx o_shx_n o_shz o_shz_n o_shd o_shd_n vddd vss switch_drivers
 

@@ -1,7 +1,45 @@
 * Switch drivers
 
-.subckt switch_drivers clk phi1 phi1e phi2 phir strobe shx shz init o_phi1 o_phi1_n o_p1e o_p1e_n
-+ o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe o_shx o_shx_n o_shz o_shz_n o_shd o_shd_n vddd vss
+.subckt switch_drivers clk phi1 phi1e phi2 phir strobe shx shz init retime_enable
++ o_phi1 o_phi1_n o_p1e o_p1e_n o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe
++ o_shx o_shx_n o_shz o_shz_n o_shd o_shd_n vddd vss
+
+* Drive the phases
+xphases phi1 phi1e phi2 phir strobe init o_phi1 o_phi1_n o_p1e o_p1e_n
++ o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe vddd vss phase_drivers
+
+* Gate the retiming clock
+* The kit's clock-gating cell holds the enable while the inverted clock is
+* high, so the gated clock cannot glitch. Only the falling clock edges E7.5 to
+* E11.5 reach the flip-flops, which saves the time points of the other eleven.
+xclkn clk_n clk vddd vss sg13g2_inv_2
+xgate retime_clk clk_n retime_enable vddd vss sg13g2_lgcp_1
+
+* Retime the shift window on the falling clock edge
+* Both window edges come from the same flip-flop, so its width is two
+* clock periods whatever the delay of the control logic. The enable also
+* holds the flip-flops in reset while their clock is stopped, so that one
+* that powers up set cannot open the window.
+xffx window_x retime_clk shx retime_enable vddd vss sg13g2_dfrbpq_1
+xffz window_z retime_clk shz retime_enable vddd vss sg13g2_dfrbpq_1
+
+* Drive the steering switches
+* Two inverters follow the flip-flop rather than a buffer, which keeps the
+* window within 40 ps of two periods at every corner.
+xshxi window_x_n window_x vddd vss sg13g2_inv_2
+xshx o_shx window_x_n vddd vss sg13g2_inv_4
+xshxn o_shx_n window_x vddd vss sg13g2_inv_4
+xshzi window_z_n window_z vddd vss sg13g2_inv_2
+xshz o_shz window_z_n vddd vss sg13g2_inv_4
+xshzn o_shz_n window_z vddd vss sg13g2_inv_4
+xshd o_shd window_x window_z vddd vss sg13g2_nor2_2
+xshdn o_shd_n window_x window_z vddd vss sg13g2_or2_2
+
+.ends switch_drivers
+
+* Phase drivers without the window, for the next-stage load as well
+.subckt phase_drivers phi1 phi1e phi2 phir strobe init o_phi1 o_phi1_n o_p1e o_p1e_n
++ o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe vddd vss
 
 * Drive the sampling phase, whose fall is the sampling instant
 xp1e o_p1e phi1e vddd vss sg13g2_buf_4
@@ -24,24 +62,4 @@ xprn o_pr_n phir vddd vss sg13g2_inv_4
 xinit o_init init vddd vss sg13g2_buf_4
 xinitn o_init_n init vddd vss sg13g2_inv_4
 
-* Retime the shift window on the falling clock edge
-* Both window edges come from the same flip-flop, so its width is two
-* clock periods whatever the delay of the control logic.
-xclkn clk_n clk vddd vss sg13g2_inv_2
-xtie reset_off vddd vss sg13g2_tiehi
-xffx window_x clk_n shx reset_off vddd vss sg13g2_dfrbpq_1
-xffz window_z clk_n shz reset_off vddd vss sg13g2_dfrbpq_1
-
-* Drive the steering switches
-* Two inverters follow the flip-flop rather than a buffer, which keeps the
-* window within 40 ps of two periods at every corner.
-xshxi window_x_n window_x vddd vss sg13g2_inv_2
-xshx o_shx window_x_n vddd vss sg13g2_inv_4
-xshxn o_shx_n window_x vddd vss sg13g2_inv_4
-xshzi window_z_n window_z vddd vss sg13g2_inv_2
-xshz o_shz window_z_n vddd vss sg13g2_inv_4
-xshzn o_shz_n window_z vddd vss sg13g2_inv_4
-xshd o_shd window_x window_z vddd vss sg13g2_nor2_2
-xshdn o_shd_n window_x window_z vddd vss sg13g2_or2_2
-
-.ends
+.ends phase_drivers

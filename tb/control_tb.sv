@@ -15,6 +15,7 @@ module control_tb;
   logic cmp_lo = 1'b0;
   logic phi1, phi1e, phi2, phir, strobe, shx, shz, init, d_x, d_z;
   logic nphi1, nphi1e, nphi2, nphir, nstrobe;
+  logic retime_enable;
 
   int failures = 0;
   int checks = 0;
@@ -96,6 +97,21 @@ module control_tb;
                  $sformatf("window is %0.1f ps wide", $realtime - window_rise));
   end
 
+  // Check that the retiming clock runs at both retimed window edges and
+  // stops for at least ten of the sixteen falling edges of a conversion
+  always @(window) begin
+    #(HALF);
+    check_timing(retime_enable, "retiming clock stopped at a retimed window edge");
+  end
+
+  int retimed_edges = 0;
+  always @(negedge clk) if (released && retime_enable) retimed_edges++;
+  always @(posedge phi1e) begin
+    if (init == 1'b0 && retimed_edges > 0)
+      check_timing(retimed_edges <= 6, $sformatf("retiming clocked on %0d edges of a conversion", retimed_edges));
+    retimed_edges = 0;
+  end
+
   // Retimed window ends half a period later than the control's window
   always @(negedge nphi1e) begin
     if (window_fall > 0.0)
@@ -152,7 +168,7 @@ module control_tb;
   initial begin
     $display("logic: reset held for 5 periods");
     #(5.0 * PERIOD + 100.0);
-    check({phi1, phi1e, phi2, phir, strobe, shx, shz, d_x, d_z} == '0, "phases active in reset");
+    check({phi1, phi1e, phi2, phir, strobe, shx, shz, d_x, d_z, retime_enable} == '0, "phases active in reset");
     check(init == 1'b1, "init low in reset");
     rst_n = 1'b1;
     released = 1'b1;
@@ -179,7 +195,7 @@ module control_tb;
     timing_checks = 1'b0;
     rst_n = 1'b0;
     #(100.0);
-    check({phi1, phi1e, phi2, phir, strobe, shx, shz, nphi1, nphi1e, nphi2, nphir, nstrobe} == '0,
+    check({phi1, phi1e, phi2, phir, strobe, shx, shz, nphi1, nphi1e, nphi2, nphir, nstrobe, retime_enable} == '0,
           "phases active after reset in mid-conversion");
     check(init == 1'b1, "init low after reset in mid-conversion");
 

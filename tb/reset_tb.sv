@@ -12,6 +12,7 @@ module reset_tb;
   logic cmp_lo = 1'b0;
   logic phi1, phi1e, phi2, phir, strobe, shx, shz, init, d_x, d_z;
   logic nphi1, nphi1e, nphi2, nphir, nstrobe;
+  logic retime_enable;
 
   control dut (.*);
 
@@ -19,9 +20,9 @@ module reset_tb;
 
   // Count output bits that are x or z
   function automatic int unknowns();
-    logic [14:0] outputs;
+    logic [15:0] outputs;
     outputs = {phi1, phi1e, phi2, phir, strobe, shx, shz, init, d_x, d_z,
-               nphi1, nphi1e, nphi2, nphir, nstrobe};
+               nphi1, nphi1e, nphi2, nphir, nstrobe, retime_enable};
     unknowns = 0;
     foreach (outputs[i])
       if (outputs[i] === 1'bx || outputs[i] === 1'bz) unknowns++;
