@@ -75,15 +75,15 @@ xlshdn o_shd_n 0 cap_cmim w=2.58u l=2.58u m=1
 tran 5p 120n 0 10p
 let half = 0.5 * v(vddd)[0]
 
-* Sampling instant of the second conversion and the clock edge E7 before it
-meas tran t_p1e when v(o_p1e)=$&half fall=2
+* Sampling instant of the first conversion after init and the clock edge E7 before it
+meas tran t_p1e when v(o_p1e)=$&half fall=1
 let t_look = t_p1e - 1n
 meas tran t_e7 when v(clk)=$&half rise=1 td=$&t_look
-meas tran t_p1e_h when v(p1e_h)=$&half fall=2
-meas tran t_phi1 when v(o_phi1)=$&half fall=2
-meas tran t_bstp when v(bstp)=$&half fall=2
-meas tran t_bstn when v(bstn)=$&half fall=2
-meas tran t_strobe when v(o_strobe)=$&half rise=2
+meas tran t_p1e_h when v(p1e_h)=$&half fall=1
+meas tran t_phi1 when v(o_phi1)=$&half fall=1 td=$&t_look
+meas tran t_bstp when v(bstp)=$&half fall=1 td=$&t_look
+meas tran t_bstn when v(bstn)=$&half fall=1 td=$&t_look
+meas tran t_strobe when v(o_strobe)=$&half rise=1
 let drivers_p1e_delay_ps = (t_p1e - t_e7) * 1e12
 let drivers_p1e_boost_delay_ps = (t_p1e_h - t_e7) * 1e12
 let drivers_phi1_after_p1e_ps = (t_phi1 - t_p1e) * 1e12
@@ -117,7 +117,7 @@ let drivers_shd_before_shx_ps = (t_shx_on - t_shd_off) * 1e12
 meas tran t_init when v(o_init)=$&half fall=1
 meas tran t_init_h when v(init_h)=$&half fall=1
 
-* Supply current of drivers, boosts and input switches over the second conversion
+* Supply current of drivers, boosts and input switches over that conversion
 meas tran vddd_charge integ i(vddd) from=$&t_e7 to=$&t_look
 let t_conv = t_e7 - 21.875n
 let t_conv_end = t_conv + 50n
