@@ -106,7 +106,7 @@ module control (
   // Enable the window retiming from E7 to E12
   // Outside this span the drivers stop the retiming clock and hold its
   // flip-flops in reset. The enable moves just after a rising edge, while
-  // the clock-gating latch on the inverted clock is transparent.
+  // the high clock holds the drivers' clock gate shut.
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) retime_enable <= 1'b0;
     else          retime_enable <= !init_next && count_next >= SAMPLE && count_next <= RETIME_LAST;

@@ -9,11 +9,13 @@ xphases phi1 phi1e phi2 phir strobe init o_phi1 o_phi1_n o_p1e o_p1e_n
 + o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe vddd vss phase_drivers
 
 * Gate the retiming clock
-* The kit's clock-gating cell holds the enable while the inverted clock is
-* high, so the gated clock cannot glitch. Only the falling clock edges E7.5 to
-* E11.5 reach the flip-flops, which saves the time points of the other eleven.
-xclkn clk_n clk vddd vss sg13g2_inv_2
-xgate retime_clk clk_n retime_enable vddd vss sg13g2_lgcp_1
+* The enable is launched by a rising edge and moves only while clk is high,
+* which holds the NOR low, so the gated clock cannot glitch. Only the falling
+* edges E7.5 to E11.5 reach the flip-flops. A NOR is used rather than the
+* kit's clock-gating cell, whose inverters would switch at every clock edge,
+* and clk drives its outer PMOS, so that no node moves while it is stopped.
+xstop retime_stop retime_enable vddd vss sg13g2_inv_1
+xgate retime_clk clk retime_stop vddd vss sg13g2_nor2_1
 
 * Retime the shift window on the falling clock edge
 * Both window edges come from the same flip-flop, so its width is two
