@@ -69,7 +69,7 @@ xlshd o_shd 0 cap_cmim w=2.58u l=2.58u m=1
 xlshdn o_shd_n 0 cap_cmim w=2.58u l=2.58u m=1
 
 .save v(vddd) v(clk) v(phi1e) v(o_p1e) v(p1e_h) v(o_phi1) v(bstp) v(bstn) v(o_strobe) v(o_p2) v(p2_h)
-+ v(o_pr) v(pr_h) v(o_init) v(init_h) v(o_shx) v(o_shd) v(init) i(vddd)
++ v(o_pr) v(pr_h) v(o_init) v(init_h) v(o_shx) v(o_shd) v(init) v(xdrv.retime_clk) i(vddd)
 
 .control
 tran 5p 120n 0 10p
@@ -113,6 +113,17 @@ let drivers_window_ps = (t_shx_off - t_shx_on) * 1e12
 let drivers_window_delay_ps = (t_shx_on - t_e85) * 1e12
 let drivers_shd_before_shx_ps = (t_shx_on - t_shd_off) * 1e12
 
+* Gated retiming clock while its enable rises at E7 and falls at E12
+let t_open_from = t_e7 - 1n
+let t_open_to = t_e75 - 30p
+let t_look = t_e7 + 15.625n - 500p
+let low = 0.02 * v(vddd)[0]
+meas tran t_close_from when v(xdrv.retime_clk)=$&low fall=1 td=$&t_look
+let t_close_to = t_close_from + 1.4n
+meas tran gate_open_peak max v(xdrv.retime_clk) from=$&t_open_from to=$&t_open_to
+meas tran gate_close_peak max v(xdrv.retime_clk) from=$&t_close_from to=$&t_close_to
+let drivers_gate_glitch_mv = max(gate_open_peak, gate_close_peak) * 1e3
+
 * init falls after the first conversion
 meas tran t_init when v(o_init)=$&half fall=1
 meas tran t_init_h when v(init_h)=$&half fall=1
@@ -137,6 +148,7 @@ echo "drivers_p2_boost_delay_ps = $&drivers_p2_boost_delay_ps"
 echo "drivers_window_ps = $&drivers_window_ps"
 echo "drivers_window_delay_ps = $&drivers_window_delay_ps"
 echo "drivers_shd_before_shx_ps = $&drivers_shd_before_shx_ps"
+echo "drivers_gate_glitch_mv = $&drivers_gate_glitch_mv"
 echo "drivers_vddd_uw = $&drivers_vddd_uw"
 .endc
 .end
