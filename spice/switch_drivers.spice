@@ -13,7 +13,8 @@ xphases phi1 phi1e phi2 phir strobe init o_phi1 o_phi1_n o_p1e o_p1e_n
 * which holds the NOR low, so the gated clock cannot glitch. Only the falling
 * edges E7.5 to E11.5 reach the flip-flops. A NOR is used rather than the
 * kit's clock-gating cell, whose inverters would switch at every clock edge,
-* and clk drives its outer PMOS, so that no node moves while it is stopped.
+* and clk drives its outer PMOS, so that no node is charged or discharged
+* while it is stopped.
 xstop retime_stop retime_enable vddd vss sg13g2_inv_1
 xgate retime_clk clk retime_stop vddd vss sg13g2_nor2_1
 
