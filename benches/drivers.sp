@@ -4,6 +4,7 @@
 * sampling plates floating behind open switches.
 .option method=gear reltol=1e-4 rshunt=1e12
 .include ../spice/control_cosim.spice
+.include ../spice/switch_drivers.spice
 
 * Supplies and vcb through the bias block's impedance
 vddd vddd 0 {vddd}
@@ -25,8 +26,8 @@ rlo lo_src cmp_lo 1k
 
 * Control, drivers and boost circuits
 xctl clk rst_n cmp_hi cmp_lo phi1 phi1e phi2 phir strobe shx shz init d_x d_z
-+ nphi1 nphi1e nphi2 nphir nstrobe vddd 0 control
-xdrv clk phi1 phi1e phi2 phir strobe shx shz init o_phi1 o_phi1_n o_p1e o_p1e_n
++ nphi1 nphi1e nphi2 nphir nstrobe retime_enable vddd 0 control
+xdrv clk phi1 phi1e phi2 phir strobe shx shz init retime_enable o_phi1 o_phi1_n o_p1e o_p1e_n
 + o_p2 o_p2_n o_pr o_pr_n o_init o_init_n o_strobe o_shx o_shx_n o_shz o_shz_n o_shd o_shd_n vddd 0
 + switch_drivers
 xbp1e o_p1e vcb p1e_h vddd 0 clock_boost
@@ -68,21 +69,21 @@ xlshd o_shd 0 cap_cmim w=2.58u l=2.58u m=1
 xlshdn o_shd_n 0 cap_cmim w=2.58u l=2.58u m=1
 
 .save v(vddd) v(clk) v(phi1e) v(o_p1e) v(p1e_h) v(o_phi1) v(bstp) v(bstn) v(o_strobe) v(o_p2) v(p2_h)
-+ v(o_pr) v(pr_h) v(o_init) v(init_h) v(o_shx) v(o_shd) v(init) i(vddd)
++ v(o_pr) v(pr_h) v(o_init) v(init_h) v(o_shx) v(o_shd) v(init) v(xdrv.retime_clk) i(vddd)
 
 .control
 tran 5p 120n 0 10p
 let half = 0.5 * v(vddd)[0]
 
-* Sampling instant of the second conversion and the clock edge E7 before it
-meas tran t_p1e when v(o_p1e)=$&half fall=2
+* Sampling instant of the first conversion after init and the clock edge E7 before it
+meas tran t_p1e when v(o_p1e)=$&half fall=1
 let t_look = t_p1e - 1n
 meas tran t_e7 when v(clk)=$&half rise=1 td=$&t_look
-meas tran t_p1e_h when v(p1e_h)=$&half fall=2
-meas tran t_phi1 when v(o_phi1)=$&half fall=2
-meas tran t_bstp when v(bstp)=$&half fall=2
-meas tran t_bstn when v(bstn)=$&half fall=2
-meas tran t_strobe when v(o_strobe)=$&half rise=2
+meas tran t_p1e_h when v(p1e_h)=$&half fall=1
+meas tran t_phi1 when v(o_phi1)=$&half fall=1 td=$&t_look
+meas tran t_bstp when v(bstp)=$&half fall=1 td=$&t_look
+meas tran t_bstn when v(bstn)=$&half fall=1 td=$&t_look
+meas tran t_strobe when v(o_strobe)=$&half rise=1
 let drivers_p1e_delay_ps = (t_p1e - t_e7) * 1e12
 let drivers_p1e_boost_delay_ps = (t_p1e_h - t_e7) * 1e12
 let drivers_phi1_after_p1e_ps = (t_phi1 - t_p1e) * 1e12
@@ -112,11 +113,22 @@ let drivers_window_ps = (t_shx_off - t_shx_on) * 1e12
 let drivers_window_delay_ps = (t_shx_on - t_e85) * 1e12
 let drivers_shd_before_shx_ps = (t_shx_on - t_shd_off) * 1e12
 
+* Gated retiming clock while its enable rises at E7 and falls at E12
+let t_open_from = t_e7 - 1n
+let t_open_to = t_e75 - 30p
+let t_look = t_e7 + 15.625n - 500p
+let low = 0.02 * v(vddd)[0]
+meas tran t_close_from when v(xdrv.retime_clk)=$&low fall=1 td=$&t_look
+let t_close_to = t_close_from + 1.4n
+meas tran gate_open_peak max v(xdrv.retime_clk) from=$&t_open_from to=$&t_open_to
+meas tran gate_close_peak max v(xdrv.retime_clk) from=$&t_close_from to=$&t_close_to
+let drivers_gate_glitch_mv = max(gate_open_peak, gate_close_peak) * 1e3
+
 * init falls after the first conversion
 meas tran t_init when v(o_init)=$&half fall=1
 meas tran t_init_h when v(init_h)=$&half fall=1
 
-* Supply current of drivers, boosts and input switches over the second conversion
+* Supply current of drivers, boosts and input switches over that conversion
 meas tran vddd_charge integ i(vddd) from=$&t_e7 to=$&t_look
 let t_conv = t_e7 - 21.875n
 let t_conv_end = t_conv + 50n
@@ -136,6 +148,7 @@ echo "drivers_p2_boost_delay_ps = $&drivers_p2_boost_delay_ps"
 echo "drivers_window_ps = $&drivers_window_ps"
 echo "drivers_window_delay_ps = $&drivers_window_delay_ps"
 echo "drivers_shd_before_shx_ps = $&drivers_shd_before_shx_ps"
+echo "drivers_gate_glitch_mv = $&drivers_gate_glitch_mv"
 echo "drivers_vddd_uw = $&drivers_vddd_uw"
 .endc
 .end
