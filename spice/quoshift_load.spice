@@ -32,9 +32,10 @@ xcmpl vinn vinp o_strobe cmp_lo cmp_lo_n ib_cmpl vdda vss comparator
 
 * bias
 xbias ibias vcm vcm_b vcb ib_ota ib_cmph ib_cmpl ib_srcp ib_srcn vdda vss bias
-* source bias lines of the absent shift source, held by diodes
-xdp ib_srcp ib_srcp vdda vdda sg13_lv_pmos w=2u l=2u
-xdn ib_srcn ib_srcn vss vss sg13_lv_nmos w=1u l=2u
+* source bias lines of the absent shift source, held by diodes of the
+* size of its reference devices (MPR0 with MPR1, MNR0 with MNR1)
+xdp ib_srcp ib_srcp vdda vdda sg13_lv_pmos w=8u l=2u
+xdn ib_srcn ib_srcn vss vss sg13_lv_nmos w=3u l=2u
 
 * wire loads; the steering lines of the absent source are tied off
 xwires vinp vinn a1p a2p kp a1n a2n kn inp inn voutp voutn vcm_b vcb
