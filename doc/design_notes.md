@@ -10,7 +10,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **KLU made the stage slower.** With `option klu` a 20 ns stretch of the whole stage ran for more than 13 minutes against 51 s with the default solver, so KLU is not used.
 
-**CPU time per conversion.** The budget of the plan is 25 s of CPU per conversion of the stage with its next-stage copy (809 PSP devices: 440 in the stage, 369 in the load copy, 284 of them in the two switch_drivers instances). With `reltol=1e-4` and a 25 ps step limit the stage ran at 2.5 s per ns of simulated time, so the sign-off configuration uses `reltol=1e-3` and the whole-stage decks a 100 ps step limit. In the CI sign-off run, the residue bench's nominal run of 1.10 µs (reset, init and 18 conversions) took 1090 s at tt, 1183 s at ss_m40 and 1067 s at ff_125, about 50 s, 54 s and 49 s per 50 ns of simulated time. The budget is not met, and the sign-off run took 50 minutes for its rows.
+**CPU time per conversion.** The budget of the plan is 25 s of CPU per conversion of the stage with its next-stage copy (809 PSP devices: 440 in the stage, 369 in the load copy, 284 of them in the two switch_drivers instances). With `reltol=1e-4` and a 25 ps step limit the stage ran at 2.5 s per ns of simulated time, so the sign-off configuration uses `reltol=1e-3` and the whole-stage decks a 100 ps step limit. In the CI sign-off run, the residue bench's nominal run of 1.10 µs (reset, init and 18 conversions) took 1090 s at tt, 1183 s at ss_m40 and 1067 s at ff_125, about 50 s, 54 s and 49 s per 50 ns of simulated time, and the sign-off run took 50 minutes for its rows. Two clock loads that did nothing were then removed (see "Clock edges that do nothing" below): side by side on a whole-stage deck at tt a conversion took 21.5 s of CPU instead of 27.9 s, with 1399 accepted time points instead of 1555. The same run can take half as long again when the machine is loaded (375 s and 250 s for one deck an hour apart), so only runs made side by side are compared, and the figure of the CI run is the one that counts against the budget.
 
 **The init boost never rose.** The control raises init at once when reset is asserted, which at power-up is while the supplies ramp. The boost circuit charges its capacitor only while its input is low, so init_h stayed at 0.79 V instead of vcb + vddd, and the ties of the OTA inputs to vcm hardly conducted (tt, whole-stage transient from 0 V).
 
@@ -20,7 +20,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **The shift came out at about half.** In the first whole-stage runs that converted (tt), +0.30 V gave a residue of +0.339 V and -0.30 V gave -0.280 V, so the shift was about 0.26 V and 0.32 V in X and Z mode against 0.5 V, with an offset of about 30 mV. The block bench of the shift source alone gives 256 mV per side at tt. The cause is not found yet. The OTA inputs moved by up to 0.25 V during the window, far from a virtual ground.
 
-**The shift settles over about seven conversions after init.** In the start-up run at tt (+0.30 V held) the residue went +0.300, +0.294, +0.163, -0.037, -0.119, -0.009, +0.044, +0.050, +0.051 V over conversions 1 to 9 and then held to 1 mV. The residue bench's trim search reads conversions 1 and 2 after init, so it saw the unsettled shift and chose codes 31 and 31, and the trimmed error at tt was 284 mV. Settled at mid code the same run gave 0.6 mV in Y mode and 48.8 mV in X and Z mode, a shift 9.7 % high (the bias block's source currents are 7 % high), which the trim covers. The slow node is not identified yet. The trim search and the supply bench both need the stage settled before they measure (CI sign-off run, residue and startup benches).
+**The shift settles over about seven conversions after init.** In the start-up run at tt (+0.30 V held) the residue went +0.300, +0.294, +0.163, -0.037, -0.119, -0.009, +0.044, +0.050, +0.051 V over conversions 1 to 9 and then held to 1 mV. The residue bench's trim search reads conversions 1 and 2 after init, so it saw the unsettled shift and chose codes 31 and 31, and the trimmed error at tt was 284 mV. Settled at mid code the same run gave 0.6 mV in Y mode and 48.8 mV in X and Z mode, a shift 9.7 % high (the bias block's source currents are 7 % high), which the trim covers. The slow node was the PMOS cascode gate line of the shift source (vcp), whose 1 pF capacitor went to vdda. Only 2.3 µA pulled it down, so both PMOS cascodes stayed off for about 400 ns after power-up. The capacitor now goes to vss, which turns the cascodes fully on at power-up, and the first window after init comes within 0.05 % of the settled charge at every corner (source_startup bench: -0.011 %, -0.050 % and -0.028 % at tt, ss_m40 and ff_125, against -50.6 %, -56.0 % and +9.9 % before). In the whole-stage start-up run at tt the residue then holds within 2 mV of its final value from conversion 2, and what is left is the output common mode relaxing (schematic).
 
 **Output common mode 26 mV below vcm.** The CMFB and the OTA's internal error amplifier leave the output common mode about 26 mV below vcm at tt, just outside the start-up row's 25 mV bound, so the start-up count never closes in the 12 simulated conversions (startup bench, tt).
 
@@ -66,6 +66,14 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Flip-flop power against the plan's figure.** A toggling sg13g2 flip-flop draws 14.9 µW at 320 MHz (46.6 fJ a cycle, within 0.3 % of the typical Liberty), 1.29 times the 11.5 µW of the plan's known answer, outside its 20 % line. The measurement agrees with the Liberty, so the plan's 36 fJ a cycle is taken to be low. (benches/flop_power.sp, tt)
 
+**Clock edges that do nothing.** The load's window retiming, with its inputs tied low, and the stage's own retiming were clocked at every edge, and most time points fell just after clock edges. The load now takes the phase drivers alone. The stage clocks its retiming only at the falling edges E7.5 to E11.5, through a NOR of clk and the inverted retime_enable from the control (high from E7 to E12), which also holds both flip-flops in reset otherwise. The enable moves only while clk is high, so the NOR cannot glitch, and the driver bench reports the gated clock's peak while it is stopped (23 mV to 32 mV over the corners).
+
+**The clock-gating cell switched at every edge.** The first gated retiming used sg13g2_lgcp_1 on the inverted clock. Its internal clock inverters and the inverter ahead of it still switched at every edge, and a conversion took 1599 time points, more than before, so the NOR replaced it.
+
+**XSPICE lowers trtol for the whole circuit.** ngspice sets trtol to 1 when an XSPICE device is present, which tightens the step control of every transistor. `.option xtrtol=7` cut the time points by a third but moved the X-mode residue by 1.0 mV, so it is not used. With xtrtol=2 the residue moved by 0.16 mV (Z), 0.04 mV (X) and 0.007 mV (Y) for 17 % less CPU, about as much as a 1 % change of reltol moves it (0.12 mV in Z).
+
+**The driver bench measured a conversion that never came.** Since init keeps φ1e and the strobe off, the second fall of φ1e lay beyond the deck's 120 ns, and the deck did not include switch_drivers.spice, so every measure failed. It now measures the first conversion after init. Window widths from it: 6213.1 ps (ss_m40), 6223.8 ps (tt) and 6243.1 ps (ff_125).
+
 ## Clock boost and input switch
 
 **Boost high level and fall time.** The output leaned on the capacitor alone and the gate of the output PMOS floated below ground at the fall, giving 1.51 V and a 660 ps fall. The capacitor is 1.5 pF and a PMOS from vddd now turns the output device off.
@@ -84,7 +92,13 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **PMOS source in triode.** The source device had 0.12 V to 0.16 V across it and its current moved 0.33 % per 100 mV. A 0.4 µm cascode bias diode gives 0.29 V at tt and 0.23 V at ss_m40.
 
-**Sink headroom.** The NMOS reference put the ibn pin at 0.915 V at ss_m40, squeezing the bias mirror to 9.70 µA. Cascodes of 16 µm by 1 µm bring the pin to 0.88 V.
+**Sink headroom.** The NMOS reference put the ibn pin at 0.915 V at ss_m40, squeezing the bias mirror to 9.70 µA, and left the bias PMOS that feeds it 0.26 V to 0.36 V. The pin is now the sink's mirror line itself (about 0.42 V at tt), and its cascode gate vcn comes from a stacked copy of the reference and cascode fed 10 µA, so the sink's mirror device sees the VDS of its reference. The bias PMOS now has room for a cascode.
+
+**Shift current followed vdda.** With 10 µA into ibias, Ip + In moved 0.28 % per 10 mV of vdda at tt, because the bias devices that set the source's lines had no cascodes. Wide-swing cascodes on those mirrors and on the sink bring it to 0.017 % per 10 mV at tt (0.021 % at ss_m40, 0.014 % at ff_125). From the trim point (27 °C, 1.2 V) Ip + In now moves -0.12 % and +0.09 % at tt and 1.14 V or 1.26 V, -0.26 % at ss_m40 and -0.006 % at ff_125, against -1.75 %, +1.63 %, -2.72 % and +1.24 % before (source_drift bench, schematic). At ss_m40 about -0.20 % of it is the 1.14 V supply, where the bias cascodes run short of VDS.
+
+**Output resistance of the kit's NMOS.** The current of a kit NMOS changes by 0.3 % to 0.6 % per volt of VDS even at L 2 µm to 16 µm, and a cascode's source follows its drain by 17 mV to 34 mV per volt. The offset between the reference cascodes and the output cascodes then drifted with temperature (+1.2 % at ff_125). The output cascodes are drawn at 0.8 (NMOS) and 0.9 (PMOS) of their reference copies, which brings ff_125 to -0.006 %.
+
+**Preset capacitors coupled the supply into the mirror lines.** The capacitors that preset ibias (to vdda) and the PMOS line (to vss) at power-up passed a 1 MHz supply tone onto the lines, 0.60 % of shift current per 10 mV. They were replaced by a start-up kick that follows the ramp through 0.1 pF and is cleared once ibias is up (0.047 % per 10 mV at 1 MHz, from an ac deck that is not committed). Its switch leaks about 0.1 % of drift at 125 °C, and a longer or wider one started too slowly or leaked more, so the short one stays.
 
 ## Bias
 
@@ -95,5 +109,7 @@ Each entry records a design failure met while building the stage, its cause and 
 **vcb stuck at 1.19 V.** With the PMOS line starting at vdda the vcb amplifier's load was off and its pass device fully on. Presetting the PMOS line fixed it.
 
 **vcm_b ringing.** Kicks on vcm_b coupled through the sense device's gate into the follower's own reference node and made a slow second loop (60 ns). A 1 pF capacitor on that node brought the recovery to about 16 ns.
+
+**vcb overshoot without the PMOS line preset.** With the PMOS line starting high, the vcb amplifier's input node floated low and the pass device drove vcb to 0.87 V, which only 20 µA into 15 pF brought down (119 mV off at 130 ns, ff_125). 0.1 pF from that node to vdda holds the pass device off at power-up.
 
 **vcm jumped on load.** Behind 1 kΩ the vcm pin moved 90 mV when 100 fF connected. vcm is now tied to vcm_b through 100 Ω, so both sit at the same level (666.7 mV at tt).
