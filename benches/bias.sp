@@ -132,12 +132,27 @@ echo "bias_power_uw = $&bias_power_uw"
 echo "bias_settle_ns = $&bias_settle_ns"
 echo "vcmb_dump_mv = $&vcmb_dump_mv"
 echo "vcmb_dip_mv = $&vcmb_dip_mv"
-echo "vcmb_recovery_ns = $&vcmb_recovery_ns"
-echo "vcmb_recovery_up_ns = $&vcmb_recovery_up_ns"
+* a line still off at the end of its window has not recovered: print no figure
+if vcmb_recovery_ns lt 94.9
+  echo "vcmb_recovery_ns = $&vcmb_recovery_ns"
+else
+  echo "bias: vcmb_recovery not within 1 mV by the end of its 94 ns window"
+end
+* a line still off at the end of its window has not recovered: print no figure
+if vcmb_recovery_up_ns lt 49.9
+  echo "vcmb_recovery_up_ns = $&vcmb_recovery_up_ns"
+else
+  echo "bias: vcmb_recovery_up not within 1 mV by the end of its 49 ns window"
+end
 echo "vcm_ripple_mv = $&vcm_ripple_mv"
 echo "vcm_sampled_mv = $&vcm_sampled_mv"
 echo "vcb_droop_mv = $&vcb_droop_mv"
-echo "vcb_recovery_ns = $&vcb_recovery_ns"
+* a line still off at the end of its window has not recovered: print no figure
+if vcb_recovery_ns lt 12.3
+  echo "vcb_recovery_ns = $&vcb_recovery_ns"
+else
+  echo "bias: vcb_recovery not within 1 mV by the end of its 12 ns window"
+end
 echo "vcb_load_shift_mv = $&vcb_load_shift_mv"
 .endc
 

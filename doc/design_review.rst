@@ -139,3 +139,63 @@ A second reading of the plan found two more cases. Both held for the plan.
      - ``residue``, ``supply``, ``startup`` and ``power`` benches (the
        drivers are transistors in all of them); ``drivers`` deck prints the
        width.
+
+Review of the first landing
+---------------------------
+
+The first cut was reviewed from its netlists and from whole-stage and block
+runs at tt. Each finding is repaired as below. Figures are from the schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 9 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R14
+     - The PMOS cascode gate line of the shift source started at vdda and
+       took 400 ns to come down, so the shift settled over seven
+       conversions after power-up.
+     - serious
+     - The cascode line is decoupled to vss. The bias presets were replaced
+       by a start-up kick on ibias and the PMOS line, and every gate line of
+       the source settles within one conversion.
+     - ``source_startup`` deck at three corners (first window within
+       0.05 % of the settled charge); ``startup`` bench; the settled check
+       of every whole-stage run (R17).
+   * - R16
+     - The shift current moved 0.29 % per 10 mV of vdda, which after trim
+       gave -8.7 mV to +6.2 mV of residue error over supply and about
+       0.73 mV of spur.
+     - serious
+     - Wide-swing cascodes on the bias mirrors that set the source's lines.
+       The sink's reference is its own mirror line, with a separate cascode
+       bias, so the bias PMOS that feeds it has room for a cascode. Output
+       cascodes are drawn below their references against the kit's DIBL.
+     - ``source_drift`` deck at three corners (0.017 % per 10 mV at tt;
+       -0.26 % from the trim point at ss_m40 against the 0.2 % target);
+       ``residue`` rows at ss_m40 and ff_125; ``supply_spur`` row.
+   * - R17
+     - The whole-stage benches read conversions inside the start-up
+       transient, so the residue and spur figures of the first landing were
+       start-up artefacts.
+     - serious
+     - Every whole-stage run converts two unmeasured conversions and stops
+       when the repeated inputs differ by more than 0.5 mV. The spur is the
+       per-conversion difference between runs with and without the tone.
+     - Tests of the scripts: an unsettled record fails, and a known tone on
+       a drifting record comes out within 1 nV.
+   * - R19
+     - A conversion cost about 50 s of CPU against 25 s, and the load's
+       window retiming, whose inputs are tied low, was clocked at every
+       edge.
+     - moderate
+     - The load drops its retiming. The control's retime_enable (E7 to E12)
+       gates the stage's retiming clock through a NOR and holds the
+       flip-flops in reset otherwise.
+     - Logic bench (the enable covers both retimed edges, at most 6 of 16
+       edges clocked); ``drivers`` deck at three corners (window width,
+       gated-clock peak); CPU per conversion in doc/design_notes.md.

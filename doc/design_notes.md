@@ -104,7 +104,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **vcm too close to its limit.** vcm was 696.7 mV at ff_125 against 700 mV. The level resistor was shortened.
 
-**Start-up of about 300 ns.** The long mirrors put about 8 pF of gate on the PMOS line and 2 pF on the ibias line, against 10 µA. The mirrors are now L 2 µm, the PMOS diode carries 20 µA and both lines are preset at power-up by a second capacitor to the other rail. The levels settle in 144 ns (tt) to 213 ns (ff_125).
+**Start-up of about 300 ns.** The long mirrors put about 8 pF of gate on the PMOS line and 2 pF on the ibias line, against 10 µA. The mirrors are now L 2 µm, the PMOS diode carries 20 µA and both lines are kicked at power-up (see "Preset capacitors coupled the supply" under Shift source).
 
 **vcb stuck at 1.19 V.** With the PMOS line starting at vdda the vcb amplifier's load was off and its pass device fully on. Presetting the PMOS line fixed it.
 
@@ -112,4 +112,8 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **vcb overshoot without the PMOS line preset.** With the PMOS line starting high, the vcb amplifier's input node floated low and the pass device drove vcb to 0.87 V, which only 20 µA into 15 pF brought down (119 mV off at 130 ns, ff_125). 0.1 pF from that node to vdda holds the pass device off at power-up.
 
-**vcm jumped on load.** Behind 1 kΩ the vcm pin moved 90 mV when 100 fF connected. vcm is now tied to vcm_b through 100 Ω, so both sit at the same level (666.7 mV at tt).
+**vcm jumped on load.** Behind 1 kΩ the vcm pin moved 90 mV when 100 fF connected. vcm is now tied to vcm_b through 100 Ω, so both sit at the same level (674.4 mV at tt, 687.5 mV at ss_m40 and 688.1 mV at ff_125 once RA was lengthened to 860 µm to move vcm toward 0.70 V).
+
+**vcm settles through the replica's gate node (open).** After power-up the replica gate gp lags vcmref with τ ≈ C_gp·(1/gm_MRP + RA + 1/gm_MN4), about 21 ns at tt and 40 ns to 50 ns at ff_125, and vcm_b copies gp. A slow tail on the PMOS cascode bias also moves the PMOS line, which vcm follows about four to one. With the 5 ns supply ramp vcm is still 7.5, 7.2 and 18.6 mV off at 130 ns (tt, ss_m40, ff_125), and with the supplies ramped over 138 ns it is 7.0, 7.3 and 9.1 mV off at 190 ns, the end of the init conversion (levels_startup bench, schematic). A source follower that drives gp brought the slow-ramp case to 0.4, 1.8 and 1.7 mV but slowed the recovery of vcm_b from a charge step at every corner (bias bench: 30.6 ns against 28.0 ns upward at tt), so it was not taken. A flipped-voltage follower on gp rang for more than 300 ns, and a cascode on the follower loaded the vcb reference (64 mV off at 130 ns, ff_125).
+
+**The recovery figures of the bias bench could read the end of their window.** At ff_125 the upward vcm_b recovery read 49.99 ns, the end of its 50 ns window, which meant that vcm_b never came back within 1 mV. The bench now prints a line saying so instead of a figure.
