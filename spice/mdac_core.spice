@@ -2,8 +2,19 @@
 
 .subckt mdac_core a1p a2p kp a1n a2n kn inp inn outp outn cmc vcm vcm_b ib
 + p1e_h p1e_n p2_h p2_n pr_h pr_n init_h init_n vdda vss
+xsplit a1p a2p kp a1n a2n kn inp inn outp outn cmc vcm vcm_b ib
++ p1e_h p1e_n p2_h p2_n pr_h pr_n init_h init_n vdda vss
++ inp inn outp outn b2p b2n mdac_core_split
+.ends mdac_core
 
-xota inp inn outp outn cmc ib vdda vss ota
+* The core with the OTA's own input and output nets brought out apart from the
+* network's, so that ota_loop can break each loop at the OTA. mdac_core joins
+* them by name, which adds no element.
+.subckt mdac_core_split a1p a2p kp a1n a2n kn inp inn outp outn cmc vcm vcm_b ib
++ p1e_h p1e_n p2_h p2_n pr_h pr_n init_h init_n vdda vss
++ ota_inp ota_inn ota_outp ota_outn b2p b2n
+
+xota ota_inp ota_inn ota_outp ota_outn cmc ib vdda vss ota
 xcmfb outp outn cmc vcm p1e_h p1e_n p2_h p2_n init_h init_n vdda vss cmfb
 xcap a1p a2p b2p kp a1n a2n b2n kn inp inn outp outn vcm_b
 + p1e_h p1e_n p2_h p2_n pr_h pr_n vss capnet
@@ -29,4 +40,4 @@ xwop outp vss cparasitic c=8f
 xwon outn vss cparasitic c=8f
 xwkp kp vss cparasitic c=1f
 xwkn kn vss cparasitic c=1f
-.ends mdac_core
+.ends mdac_core_split
