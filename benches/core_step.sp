@@ -1,6 +1,6 @@
 Y-mode conversions of the MDAC core
 * Nine conversions of 16 periods at 320 MHz, the first starting one period after the
-* operating point with init asserted and every phase low. The first three are not judged:
+* operating point with init asserted. As in the control, every phase stays low during init. The first three are not judged:
 * init, then two at Vid = 0 while the common mode recovers from the init release.
 * Then Vid = +0.05, -0.05, +0.10, -0.10, +0.45 and -0.45 V, with no shift current.
 * The residue is read at E15, when the next stage samples it.
@@ -32,14 +32,14 @@ rinn vinn_src vinn 50
 
 * phases of this stage: phi1 and phi1e from E0, phi1 falls 150 ps after E7,
 * phir E7.5 to E8, phi2 E8.5 to E15.5, init for the first conversion
-vphi1 phi1_src 0 pulse(0 {vddd} {tstart} {edge} {edge} {7*tper + 150p - edge} {tconv})
-vphi1n phi1n_src 0 pulse({vddd} 0 {tstart} {edge} {edge} {7*tper + 150p - edge} {tconv})
-vp1e p1e_src 0 pulse(0 {tboost} {tstart} {edge} {edge} {7*tper - edge} {tconv})
-vp1en p1en_src 0 pulse({vddd} 0 {tstart} {edge} {edge} {7*tper - edge} {tconv})
-vpr pr_src 0 pulse(0 {tboost} {tstart + 7.5*tper} {edge} {edge} {0.5*tper - edge} {tconv})
-vprn prn_src 0 pulse({vddd} 0 {tstart + 7.5*tper} {edge} {edge} {0.5*tper - edge} {tconv})
-vp2 p2_src 0 pulse(0 {tboost} {tstart + 8.5*tper} {edge} {edge} {7*tper - edge} {tconv})
-vp2n p2n_src 0 pulse({vddd} 0 {tstart + 8.5*tper} {edge} {edge} {7*tper - edge} {tconv})
+vphi1 phi1_src 0 pulse(0 {vddd} {tstart + tconv} {edge} {edge} {7*tper + 150p - edge} {tconv})
+vphi1n phi1n_src 0 pulse({vddd} 0 {tstart + tconv} {edge} {edge} {7*tper + 150p - edge} {tconv})
+vp1e p1e_src 0 pulse(0 {tboost} {tstart + tconv} {edge} {edge} {7*tper - edge} {tconv})
+vp1en p1en_src 0 pulse({vddd} 0 {tstart + tconv} {edge} {edge} {7*tper - edge} {tconv})
+vpr pr_src 0 pulse(0 {tboost} {tstart + tconv + 7.5*tper} {edge} {edge} {0.5*tper - edge} {tconv})
+vprn prn_src 0 pulse({vddd} 0 {tstart + tconv + 7.5*tper} {edge} {edge} {0.5*tper - edge} {tconv})
+vp2 p2_src 0 pulse(0 {tboost} {tstart + tconv + 8.5*tper} {edge} {edge} {7*tper - edge} {tconv})
+vp2n p2n_src 0 pulse({vddd} 0 {tstart + tconv + 8.5*tper} {edge} {edge} {7*tper - edge} {tconv})
 vinit init_src 0 pwl(0 {tboost} {tstart + tconv} {tboost} {tstart + tconv + edge} 0)
 vinitn initn_src 0 pwl(0 0 {tstart + tconv} 0 {tstart + tconv + edge} {vddd})
 rphi1 phi1_src phi1 {rphase}
@@ -61,14 +61,14 @@ xdut a1p a2p kp a1n a2n kn inp inn outp outn cmc vcm vcm_b ib
 iib vdda ib 10u
 
 * next stage on the phases shifted by 8 periods
-vqphi1 qphi1_src 0 pulse(0 {vddd} {tstart + 8*tper} {edge} {edge} {7*tper + 150p - edge} {tconv})
-vqphi1n qphi1n_src 0 pulse({vddd} 0 {tstart + 8*tper} {edge} {edge} {7*tper + 150p - edge} {tconv})
-vqp1e qp1e_src 0 pulse(0 {tboost} {tstart + 8*tper} {edge} {edge} {7*tper - edge} {tconv})
-vqp1en qp1en_src 0 pulse({vddd} 0 {tstart + 8*tper} {edge} {edge} {7*tper - edge} {tconv})
-vqpr qpr_src 0 pulse(0 {tboost} {tstart + 15.5*tper} {edge} {edge} {0.5*tper - edge} {tconv})
-vqprn qprn_src 0 pulse({vddd} 0 {tstart + 15.5*tper} {edge} {edge} {0.5*tper - edge} {tconv})
-vqp2 qp2_src 0 pulse(0 {tboost} {tstart + 0.5*tper} {edge} {edge} {7*tper - edge} {tconv})
-vqp2n qp2n_src 0 pulse({vddd} 0 {tstart + 0.5*tper} {edge} {edge} {7*tper - edge} {tconv})
+vqphi1 qphi1_src 0 pulse(0 {vddd} {tstart + tconv + 8*tper} {edge} {edge} {7*tper + 150p - edge} {tconv})
+vqphi1n qphi1n_src 0 pulse({vddd} 0 {tstart + tconv + 8*tper} {edge} {edge} {7*tper + 150p - edge} {tconv})
+vqp1e qp1e_src 0 pulse(0 {tboost} {tstart + tconv + 8*tper} {edge} {edge} {7*tper - edge} {tconv})
+vqp1en qp1en_src 0 pulse({vddd} 0 {tstart + tconv + 8*tper} {edge} {edge} {7*tper - edge} {tconv})
+vqpr qpr_src 0 pulse(0 {tboost} {tstart + tconv + 15.5*tper} {edge} {edge} {0.5*tper - edge} {tconv})
+vqprn qprn_src 0 pulse({vddd} 0 {tstart + tconv + 15.5*tper} {edge} {edge} {0.5*tper - edge} {tconv})
+vqp2 qp2_src 0 pulse(0 {tboost} {tstart + tconv + 0.5*tper} {edge} {edge} {7*tper - edge} {tconv})
+vqp2n qp2n_src 0 pulse({vddd} 0 {tstart + tconv + 0.5*tper} {edge} {edge} {7*tper - edge} {tconv})
 rqphi1 qphi1_src qphi1 {rphase}
 rqphi1n qphi1n_src qphi1_n {rphase}
 rqp1e qp1e_src qp1e_h {rphase}
@@ -130,10 +130,14 @@ let offset_mv = 1e3 * (sy - slope * sx) / 4
 echo "gain_error_pct = $&gain_error_pct"
 echo "residue_offset_mv = $&offset_mv"
 
-* output common mode at the last E15
+* output common mode at the last E15 (phi2) and just before the last sampling instant (phi1)
 meas tran cm6 find v(outp) at=450n
 meas tran cn6 find v(outn) at=450n
 let ocm = 1e3 * ((cm6 + cn6) / 2 - 0.70)
 echo "output_cm_error_mv = $&ocm"
+meas tran cs6 find v(outp) at=424.5n
+meas tran ns6 find v(outn) at=424.5n
+let scm = 1e3 * ((cs6 + ns6) / 2 - 0.70)
+echo "output_cm_error_sampling_mv = $&scm"
 .endc
 .end
