@@ -235,14 +235,14 @@ echo "feedback_factor = $&beta_mid"
 
 * saturation margins (VDS - VDSAT) in phi2, stepping the stage input common mode from
 * vcm to vcm - 25 mV and to vcm + 25 mV
-save all @n.xa.xota.xm1.nsg13_lv_nmos[vds] @n.xa.xota.xm1.nsg13_lv_nmos[vdss] @n.xa.xota.xm2.nsg13_lv_nmos[vds] @n.xa.xota.xm2.nsg13_lv_nmos[vdss] @n.xa.xota.xm3.nsg13_lv_nmos[vds] @n.xa.xota.xm3.nsg13_lv_nmos[vdss] @n.xa.xota.xm4.nsg13_lv_nmos[vds] @n.xa.xota.xm4.nsg13_lv_nmos[vdss] @n.xa.xota.xm9.nsg13_lv_nmos[vds] @n.xa.xota.xm9.nsg13_lv_nmos[vdss] @n.xa.xota.xm28.nsg13_lv_nmos[vds] @n.xa.xota.xm28.nsg13_lv_nmos[vdss]
-save @n.xa.xota.xm20.nsg13_lv_nmos[vds] @n.xa.xota.xm20.nsg13_lv_nmos[vdss] @n.xa.xota.xm21.nsg13_lv_nmos[vds] @n.xa.xota.xm21.nsg13_lv_nmos[vdss] @n.xa.xota.xm18.nsg13_lv_nmos[vds] @n.xa.xota.xm18.nsg13_lv_nmos[vdss] @n.xa.xota.xm19.nsg13_lv_nmos[vds] @n.xa.xota.xm19.nsg13_lv_nmos[vdss] @n.xa.xota.xm7.nsg13_lv_pmos[vds] @n.xa.xota.xm7.nsg13_lv_pmos[vdss] @n.xa.xota.xm8.nsg13_lv_pmos[vds] @n.xa.xota.xm8.nsg13_lv_pmos[vdss]
+save all @n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vdss]
+save @n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vds] @n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vdss] @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vds] @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vdss]
 
 dc vin 0.7 0.675 -0.025
-let pair = 1e3 * min(min(@n.xa.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss][1]))
-let tail = 1e3 * min(@n.xa.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss][1])
-let outp = 1e3 * min(@n.xa.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss][1])
-let outn = 1e3 * min(min(@n.xa.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss][1]))
+let pair = 1e3 * min(min(@n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vdss][1]))
+let tail = 1e3 * min(@n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vdss][1])
+let outp = 1e3 * min(@n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vdss][1])
+let outn = 1e3 * min(min(@n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vdss][1]))
 let output = min(outp, outn)
 echo "sat_margin_pair_low_mv = $&pair"
 echo "sat_margin_tail_low_mv = $&tail"
@@ -251,10 +251,10 @@ let low_min = min(pair, min(tail, output))
 set low_min = "$&low_min"
 
 dc vin 0.7 0.725 0.025
-let pair = 1e3 * min(min(@n.xa.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss][1]))
-let tail = 1e3 * min(@n.xa.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss][1])
-let outp = 1e3 * min(@n.xa.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss][1])
-let outn = 1e3 * min(min(@n.xa.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss][1]))
+let pair = 1e3 * min(min(@n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vdss][1]))
+let tail = 1e3 * min(@n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vdss][1])
+let outp = 1e3 * min(@n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vdss][1])
+let outn = 1e3 * min(min(@n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vdss][1]))
 let output = min(outp, outn)
 echo "sat_margin_pair_high_mv = $&pair"
 echo "sat_margin_tail_high_mv = $&tail"
