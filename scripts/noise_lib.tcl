@@ -136,3 +136,33 @@ proc noise::check_outputs {text outputs tolerance} {
         }
     }
 }
+
+# Node voltages in the last row of a wrdata file, as nodeset entries
+proc noise::final_state {path} {
+    if {![file exists $path]} {
+        error "no state file $path"
+    }
+    set handle [open $path r]
+    set lines [split [string trim [read $handle]] "\n"]
+    close $handle
+    set names [regexp -all -inline {\S+} [lindex $lines 0]]
+    set values [regexp -all -inline {\S+} [lindex $lines end]]
+    if {[llength $lines] < 2 || [llength $names] != [llength $values]} {
+        error "$path has no final state"
+    }
+    set state {}
+    foreach name $names value $values {
+        if {$name eq "time" || [string match *#branch $name] || [string match i(* $name]} {
+            continue
+        }
+        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
+            error "$path: '$value' for $name is no number"
+        }
+        set node [expr {[string match v(* $name] ? $name : "v($name)"}]
+        lappend state "$node=$value"
+    }
+    if {[llength $state] == 0} {
+        error "$path holds no node voltage"
+    }
+    return $state
+}

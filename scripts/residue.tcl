@@ -19,6 +19,7 @@ set shift 0.5
 set step 0.01
 set nine {0.50 -0.50 0.0 0.30 -0.30 0.20 -0.20 0.05 -0.05}
 set settle 0.5e-3
+set warm 2
 
 # Print one conversion table
 proc report {label results} {
@@ -50,15 +51,15 @@ proc wrong_decisions {results} {
 }
 
 if {[catch {
-    # Measure the shift at mid code at 27 C and 1.2 V, after one unmeasured
-    # conversion in each of X and Z mode
-    set trim_inputs {0.0 0.30 -0.30 0.30 -0.30}
+    # Measure the shift at mid code at 27 C and 1.2 V, after warm pairs of
+    # unmeasured conversions in X and Z mode
+    set trim_inputs [concat 0.0 [lrepeat [expr {$warm + 1}] 0.30 -0.30]]
     set base [dict create root $root temp 27 vdd 1.2 vddd 1.2 codes {16 16} later {16 16} switch -1 inputs $trim_inputs]
     stage::write_deck $folder/trim_search.sp $base
     set search [stage::conversion_errors [stage::run_deck $folder/trim_search.sp] $trim_inputs 1.2]
-    report warm-up [lrange $search 0 1]
-    stage::require_settled $search 2 $settle
-    set search [lrange $search 2 3]
+    report warm-up [lrange $search 0 end-2]
+    stage::require_settled [lrange $search end-3 end] 2 $settle
+    set search [lrange $search end-1 end]
     report search $search
     set error_x [dict get [lindex $search 0] error]
     set error_z [dict get [lindex $search 1] error]
@@ -72,24 +73,25 @@ if {[catch {
     if {!$at_trim_point} {
         stage::write_deck $folder/trim_check.sp $base
         set check [stage::conversion_errors [stage::run_deck $folder/trim_check.sp] $trim_inputs 1.2]
-        stage::require_settled $check 2 $settle
-        set check [lrange $check 2 3]
+        stage::require_settled [lrange $check end-3 end] 2 $settle
+        set check [lrange $check end-1 end]
         report check $check
     }
 
-    # Run the nine inputs trimmed at the corner, then at mid code, after the
-    # first two of them unmeasured. A mismatch sample skips the untrimmed
-    # half, which only the nominal run is judged on.
+    # Run the nine inputs trimmed at the corner, then at mid code, after warm
+    # pairs of their first two unmeasured. A mismatch sample skips the
+    # untrimmed half, which only the nominal run is judged on.
     set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
-    set warm [lrange $nine 0 1]
-    set inputs [expr {$sampled ? [concat 0.0 $warm $nine] : [concat 0.0 $warm $nine $nine]}]
-    set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch [expr {$sampled ? -1 : 12}] inputs $inputs]
+    set lead [lrepeat $warm {*}[lrange $nine 0 1]]
+    set inputs [expr {$sampled ? [concat 0.0 $lead $nine] : [concat 0.0 $lead $nine $nine]}]
+    set first [expr {2 * $warm}]
+    set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch [expr {$sampled ? -1 : $first + 10}] inputs $inputs]
     stage::write_deck $folder/corner.sp $corner
     set results [stage::conversion_errors [stage::run_deck $folder/corner.sp] $inputs $corner_vddd]
-    report warm-up [lrange $results 0 1]
-    stage::require_settled $results 2 $settle
-    set trimmed [lrange $results 2 10]
-    set untrimmed [lrange $results 11 19]
+    report warm-up [lrange $results 0 [expr {$first - 1}]]
+    stage::require_settled [lrange $results [expr {$first - 2}] [expr {$first + 1}]] 2 $settle
+    set trimmed [lrange $results $first [expr {$first + 8}]]
+    set untrimmed [lrange $results [expr {$first + 9}] [expr {$first + 17}]]
     report trimmed $trimmed
     if {!$sampled} {
         report untrimmed $untrimmed

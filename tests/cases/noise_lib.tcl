@@ -66,3 +66,19 @@ check outputs_missing_or_garbled_fail {
     fails {noise::check_outputs "v(outp) = 6.7e-01\n" {outp} 0.05} "no operating point of vcm*"
     fails {noise::check_outputs "v(vcm) = 6.7e-01\nv(outp) = nan\n" {outp} 0.05} "no operating point of outp*"
 }
+
+check final_state_takes_last_row {
+    waveform $scratch/state.dat " time v(outp) xdut.xota.xn vvdda#branch\n 0 0.1 0.2 -1e-3\n 1e-6 0.69 0.81 -2e-3\n"
+    set state [noise::final_state $scratch/state.dat]
+    if {$state ne {v(outp)=0.69 v(xdut.xota.xn)=0.81}} {
+        error "got $state"
+    }
+}
+
+check final_state_missing_or_garbled_fails {
+    fails {noise::final_state $scratch/nostate.dat} "no state file*"
+    waveform $scratch/cut.dat " time v(outp) v(outn)\n 0 0.1 0.2\n 1e-6 0.69\n"
+    fails {noise::final_state $scratch/cut.dat} "*no final state"
+    waveform $scratch/nan.dat " time v(outp)\n 0 0.1\n 1e-6 nan\n"
+    fails {noise::final_state $scratch/nan.dat} "*no number"
+}
