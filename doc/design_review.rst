@@ -166,6 +166,19 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
      - ``source_startup`` deck at three corners (first window within
        0.05 % of the settled charge); ``startup`` bench; the settled check
        of every whole-stage run (R17).
+   * - R15
+     - The CMFB was preset while vcm still settled, and the output common
+       mode sat 28 mV below vcm, so it relaxed by half each conversion and
+       moved the residue by several millivolts.
+     - serious
+     - Open. vcm now settles with τ of about 21 ns at tt (7.5 mV off at
+       130 ns) and the output common mode still sits -17 mV (tt) to -65 mV
+       (ss_m40) and +45 mV (ff_125) from vcm, because the common-mode error
+       amplifier lacks gain. Meanwhile every whole-stage run converts six
+       unmeasured conversions before it measures.
+     - ``levels_startup`` deck (vcm at 130 ns and 190 ns); DC section of
+       ``ota_loop_break``; ``startup`` bench, which prints the common-mode
+       error per conversion; the settled check of every whole-stage run.
    * - R16
      - The shift current moved 0.29 % per 10 mV of vdda, which after trim
        gave -8.7 mV to +6.2 mV of residue error over supply and about
@@ -199,3 +212,33 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
      - Logic bench (the enable covers both retimed edges, at most 6 of 16
        edges clocked); ``drivers`` deck at three corners (window width,
        gated-clock peak); CPU per conversion in doc/design_notes.md.
+   * - R18
+     - ota_loop fixed vcm, vcm_b and vcb at levels the stage never has, and
+       read +75.9 mV of tail margin where the stage's own levels leave
+       -2.1 mV at ss_m40.
+     - moderate
+     - ``ota_loop_break`` takes its levels from the bias block and carries
+       the output common-mode error. The tail still lacks 37 mV at ss_m40
+       and -40 °C at the low φ2 input common-mode end. Open.
+     - ``ota_loop_break`` saturation margins at both φ2 input common-mode
+       ends.
+   * - R20
+     - The noise estimate misses 300 µV, with the shift sources and the
+       sampled noise both above their budget lines and a feedback factor
+       of 0.65.
+     - serious
+     - Open. With the operating point corrected, the estimate at 125 °C is
+       383 µV (tt), 367 µV (ss_m40) and 406 µV (ff_125).
+     - ``noise`` bench at 125 °C.
+   * - R21
+     - The phase margins came from Blackman's relation, whose error grows
+       near crossover. A true break reads the φ1 margin at 36.9° where
+       Blackman read 58.5° (tt, 27 °C).
+     - serious
+     - ``ota_loop_break`` breaks the φ2, φ1 and common-mode loops by Tian's
+       double injection at the OTA. The nulling resistors went from
+       3.9 kΩ to 2.4 kΩ (φ1 59.2°, φ2 77.8°, common mode 66.0° at tt and
+       27 °C). The rows still read the Blackman bench, because the break's
+       operating point fails at tt and -40 °C or 125 °C. Open.
+     - ``ota_loop_break`` at tt 27 °C, ss_m40 -40 °C and ff_125 125 °C;
+       the rows' ``ota_loop`` bench.

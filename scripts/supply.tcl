@@ -14,7 +14,7 @@ foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDDD} {
 set root [file dirname $here]
 set folder $env(SIGNOFF_DIR)
 set input 0.30
-set warm 2
+set warm 6
 set record 20
 
 # The tone starts after the warm-up conversions and spans one period of

@@ -48,6 +48,16 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **A cmc capacitor helped one corner and broke another.** 150 fF from cmc to vss raised the common-mode margin and made ss_m40 clean in core_step, but lost the sense-capacitor charge whenever the OTA left regulation and collapsed tt every second conversion. It was removed.
 
+**Sampling-phase margin read high by Blackman's relation.** ota_loop read 58.5° for the φ1 loop, but a double-injection break of the same loop gives 36.9°, with the crossover at 325 MHz (tt, 27 °C). The 3.9 kΩ nulling resistor with the 90 µm output gate put a pole near 270 MHz. Resistors of 2.4 kΩ give 59.2° with a closed-loop time constant of 1.22 ns in φ2 (ota_loop_break, tt, 27 °C). By the row bench, which still uses Blackman's relation, the change costs about 6° of common-mode margin, and four of its points now miss 55°: φ1 53.7° at ff_125 and -40 °C, common mode 54.7° at tt and -40 °C, and 47.8° and 50.4° at ff_125 and -40 °C or 27 °C. The double-injection bench is kept beside the rows until its operating point converges at all nine points (it fails at tt and -40 °C or 125 °C).
+
+**Output common-mode error from -65 mV to +45 mV over the corners.** The common-mode error amplifier turns cmc into tail current at only about 0.43 mS. At tt its weak-inversion pair runs 19.3 µA against 23.5 µA, which costs 14.6 mV, and over the corners the tail current that the OTA needs moves by 20 µA to 30 µA because the PMOS loads follow channel-length modulation. The settled output common mode is -17.0 mV from vcm in φ2 at tt, -64.6 mV at ss_m40 and +45.1 mV at ff_125 (ota_loop_break). Since the CMFB is preset to vcm during init, the common mode then relaxes by about half each conversion, and the residue follows it by 0.1 mV to 0.2 mV per mV, so the residue moved 1.3, 0.9 and 0.3 mV from one conversion to the same input two conversions later (tt, whole stage, X mode). Until the error amplifier has the gain, the whole-stage benches convert three unmeasured pairs (six conversions) before they measure.
+
+**ota_loop settled in the dead state.** Making the φ2 input common mode follow the bench's own output common mode formed a DC positive loop with a gain of two, and ngspice settled with the outputs at 0.28 V to 0.47 V and the tail at 20 mV. Taking the common mode from a forced φ1 copy cured it at tt and 27 °C.
+
+**The noise decks found the OTA's dead state.** In the sampling configuration the OTA sits in unity gain, and its operating point from scratch settled at every corner with inputs and outputs near 0.2 V and the input pair off, the state that the start-up clamp cannot leave at DC. Nothing checked it, so the earlier noise estimates were taken there. cmc, which only capacitors hold, also drifted to vdda through the leakage of the off switches at 125 °C. The noise decks now hold cmc at the level that the CMFB's refresh keeps (vdda + Vocm - vcm) and the φ2 input common mode at 2 Vocm + vcm_b - 2 vcm, settle each configuration in a 1 µs transient from its outputs at vcm, start the operating point from that state, and stop when an output lies more than 100 mV from vcm. The estimate at 125 °C is then 383 µV (tt), 367 µV (ss_m40) and 406 µV (ff_125) against 300 µV (noise bench, schematic).
+
+**core_step drove φ1e during init.** The bench stopped at the first φ1e fall (25 ns, tt). Holding every phase low during init, as the control does, moved the stop to 275 ns, again at a φ1e fall ("timestep too small"). That stop is still open.
+
 ## Planted faults
 
 **A comparator fault that the bench could not judge.** The first planted circuit fault built the comparator's ratio on the wrong input, which moves the threshold to -125 mV. The comparator bench's ramp formula then read the same threshold in all ten samples at tt, which signoff refuses as a measurement that shows no mismatch, so the fault gave an error rather than a failed row. It was replaced by Miller capacitors drawn at a 6 µm square instead of 20 µm, which takes the amplification-phase margin to 16.7° at tt (ota_loop).
