@@ -10,12 +10,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
 T {84 % piece, VSDsat 0.2 V at ss_m40} 40 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPR1 w=1.28u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPR1 w=1.28u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 420 -30 0 1 {name=l7 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 420 0 0 1 {name=l8 sig_type=std_logic lab=vdda}
-T {16 % piece: code 16 = reference} 440 -60 0 0 0.2 0.2 {}
+T {16 % piece: code 16 = reference, unit-width fingers as MP4} 440 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 0 0 0 {name=MPCR w=8u l=0.5u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 30 0 1 {name=l9 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 780 0 0 0 {name=l10 sig_type=std_logic lab=vcp}
@@ -40,18 +40,18 @@ C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=vdda}
 T {84 %, Vov 0.3 V at 125 C} 2040 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP4 w=1.28u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP4 w=1.28u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 1 {name=l25 sig_type=std_logic lab=pb4}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 2420 -30 0 1 {name=l27 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2420 0 0 1 {name=l28 sig_type=std_logic lab=vdda}
-T {16 %} 2440 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP3 w=0.64u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {16 %: four 0.32u fingers, unit width against the narrow-width effect} 2440 -60 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=MP3 w=0.64u l=2u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 30 0 1 {name=l29 sig_type=std_logic lab=pb3}
 C {lab_pin.sym} 2780 0 0 0 {name=l30 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 2820 -30 0 1 {name=l31 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2820 0 0 1 {name=l32 sig_type=std_logic lab=vdda}
-T {8 %} 2840 -60 0 0 0.2 0.2 {}
+T {8 %: two 0.32u fingers} 2840 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 0 300 0 0 {name=MP2 w=0.32u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 330 0 1 {name=l33 sig_type=std_logic lab=pb2}
 C {lab_pin.sym} -20 300 0 0 {name=l34 sig_type=std_logic lab=ibp}
@@ -223,24 +223,24 @@ C {lab_pin.sym} -20 1500 0 0 {name=l162 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 20 1530 0 1 {name=l163 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 20 1500 0 1 {name=l164 sig_type=std_logic lab=vss}
 T {84 % piece} 40 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR1 w=0.48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 1500 0 0 {name=MNR1 w=0.48u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1470 0 1 {name=l165 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 380 1500 0 0 {name=l166 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 420 1530 0 1 {name=l167 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 420 1500 0 1 {name=l168 sig_type=std_logic lab=vss}
-T {16 % piece: code 16 = reference} 440 1440 0 0 0.2 0.2 {}
+T {16 % piece: code 16 = reference, unit-width fingers as MN4} 440 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 1500 0 0 {name=MNF w=2.52u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 1470 0 1 {name=l169 sig_type=std_logic lab=nsum}
 C {lab_pin.sym} 780 1500 0 0 {name=l170 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 820 1530 0 1 {name=l171 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 820 1500 0 1 {name=l172 sig_type=std_logic lab=vss}
 T {84 %, Vov 0.28 V at 125 C} 840 1440 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MN4 w=0.48u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 1500 0 0 {name=MN4 w=0.48u l=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 1470 0 1 {name=l173 sig_type=std_logic lab=nb4}
 C {lab_pin.sym} 1180 1500 0 0 {name=l174 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1220 1530 0 1 {name=l175 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1220 1500 0 1 {name=l176 sig_type=std_logic lab=vss}
-T {16 %} 1240 1440 0 0 0.2 0.2 {}
+T {16 %: two 0.24u fingers, unit width against the narrow-width effect} 1240 1440 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 1600 1500 0 0 {name=MN3 w=0.24u l=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1620 1470 0 1 {name=l177 sig_type=std_logic lab=nb3}
 C {lab_pin.sym} 1580 1500 0 0 {name=l178 sig_type=std_logic lab=ibn}
