@@ -4,12 +4,12 @@ K {}
 V {}
 S {}
 E {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPR0 w=6.72u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 0 0 0 0 {name=MPR0 w=6.72u l=2u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 20 30 0 1 {name=l1 sig_type=std_logic lab=xr}
 C {lab_pin.sym} -20 0 0 0 {name=l2 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 20 -30 0 1 {name=l3 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 20 0 0 1 {name=l4 sig_type=std_logic lab=vdda}
-T {84 % piece, VSDsat 0.2 V at ss_m40} 40 -60 0 0 0.2 0.2 {}
+T {84 % piece, VSDsat 0.2 V at ss_m40, 21 unit-width fingers} 40 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 0 0 0 {name=MPR1 w=1.28u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 30 0 1 {name=l5 sig_type=std_logic lab=xr}
 C {lab_pin.sym} 380 0 0 0 {name=l6 sig_type=std_logic lab=ibp}
@@ -34,12 +34,12 @@ C {lab_pin.sym} 1580 0 0 0 {name=l18 sig_type=std_logic lab=ibn}
 C {lab_pin.sym} 1620 30 0 1 {name=l19 sig_type=std_logic lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l20 sig_type=std_logic lab=vss}
 T {24 % of the N source: 2.4 uA} 1640 -60 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPF w=6.72u l=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 0 0 0 {name=MPF w=6.72u l=2u ng=21 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2020 30 0 1 {name=l21 sig_type=std_logic lab=psum}
 C {lab_pin.sym} 1980 0 0 0 {name=l22 sig_type=std_logic lab=ibp}
 C {lab_pin.sym} 2020 -30 0 1 {name=l23 sig_type=std_logic lab=vdda}
 C {lab_pin.sym} 2020 0 0 1 {name=l24 sig_type=std_logic lab=vdda}
-T {84 %, Vov 0.3 V at 125 C} 2040 -60 0 0 0.2 0.2 {}
+T {84 %, Vov 0.3 V at 125 C, 21 fingers as MPR0} 2040 -60 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2400 0 0 0 {name=MP4 w=1.28u l=2u ng=4 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2420 30 0 1 {name=l25 sig_type=std_logic lab=pb4}
 C {lab_pin.sym} 2380 0 0 0 {name=l26 sig_type=std_logic lab=ibp}

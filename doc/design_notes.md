@@ -110,7 +110,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Preset capacitors coupled the supply into the mirror lines.** The capacitors that preset ibias (to vdda) and the PMOS line (to vss) at power-up passed a 1 MHz supply tone onto the lines, 0.60 % of shift current per 10 mV. They were replaced by a start-up kick that follows the ramp through 0.1 pF and is cleared once ibias is up (0.047 % per 10 mV at 1 MHz, from an ac deck that is not committed). Its switch leaks about 0.1 % of drift at 125 °C, and a longer or wider one started too slowly or leaked more, so the short one stays.
 
-**Trim DAC not monotonic at mid-scale.** After trim at tt the residue error was still 5.6 mV at ±0.3 V, because moving both codes from 16 to 13 moved the shift by 9.4 mV where 15 mV was due. Codes 15 and 16 gave 249.6 mV and 248.5 mV of shift per side: the 16 % device of each DAC delivered 14.9 (PMOS) and 14.8 (NMOS) units instead of 16, and the 4 % PMOS unit 4.3. The kit's narrow devices carry more current per µm than wide ones, so a 1.28 µm device is not four 0.32 µm units. The 16 % and 8 % devices, and the 16 % piece of each reference that sets code 16, are now drawn as fingers of the unit width (0.32 µm PMOS, 0.24 µm NMOS). Every code from 0 to 31 then lies within 0.12 unit of a straight line on both DACs, with steps of 3.03 mV (PMOS) and 2.46 mV (NMOS) per side (development deck of the source alone sweeping codes 0 to 31 with both DACs equal, tt, schematic; the trim sweep of the whole range is still to be built).
+**Trim DAC not monotonic at mid-scale.** After trim at tt the residue error was still 5.6 mV at ±0.3 V, because moving both codes from 16 to 13 moved the shift by 9.4 mV where 15 mV was due. Codes 15 and 16 gave 249.6 mV and 248.5 mV of shift per side: the 16 % device of each DAC delivered 14.9 (PMOS) and 14.8 (NMOS) units instead of 16, and the 4 % PMOS unit 4.3. The kit's narrow devices carry more current per µm than wide ones, so a 1.28 µm device is not four 0.32 µm units. The 16 % and 8 % devices, and the 16 % piece of each reference that sets code 16, are now drawn as fingers of the unit width (0.32 µm PMOS, 0.24 µm NMOS). Every code from 0 to 31 then lay within 0.12 unit of a straight line, but the PMOS step was 1.22 % of its source against 0.99 % for the NMOS, because the 84 % piece and the reference of the PMOS side were single 6.72 µm devices. The trim search, which takes 1 % a code, then overshot by about 2 mV. Those two devices are now 21 fingers of 0.32 µm as well. Both DACs step 0.99 % a code (2.45 mV per side), and every code lies within 0.14 unit of a straight line (development deck of the source alone sweeping codes 0 to 31 with both DACs equal, tt, schematic; the trim sweep of the whole range is still to be built). The first three windows after power-up stay within 0.031 % of the settled charge, and the shift current moves 0.015 % per 10 mV of vdda (source_startup and source_drift, tt).
 
 ## Bias
 
