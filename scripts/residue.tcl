@@ -58,7 +58,7 @@ if {[catch {
     stage::write_deck $folder/trim_search.sp $base
     set search [stage::conversion_errors [stage::run_deck $folder/trim_search.sp] $trim_inputs 1.2]
     report warm-up [lrange $search 0 end-2]
-    stage::require_settled [lrange $search end-3 end] 2 $settle
+    stage::require_settled [lrange $search end-3 end] 2 $settle [expr {[llength $search] - 3}]
     set search [lrange $search end-1 end]
     report search $search
     set error_x [dict get [lindex $search 0] error]
@@ -73,7 +73,7 @@ if {[catch {
     if {!$at_trim_point} {
         stage::write_deck $folder/trim_check.sp $base
         set check [stage::conversion_errors [stage::run_deck $folder/trim_check.sp] $trim_inputs 1.2]
-        stage::require_settled [lrange $check end-3 end] 2 $settle
+        stage::require_settled [lrange $check end-3 end] 2 $settle [expr {[llength $check] - 3}]
         set check [lrange $check end-1 end]
         report check $check
     }
@@ -89,7 +89,7 @@ if {[catch {
     stage::write_deck $folder/corner.sp $corner
     set results [stage::conversion_errors [stage::run_deck $folder/corner.sp] $inputs $corner_vddd]
     report warm-up [lrange $results 0 [expr {$first - 1}]]
-    stage::require_settled [lrange $results [expr {$first - 2}] [expr {$first + 1}]] 2 $settle
+    stage::require_settled [lrange $results [expr {$first - 2}] [expr {$first + 1}]] 2 $settle [expr {$first - 1}]
     set trimmed [lrange $results $first [expr {$first + 8}]]
     set untrimmed [lrange $results [expr {$first + 9}] [expr {$first + 17}]]
     report trimmed $trimmed

@@ -197,8 +197,9 @@ proc stage::conversion_errors {data inputs logic_high} {
 
 # Fail unless the warm-up conversions have settled
 # The first count results are warm-ups, and the next count repeat their
-# inputs. Each pair must agree within tolerance (volts).
-proc stage::require_settled {results count tolerance} {
+# inputs. Each pair must agree within tolerance (volts). first is the
+# conversion number of the first result, for the message.
+proc stage::require_settled {results count tolerance {first 1}} {
     if {[llength $results] < 2 * $count} {
         error "[llength $results] conversions, too few to check $count warm-ups"
     }
@@ -206,12 +207,12 @@ proc stage::require_settled {results count tolerance} {
         set warm [lindex $results $k]
         set again [lindex $results [expr {$k + $count}]]
         if {[dict get $warm input] != [dict get $again input]} {
-            error "conversions [expr {$k + 1}] and [expr {$k + $count + 1}] have different inputs"
+            error "conversions [expr {$k + $first}] and [expr {$k + $count + $first}] have different inputs"
         }
         set drift [expr {[dict get $again residue] - [dict get $warm residue]}]
         if {abs($drift) > $tolerance} {
             error [format "not settled: the residue of %+.3f V moved by %+.3f mV from conversion %d to %d" \
-                [dict get $warm input] [expr {1e3 * $drift}] [expr {$k + 1}] [expr {$k + $count + 1}]]
+                [dict get $warm input] [expr {1e3 * $drift}] [expr {$k + $first}] [expr {$k + $count + $first}]]
         }
     }
 }

@@ -29,7 +29,7 @@ if {[catch {
 
     # Check the warm-up on the quiet run
     set quiet [stage::conversion_errors $quiet $inputs $env(SIGNOFF_VDDD)]
-    stage::require_settled [lrange $quiet [expr {$warm - 2}] [expr {$warm + 1}]] 2 0.5e-3
+    stage::require_settled [lrange $quiet [expr {$warm - 2}] [expr {$warm + 1}]] 2 0.5e-3 [expr {$warm - 1}]
     set tone [stage::conversion_errors $tone $inputs $env(SIGNOFF_VDDD)]
 
     # Take the 1 MHz bin of the difference, referred to the input (gain 2)

@@ -263,3 +263,8 @@ check log_error_line_fails {
     fails {stage::check_log "doAnalyses: TRAN:  Timestep too small; time = 1e-9" run log} "*Timestep too small*"
     stage::check_log "Circuit: x\nNo errors found\nreference value :  1.0\n" run log
 }
+
+check unsettled_names_record_conversions {
+    # a slice that starts at conversion 5 of the record
+    fails {stage::require_settled [results_of {0.3 -0.3 0.3 -0.3} {0.1008 -0.1 0.1 -0.1}] 2 0.5e-3 5} "*from conversion 5 to 7"
+}
