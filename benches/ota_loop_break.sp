@@ -257,60 +257,25 @@ save @n.xa.xota.xm19.nsg13_lv_nmos[vds] @n.xa.xota.xm19.nsg13_lv_nmos[vdss]
 save @n.xa.xota.xm20.nsg13_lv_nmos[vds] @n.xa.xota.xm20.nsg13_lv_nmos[vdss]
 save @n.xa.xota.xm21.nsg13_lv_nmos[vds] @n.xa.xota.xm21.nsg13_lv_nmos[vdss]
 * stage input common mode at vcm - 25 mV and vcm + 25 mV, which puts the phi2 input
-* common mode near vcm_b + 50 mV and vcm_b - 50 mV; each sweep starts from the working
-* point at vcm, because the far ends alone may not converge
+* common mode near vcm_b + 50 mV and vcm_b - 50 mV
+* Take each point from its own operating point: a dc sweep from vcm redid the operating
+* point without the gmin steps that the ac runs converge with, and stopped at tt and ss_m40.
 define smaller(a, b) (a + b - abs(a - b)) / 2
-dc vdv 0 0.025 0.025
-let m1 = 1e3 * (@n.xa.xota.xm1.nsg13_lv_nmos[vds] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss])
-let m2 = 1e3 * (@n.xa.xota.xm2.nsg13_lv_nmos[vds] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss])
-let m3 = 1e3 * (@n.xa.xota.xm3.nsg13_lv_nmos[vds] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss])
-let m4 = 1e3 * (@n.xa.xota.xm4.nsg13_lv_nmos[vds] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss])
-let m9 = 1e3 * (@n.xa.xota.xm9.nsg13_lv_nmos[vds] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss])
-let m28 = 1e3 * (@n.xa.xota.xm28.nsg13_lv_nmos[vds] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss])
-let m5 = 1e3 * (@n.xa.xota.xm5.nsg13_lv_pmos[vds] - @n.xa.xota.xm5.nsg13_lv_pmos[vdss])
-let m6 = 1e3 * (@n.xa.xota.xm6.nsg13_lv_pmos[vds] - @n.xa.xota.xm6.nsg13_lv_pmos[vdss])
-let m7 = 1e3 * (@n.xa.xota.xm7.nsg13_lv_pmos[vds] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss])
-let m8 = 1e3 * (@n.xa.xota.xm8.nsg13_lv_pmos[vds] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss])
-let m18 = 1e3 * (@n.xa.xota.xm18.nsg13_lv_nmos[vds] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss])
-let m19 = 1e3 * (@n.xa.xota.xm19.nsg13_lv_nmos[vds] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss])
-let m20 = 1e3 * (@n.xa.xota.xm20.nsg13_lv_nmos[vds] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss])
-let m21 = 1e3 * (@n.xa.xota.xm21.nsg13_lv_nmos[vds] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss])
-let pair = smaller(m1, m2)
-let tail = smaller(m9, m28)
-let cascode = smaller(m3, m4)
-let load = smaller(m5, m6)
-let output = smaller(smaller(smaller(m7, m8), smaller(m18, m19)), smaller(m20, m21))
-let worst = smaller(smaller(smaller(pair, tail), smaller(cascode, load)), output)
-let incm = 1e3 * (v(inpa) + v(inna)) / 2
-let cm_error = 1e3 * ((v(outpa) + v(outna)) / 2 - v(vcm))
-let vcm_mv = 1e3 * v(vcm)[0]
-let vcm_b_mv = 1e3 * v(vcm_b)[0]
-let vcb_mv = 1e3 * v(vcb)[0]
-let output_cm_error_mv = cm_error[0]
-let output_cm_error_sampling_mv = 1e3 * ((v(outps)[0] + v(outns)[0]) / 2 - v(vcm)[0])
+op
+let vcm_mv = 1e3 * v(vcm)
+let vcm_b_mv = 1e3 * v(vcm_b)
+let vcb_mv = 1e3 * v(vcb)
+let output_cm_error_mv = 1e3 * ((v(outpa) + v(outna)) / 2 - v(vcm))
+let output_cm_error_sampling_mv = 1e3 * ((v(outps) + v(outns)) / 2 - v(vcm))
 echo "vcm_mv = $&vcm_mv"
 echo "vcm_b_mv = $&vcm_b_mv"
 echo "vcb_mv = $&vcb_mv"
 echo "output_cm_error_mv = $&output_cm_error_mv"
 echo "output_cm_error_sampling_mv = $&output_cm_error_sampling_mv"
-let phi2_input_cm_low_mv = incm[1]
-echo "phi2_input_cm_low_mv = $&phi2_input_cm_low_mv"
-let output_cm_error_low_mv = cm_error[1]
-echo "output_cm_error_low_mv = $&output_cm_error_low_mv"
-let sat_margin_pair_low_mv = pair[1]
-echo "sat_margin_pair_low_mv = $&sat_margin_pair_low_mv"
-let sat_margin_tail_low_mv = tail[1]
-echo "sat_margin_tail_low_mv = $&sat_margin_tail_low_mv"
-let sat_margin_cascode_low_mv = cascode[1]
-echo "sat_margin_cascode_low_mv = $&sat_margin_cascode_low_mv"
-let sat_margin_load_low_mv = load[1]
-echo "sat_margin_load_low_mv = $&sat_margin_load_low_mv"
-let sat_margin_output_low_mv = output[1]
-echo "sat_margin_output_low_mv = $&sat_margin_output_low_mv"
-let worst_low = worst[1]
-set worst_low = "$&worst_low"
 
-dc vdv 0 -0.025 -0.025
+* low end
+alter vdv dc=0.025
+op
 let m1 = 1e3 * (@n.xa.xota.xm1.nsg13_lv_nmos[vds] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss])
 let m2 = 1e3 * (@n.xa.xota.xm2.nsg13_lv_nmos[vds] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss])
 let m3 = 1e3 * (@n.xa.xota.xm3.nsg13_lv_nmos[vds] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss])
@@ -333,21 +298,63 @@ let output = smaller(smaller(smaller(m7, m8), smaller(m18, m19)), smaller(m20, m
 let worst = smaller(smaller(smaller(pair, tail), smaller(cascode, load)), output)
 let incm = 1e3 * (v(inpa) + v(inna)) / 2
 let cm_error = 1e3 * ((v(outpa) + v(outna)) / 2 - v(vcm))
-let phi2_input_cm_high_mv = incm[1]
+let phi2_input_cm_low_mv = incm[0]
+echo "phi2_input_cm_low_mv = $&phi2_input_cm_low_mv"
+let output_cm_error_low_mv = cm_error[0]
+echo "output_cm_error_low_mv = $&output_cm_error_low_mv"
+let sat_margin_pair_low_mv = pair[0]
+echo "sat_margin_pair_low_mv = $&sat_margin_pair_low_mv"
+let sat_margin_tail_low_mv = tail[0]
+echo "sat_margin_tail_low_mv = $&sat_margin_tail_low_mv"
+let sat_margin_cascode_low_mv = cascode[0]
+echo "sat_margin_cascode_low_mv = $&sat_margin_cascode_low_mv"
+let sat_margin_load_low_mv = load[0]
+echo "sat_margin_load_low_mv = $&sat_margin_load_low_mv"
+let sat_margin_output_low_mv = output[0]
+echo "sat_margin_output_low_mv = $&sat_margin_output_low_mv"
+let worst_low = worst[0]
+set worst_low = "$&worst_low"
+
+* high end
+alter vdv dc=-0.025
+op
+let m1 = 1e3 * (@n.xa.xota.xm1.nsg13_lv_nmos[vds] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss])
+let m2 = 1e3 * (@n.xa.xota.xm2.nsg13_lv_nmos[vds] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss])
+let m3 = 1e3 * (@n.xa.xota.xm3.nsg13_lv_nmos[vds] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss])
+let m4 = 1e3 * (@n.xa.xota.xm4.nsg13_lv_nmos[vds] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss])
+let m9 = 1e3 * (@n.xa.xota.xm9.nsg13_lv_nmos[vds] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss])
+let m28 = 1e3 * (@n.xa.xota.xm28.nsg13_lv_nmos[vds] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss])
+let m5 = 1e3 * (@n.xa.xota.xm5.nsg13_lv_pmos[vds] - @n.xa.xota.xm5.nsg13_lv_pmos[vdss])
+let m6 = 1e3 * (@n.xa.xota.xm6.nsg13_lv_pmos[vds] - @n.xa.xota.xm6.nsg13_lv_pmos[vdss])
+let m7 = 1e3 * (@n.xa.xota.xm7.nsg13_lv_pmos[vds] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss])
+let m8 = 1e3 * (@n.xa.xota.xm8.nsg13_lv_pmos[vds] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss])
+let m18 = 1e3 * (@n.xa.xota.xm18.nsg13_lv_nmos[vds] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss])
+let m19 = 1e3 * (@n.xa.xota.xm19.nsg13_lv_nmos[vds] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss])
+let m20 = 1e3 * (@n.xa.xota.xm20.nsg13_lv_nmos[vds] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss])
+let m21 = 1e3 * (@n.xa.xota.xm21.nsg13_lv_nmos[vds] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss])
+let pair = smaller(m1, m2)
+let tail = smaller(m9, m28)
+let cascode = smaller(m3, m4)
+let load = smaller(m5, m6)
+let output = smaller(smaller(smaller(m7, m8), smaller(m18, m19)), smaller(m20, m21))
+let worst = smaller(smaller(smaller(pair, tail), smaller(cascode, load)), output)
+let incm = 1e3 * (v(inpa) + v(inna)) / 2
+let cm_error = 1e3 * ((v(outpa) + v(outna)) / 2 - v(vcm))
+let phi2_input_cm_high_mv = incm[0]
 echo "phi2_input_cm_high_mv = $&phi2_input_cm_high_mv"
-let output_cm_error_high_mv = cm_error[1]
+let output_cm_error_high_mv = cm_error[0]
 echo "output_cm_error_high_mv = $&output_cm_error_high_mv"
-let sat_margin_pair_high_mv = pair[1]
+let sat_margin_pair_high_mv = pair[0]
 echo "sat_margin_pair_high_mv = $&sat_margin_pair_high_mv"
-let sat_margin_tail_high_mv = tail[1]
+let sat_margin_tail_high_mv = tail[0]
 echo "sat_margin_tail_high_mv = $&sat_margin_tail_high_mv"
-let sat_margin_cascode_high_mv = cascode[1]
+let sat_margin_cascode_high_mv = cascode[0]
 echo "sat_margin_cascode_high_mv = $&sat_margin_cascode_high_mv"
-let sat_margin_load_high_mv = load[1]
+let sat_margin_load_high_mv = load[0]
 echo "sat_margin_load_high_mv = $&sat_margin_load_high_mv"
-let sat_margin_output_high_mv = output[1]
+let sat_margin_output_high_mv = output[0]
 echo "sat_margin_output_high_mv = $&sat_margin_output_high_mv"
-let worst_high = worst[1]
+let worst_high = worst[0]
 let margin_min = smaller($worst_low, worst_high)
 echo "sat_margin_min_mv = $&margin_min"
 .endc
