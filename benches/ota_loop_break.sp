@@ -147,6 +147,9 @@ iicplo vdda icplo 10u
 .nodeset v(outpc)=0.67 v(outnc)=0.67 v(inpc)=0.67 v(innc)=0.67
 .nodeset v(noutp)=0.67 v(noutn)=0.67 v(ninp)=0.67 v(ninn)=0.67
 .nodeset v(cmca)=1.2 v(cmcs)=1.2 v(cmcc)=1.2 v(ncmc)=1.2
+* the OTA's slow common-mode integrator sits about 0.45 V below vdda
+.nodeset v(xa.xota.sl)={vdd - 0.45} v(xs.xota.sl)={vdd - 0.45}
+.nodeset v(xc.xsplit.xota.sl)={vdd - 0.45} v(xn.xsplit.xota.sl)={vdd - 0.45}
 
 .control
 set num_threads=1
@@ -298,21 +301,21 @@ let output = smaller(smaller(smaller(m7, m8), smaller(m18, m19)), smaller(m20, m
 let worst = smaller(smaller(smaller(pair, tail), smaller(cascode, load)), output)
 let incm = 1e3 * (v(inpa) + v(inna)) / 2
 let cm_error = 1e3 * ((v(outpa) + v(outna)) / 2 - v(vcm))
-let phi2_input_cm_low_mv = incm[0]
+let phi2_input_cm_low_mv = incm
 echo "phi2_input_cm_low_mv = $&phi2_input_cm_low_mv"
-let output_cm_error_low_mv = cm_error[0]
+let output_cm_error_low_mv = cm_error
 echo "output_cm_error_low_mv = $&output_cm_error_low_mv"
-let sat_margin_pair_low_mv = pair[0]
+let sat_margin_pair_low_mv = pair
 echo "sat_margin_pair_low_mv = $&sat_margin_pair_low_mv"
-let sat_margin_tail_low_mv = tail[0]
+let sat_margin_tail_low_mv = tail
 echo "sat_margin_tail_low_mv = $&sat_margin_tail_low_mv"
-let sat_margin_cascode_low_mv = cascode[0]
+let sat_margin_cascode_low_mv = cascode
 echo "sat_margin_cascode_low_mv = $&sat_margin_cascode_low_mv"
-let sat_margin_load_low_mv = load[0]
+let sat_margin_load_low_mv = load
 echo "sat_margin_load_low_mv = $&sat_margin_load_low_mv"
-let sat_margin_output_low_mv = output[0]
+let sat_margin_output_low_mv = output
 echo "sat_margin_output_low_mv = $&sat_margin_output_low_mv"
-let worst_low = worst[0]
+let worst_low = worst
 set worst_low = "$&worst_low"
 
 * high end
@@ -340,21 +343,21 @@ let output = smaller(smaller(smaller(m7, m8), smaller(m18, m19)), smaller(m20, m
 let worst = smaller(smaller(smaller(pair, tail), smaller(cascode, load)), output)
 let incm = 1e3 * (v(inpa) + v(inna)) / 2
 let cm_error = 1e3 * ((v(outpa) + v(outna)) / 2 - v(vcm))
-let phi2_input_cm_high_mv = incm[0]
+let phi2_input_cm_high_mv = incm
 echo "phi2_input_cm_high_mv = $&phi2_input_cm_high_mv"
-let output_cm_error_high_mv = cm_error[0]
+let output_cm_error_high_mv = cm_error
 echo "output_cm_error_high_mv = $&output_cm_error_high_mv"
-let sat_margin_pair_high_mv = pair[0]
+let sat_margin_pair_high_mv = pair
 echo "sat_margin_pair_high_mv = $&sat_margin_pair_high_mv"
-let sat_margin_tail_high_mv = tail[0]
+let sat_margin_tail_high_mv = tail
 echo "sat_margin_tail_high_mv = $&sat_margin_tail_high_mv"
-let sat_margin_cascode_high_mv = cascode[0]
+let sat_margin_cascode_high_mv = cascode
 echo "sat_margin_cascode_high_mv = $&sat_margin_cascode_high_mv"
-let sat_margin_load_high_mv = load[0]
+let sat_margin_load_high_mv = load
 echo "sat_margin_load_high_mv = $&sat_margin_load_high_mv"
-let sat_margin_output_high_mv = output[0]
+let sat_margin_output_high_mv = output
 echo "sat_margin_output_high_mv = $&sat_margin_output_high_mv"
-let worst_high = worst[0]
+let worst_high = worst
 let margin_min = smaller($worst_low, worst_high)
 echo "sat_margin_min_mv = $&margin_min"
 .endc
