@@ -139,12 +139,12 @@ C {lab_pin.sym} 780 320 0 0 {name=l82 lab=pd}
 C {lab_pin.sym} 820 290 0 1 {name=l83 lab=vdda}
 C {lab_pin.sym} 820 320 0 1 {name=l84 lab=vdda}
 T {20 uA, short for a fast common-mode path} 860 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=M25 l=0.5u w=2.5u ng=1 m=3 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 800 480 0 0 {name=M25 l=0.5u w=2.5u ng=1 m=4 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 510 0 1 {name=l85 lab=ctl}
 C {lab_pin.sym} 780 480 0 0 {name=l86 lab=pd}
 C {lab_pin.sym} 820 450 0 1 {name=l87 lab=vdda}
 C {lab_pin.sym} 820 480 0 1 {name=l88 lab=vdda}
-T {15 uA at balance, the slow path adds the rest; sets the common-mode crossover} 860 470 0 0 0.2 0.2 {}
+T {20 uA at balance} 860 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 800 640 0 0 {name=M27 l=0.5u w=1u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 820 610 0 1 {name=l89 lab=ctl}
 C {lab_pin.sym} 780 640 0 0 {name=l90 lab=ctl}
@@ -251,49 +251,3 @@ C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 
 C {lab_pin.sym} 1600 610 0 1 {name=l155 lab=zp}
 C {lab_pin.sym} 1600 670 0 1 {name=l156 lab=outp}
 T {Miller 0.6 pF} 1660 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M39 l=2u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 -30 0 1 {name=l157 lab=stail}
-C {lab_pin.sym} 1980 0 0 0 {name=l158 lab=ib}
-C {lab_pin.sym} 2020 30 0 1 {name=l159 lab=vss}
-C {lab_pin.sym} 2020 0 0 1 {name=l160 lab=vss}
-T {slow path tail 0.6 uA: low gm keeps its lag far below the crossover} 2060 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=M40 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 130 0 1 {name=l161 lab=sla}
-C {lab_pin.sym} 1980 160 0 0 {name=l162 lab=lsa}
-C {lab_pin.sym} 2020 190 0 1 {name=l163 lab=stail}
-C {lab_pin.sym} 2020 160 0 1 {name=l164 lab=vss}
-T {slow pair, small gates on the follower outputs} 2060 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 320 0 0 {name=M41 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 290 0 1 {name=l165 lab=sl}
-C {lab_pin.sym} 1980 320 0 0 {name=l166 lab=lsb}
-C {lab_pin.sym} 2020 350 0 1 {name=l167 lab=stail}
-C {lab_pin.sym} 2020 320 0 1 {name=l168 lab=vss}
-T {slow pair, own instance for mismatch} 2060 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=M42 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 510 0 1 {name=l169 lab=sla}
-C {lab_pin.sym} 1980 480 0 0 {name=l170 lab=sla}
-C {lab_pin.sym} 2020 450 0 1 {name=l171 lab=vdda}
-C {lab_pin.sym} 2020 480 0 1 {name=l172 lab=vdda}
-T {slow load diode, weak inversion like M43 and M44} 2060 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 640 0 0 {name=M43 l=4u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 670 0 1 {name=l173 lab=sl}
-C {lab_pin.sym} 1980 640 0 0 {name=l174 lab=sla}
-C {lab_pin.sym} 2020 610 0 1 {name=l175 lab=vdda}
-C {lab_pin.sym} 2020 640 0 1 {name=l176 lab=vdda}
-T {active load: the slow path integrates the cmc error} 2060 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2000 800 0 0 {name=M44 l=1u w=16u ng=2 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2020 830 0 1 {name=l177 lab=ctl}
-C {lab_pin.sym} 1980 800 0 0 {name=l178 lab=sl}
-C {lab_pin.sym} 2020 770 0 1 {name=l179 lab=vdda}
-C {lab_pin.sym} 2020 800 0 1 {name=l180 lab=vdda}
-T {about 11 uA into ctl at the density of M43, so sl sits near sla} 2060 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=M45 l=2u w=2u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2020 930 0 1 {name=l181 lab=ctl}
-C {lab_pin.sym} 1980 960 0 0 {name=l182 lab=ib}
-C {lab_pin.sym} 2020 990 0 1 {name=l183 lab=vss}
-C {lab_pin.sym} 2020 960 0 1 {name=l184 lab=vss}
-T {fixed 5 uA out of ctl, so M44 can also lower the tail} 2060 950 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 2000 1120 0 0 {name=C3 model=cap_cmim w=36u l=36u m=1 spiceprefix=X}
-C {lab_pin.sym} 2000 1090 0 1 {name=l185 lab=sl}
-C {lab_pin.sym} 2000 1150 0 1 {name=l186 lab=vdda}
-T {integrator 1.9 pF to vdda, the source of M44} 2060 1110 0 0 0.2 0.2 {}
