@@ -147,9 +147,6 @@ iicplo vdda icplo 10u
 .nodeset v(outpc)=0.67 v(outnc)=0.67 v(inpc)=0.67 v(innc)=0.67
 .nodeset v(noutp)=0.67 v(noutn)=0.67 v(ninp)=0.67 v(ninn)=0.67
 .nodeset v(cmca)=1.2 v(cmcs)=1.2 v(cmcc)=1.2 v(ncmc)=1.2
-* the OTA's slow common-mode integrator sits about 0.45 V below vdda
-.nodeset v(xa.xota.sl)={vdd - 0.45} v(xs.xota.sl)={vdd - 0.45}
-.nodeset v(xc.xsplit.xota.sl)={vdd - 0.45} v(xn.xsplit.xota.sl)={vdd - 0.45}
 
 .control
 set num_threads=1
