@@ -174,8 +174,11 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
      - Open. vcm now settles with τ of about 21 ns at tt (7.5 mV off at
        130 ns) and the output common mode still sits -17 mV (tt) to -65 mV
        (ss_m40) and +45 mV (ff_125) from vcm, because the common-mode error
-       amplifier lacks gain. Meanwhile every whole-stage run converts six
-       unmeasured conversions before it measures.
+       amplifier lacks gain. An integrating path that brought it within
+       2.5 mV slowed the recovery after init and was taken out. At ff_125
+       the common mode starts at the upper rail after init. Meanwhile every
+       whole-stage run converts six unmeasured conversions before it
+       measures.
      - ``levels_startup`` deck (vcm at 130 ns and 190 ns); DC section of
        ``ota_loop_break``; ``startup`` bench, which prints the common-mode
        error per conversion; the settled check of every whole-stage run.

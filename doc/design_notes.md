@@ -52,6 +52,8 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Output common-mode error from -65 mV to +45 mV over the corners.** The common-mode error amplifier turns cmc into tail current at only about 0.43 mS. At tt its weak-inversion pair runs 19.3 µA against 23.5 µA, which costs 14.6 mV, and over the corners the tail current that the OTA needs moves by 20 µA to 30 µA because the PMOS loads follow channel-length modulation. The settled output common mode is -17.0 mV from vcm in φ2 at tt, -64.6 mV at ss_m40 and +45.1 mV at ff_125 (ota_loop_break). Since the CMFB is preset to vcm during init, the common mode then relaxes by about half each conversion, and the residue follows it by 0.1 mV to 0.2 mV per mV, so the residue moved 1.3, 0.9 and 0.3 mV from one conversion to the same input two conversions later (tt, whole stage, X mode). Until the error amplifier has the gain, the whole-stage benches convert three unmeasured pairs (six conversions) before they measure.
 
+**An integrating common-mode path fixed the offset and slowed the recovery.** A 0.6 µA weak-inversion pair on the error amplifier's follower outputs, integrating on about 1.9 pF and injecting into the tail-control line, brought the settled output common mode within 2.5 mV of vcm at every corner (-1.3 mV at tt, -2.2 mV at ss_m40, +1.4 mV at ff_125 in φ2, ota_loop_break) and raised the common-mode margin at all nine points of ota_loop. But after init the common mode now had to wait for the slow node, and core_step at tt read -13.8 mV and +39.4 mV of residue error at conversions 4 and 5, against -2.1 mV and +1.9 mV without it. A path four times faster recovered (+0.2 mV) but cost up to 7.5° of common-mode margin (ss_m40, 125 °C). The path was taken out again. A lag at the error amplifier's output, the other way to raise its DC gain, would have needed about 25 pF to sit a decade below the 20 MHz to 30 MHz common-mode crossover. In weak inversion the kit's lv NMOS reaches a gm/gds of only about 30 because of DIBL, even at L 4 µm, which limits what a single stage can give.
+
 **ota_loop settled in the dead state.** Making the φ2 input common mode follow the bench's own output common mode formed a DC positive loop with a gain of two, and ngspice settled with the outputs at 0.28 V to 0.47 V and the tail at 20 mV. Taking the common mode from a forced φ1 copy cured it at tt and 27 °C.
 
 **The noise decks found the OTA's dead state.** In the sampling configuration the OTA sits in unity gain, and its operating point from scratch settled at every corner with inputs and outputs near 0.2 V and the input pair off, the state that the start-up clamp cannot leave at DC. Nothing checked it, so the earlier noise estimates were taken there. cmc, which only capacitors hold, also drifted to vdda through the leakage of the off switches at 125 °C. The noise decks now hold cmc at the level that the CMFB's refresh keeps (vdda + Vocm - vcm) and the φ2 input common mode at 2 Vocm + vcm_b - 2 vcm, settle each configuration in a 1 µs transient from its outputs at vcm, start the operating point from that state, and stop when an output lies more than 100 mV from vcm. The estimate at 125 °C is then 383 µV (tt), 367 µV (ss_m40) and 406 µV (ff_125) against 300 µV (noise bench, schematic).
