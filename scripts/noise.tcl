@@ -3,6 +3,7 @@
 
 set here [file dirname [file normalize [info script]]]
 source [file join $here noise_lib.tcl]
+source [file join $here stage_lib.tcl]
 source [file join $here stage_run.tcl]
 
 foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
@@ -143,16 +144,8 @@ proc settled_state {name body outputs} {
     puts $handle ".tran 1n 1u uic"
     puts $handle ".control\nrun\nset wr_vecnames\nset wr_singlescale\noption numdgt=8\nwrdata [file join $folder ${name}_settle.dat] all\nquit\n.endc\n.end"
     close $handle
-    puts "settling $name"
-    set log [file join $folder ${name}_settle.log]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on ${name}_settle: $message"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    stage::check_log $text "ngspice on ${name}_settle" $log
-    return [noise::final_state [file join $folder ${name}_settle.dat]]
+    stage::simulate [list $deck]
+    return [noise::final_state [stage::read_wrdata [file join $folder ${name}_settle.dat]]]
 }
 
 # Write, run and read one noise deck
@@ -175,16 +168,11 @@ proc run_noise {name body {outputs {}}} {
     set show [expr {[llength $outputs] > 0 ? "op\nprint v(vcm) [join [lmap node $outputs {format v(%s) $node}] { }]\n" : ""}]
     puts $handle ".control\n${show}run\nsetplot noise1\nset wr_singlescale\nset wr_vecnames\noption numdgt=8\nwrdata [file join $folder $name.dat] onoise_spectrum\nquit\n.endc\n.end"
     close $handle
-    puts "running $name"
-    set log [file join $folder $name.log]
-    if {[catch {exec ngspice -b $deck >& $log} message]} {
-        error "ngspice failed on $name: $message"
-    }
-    set handle [open $log r]
-    set text [read $handle]
-    close $handle
-    stage::check_log $text "ngspice on $name" $log
+    stage::simulate [list $deck]
     if {[llength $outputs] > 0} {
+        set handle [open [file join $folder $name.log] r]
+        set text [read $handle]
+        close $handle
         noise::check_outputs $text $outputs 0.1
     }
     return [noise::read_density [file join $folder $name.dat]]

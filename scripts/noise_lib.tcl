@@ -137,32 +137,23 @@ proc noise::check_outputs {text outputs tolerance} {
     }
 }
 
-# Node voltages in the last row of a wrdata file, as nodeset entries
-proc noise::final_state {path} {
-    if {![file exists $path]} {
-        error "no state file $path"
-    }
-    set handle [open $path r]
-    set lines [split [string trim [read $handle]] "\n"]
-    close $handle
-    set names [regexp -all -inline {\S+} [lindex $lines 0]]
-    set values [regexp -all -inline {\S+} [lindex $lines end]]
-    if {[llength $lines] < 2 || [llength $names] != [llength $values]} {
-        error "$path has no final state"
-    }
+# Node voltages at the end of a waveform dict (stage::read_wrdata), as
+# nodeset entries; branch currents and the devices' inner nodes are left out
+proc noise::final_state {data} {
     set state {}
-    foreach name $names value $values {
-        if {$name eq "time" || [string match *#branch $name] || [string match i(* $name]} {
+    dict for {name values} $data {
+        if {$name eq "time" || [string match *#* $name] || [string match i(* $name]} {
             continue
         }
-        if {![string is double -strict $value] || [string match -nocase *nan* $value]} {
-            error "$path: '$value' for $name is no number"
+        set value [lindex $values end]
+        if {[string match -nocase *nan* $value] || [string match -nocase *inf* $value]} {
+            error "'$value' at the end of $name is no number"
         }
         set node [expr {[string match v(* $name] ? $name : "v($name)"}]
         lappend state "$node=$value"
     }
     if {[llength $state] == 0} {
-        error "$path holds no node voltage"
+        error "no node voltage in the state"
     }
     return $state
 }

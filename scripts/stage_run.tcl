@@ -127,9 +127,8 @@ proc stage::check_log {text what log} {
     }
 }
 
-# Run decks side by side in ngspice and return their waveforms in order;
-# fail on any error
-proc stage::run_decks {paths} {
+# Run decks side by side in ngspice; fail on any error
+proc stage::simulate {paths} {
     set start [clock milliseconds]
     set runs {}
     foreach path $paths {
@@ -149,16 +148,19 @@ proc stage::run_decks {paths} {
     if {[llength $failures] > 0} {
         error [join $failures "; "]
     }
-    set results {}
     foreach {channel path log} $runs {
         set handle [open $log r]
         set text [read $handle]
         close $handle
         check_log $text "ngspice on [file tail $path]" $log
-        lappend results [read_wrdata [file rootname $path].dat]
     }
     puts [format "done %s in %.1f s" [join [lmap path $paths {file tail $path}] ", "] [expr {([clock milliseconds] - $start) / 1000.0}]]
-    return $results
+}
+
+# Run decks side by side and return their waveforms in order
+proc stage::run_decks {paths} {
+    simulate $paths
+    return [lmap path $paths {read_wrdata [file rootname $path].dat}]
 }
 
 # Run one deck

@@ -69,16 +69,17 @@ check outputs_missing_or_garbled_fail {
 
 check final_state_takes_last_row {
     waveform $scratch/state.dat " time v(outp) xdut.xota.xn vvdda#branch\n 0 0.1 0.2 -1e-3\n 1e-6 0.69 0.81 -2e-3\n"
-    set state [noise::final_state $scratch/state.dat]
+    set state [noise::final_state [stage::read_wrdata $scratch/state.dat]]
     if {$state ne {v(outp)=0.69 v(xdut.xota.xn)=0.81}} {
         error "got $state"
     }
 }
 
 check final_state_missing_or_garbled_fails {
-    fails {noise::final_state $scratch/nostate.dat} "no state file*"
+    fails {noise::final_state [stage::read_wrdata $scratch/nostate.dat]} "no waveform file*"
     waveform $scratch/cut.dat " time v(outp) v(outn)\n 0 0.1 0.2\n 1e-6 0.69\n"
-    fails {noise::final_state $scratch/cut.dat} "*no final state"
+    fails {noise::final_state [stage::read_wrdata $scratch/cut.dat]} "*values for*"
     waveform $scratch/nan.dat " time v(outp)\n 0 0.1\n 1e-6 nan\n"
-    fails {noise::final_state $scratch/nan.dat} "*no number"
+    fails {noise::final_state [stage::read_wrdata $scratch/nan.dat]} "*no number"
+    fails {noise::final_state [dict create time {0 1} vvdda#branch {0 1}]} "no node voltage*"
 }
