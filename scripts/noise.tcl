@@ -6,12 +6,7 @@ source [file join $here noise_lib.tcl]
 source [file join $here stage_lib.tcl]
 source [file join $here stage_run.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP} {
-    if {![info exists env($name)]} {
-        puts stderr "noise: $name is not set; run this through signoff"
-        exit 2
-    }
-}
+stage::require_env noise {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP}
 set folder $env(SIGNOFF_DIR)
 set window 6.25e-9
 set ceq 250e-15

@@ -5,12 +5,7 @@ set here [file dirname [file normalize [info script]]]
 source [file join $here stage_lib.tcl]
 source [file join $here stage_run.tcl]
 
-foreach name {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDD} {
-    if {![info exists env($name)]} {
-        puts stderr "residue: $name is not set; run this through signoff"
-        exit 2
-    }
-}
+stage::require_env residue {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VDD SIGNOFF_TEMP SIGNOFF_VDDD}
 set root [file dirname $here]
 set folder $env(SIGNOFF_DIR)
 set corner_vdd $env(SIGNOFF_VDD)

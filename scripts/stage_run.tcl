@@ -7,6 +7,16 @@ namespace eval stage {
     variable first_edge
 }
 
+# Stop a bench run outside signoff, which sets these variables
+proc stage::require_env {bench names} {
+    foreach name $names {
+        if {![info exists ::env($name)]} {
+            puts stderr "$bench: $name is not set; run this through signoff"
+            exit 2
+        }
+    }
+}
+
 # Read the frame timing that the decks share
 proc stage::load_timing {path} {
     variable period
