@@ -16,29 +16,29 @@ The stage needs no reference voltage. It is a current-mode reference shifting (C
 
 ## Results
 
-All figures below come from the schematic (no layout is drawn yet), from the sign-off run of `make test` on the whole configuration, at tt (1.20 V, 27 °C), ss_m40 (1.14 V, -40 °C) and ff_125 (1.26 V, 125 °C). The stage does not meet its main rows yet; every unmet row is on the list of open items (`signoff/pending`) with its reason.
+All figures below come from the schematic (no layout is drawn yet), at tt (1.20 V, 27 °C), ss_m40 (1.14 V, -40 °C) and ff_125 (1.26 V, 125 °C). "sign-off" is the run of `make test` on the whole configuration in a clean clone (about 66 minutes on 8 cores), which ended SIGNOFF OPEN with both planted faults caught. The stage converts within its limit at tt. Every unmet row is on the list of open items (`signoff/pending`) with its reason.
 
-| Row | Limit | Worst figure | Bench and where | Status |
+| Row | Limit | Worst figure | Run and where | Status |
 |---|---|---|---|---|
-| Residue error after trim | ≤ 4 mV | 284 mV | residue, tt | not met |
-| Residue error after trim, every corner | ≤ 4 mV | 495 mV | residue, ff_125 | not met |
-| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 497 mV | residue, ff_125 sample 3 | not met |
-| Residue error before trim (stretch) | ≤ 12 mV | 208 mV | residue, ss_m40 (48.8 mV at tt) | not met |
-| Comparator threshold error, +125 mV (3σ, 10 samples) | ±70 mV | 45.8 mV | comparator, ff_125 | met |
-| Comparator threshold error, -125 mV (3σ, 10 samples) | ±70 mV | -36.1 mV | comparator, ff_125 | met |
-| OTA phase margin, amplification | ≥ 55° | 61.7° | ota_loop, ff_125 at -40 °C | met |
-| OTA phase margin, sampling | ≥ 55° | 53.5° | ota_loop, ss_m40 at 27 °C | not met |
-| Common-mode phase margin | ≥ 55° | 52.9° | ota_loop, ff_125 at -40 °C | not met |
-| Supply spur, input-referred | ≤ 1 mV | 46.2 mV | supply, ss_m40 | not met |
-| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 372 µV | noise, ff_125 | not met |
-| Power, logic included | ≤ 3 mW | 1.17 mW (analog 0.91, drivers 0.06, logic 0.20) | power, tt | met |
-| Start-up | ≤ 10 conversions | not settled in 12 | startup, tt | not met |
-| Logic bench failures | 0 | 0 | logic | met |
-| Outputs unknown after reset | 0 | 0 | logic | met |
+| Residue error after trim, typical | ≤ 4 mV | 2.09 mV (codes 14 and 13) | sign-off, tt | met |
+| Residue error after trim, every corner | ≤ 4 mV | 8.85 mV at ss_m40, no figure at ff_125 (stage not settled) | sign-off | not met |
+| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 3.2 mV at tt, 10.7 mV at ss_m40, five samples not settled | sign-off | not met |
+| Residue error before trim (stretch) | ≤ 12 mV | 13.6 mV at tt | sign-off, tt | not met |
+| Comparator threshold error, +125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV | sign-off, ff_125 | met |
+| Comparator threshold error, -125 mV (3σ, 10 samples) | ±70 mV | -38.3 mV | sign-off, ff_125 | met |
+| OTA phase margin, amplification | ≥ 55° | 56.9° | sign-off, ff_125 at -40 °C | met |
+| OTA phase margin, sampling | ≥ 55° | 53.7° | sign-off, ff_125 at -40 °C | not met |
+| Common-mode phase margin | ≥ 55° | 47.8° | sign-off, ff_125 at -40 °C | not met |
+| Supply spur, input-referred | ≤ 1 mV | 0.51 mV (tt), 0.83 mV (ss_m40), no figure at ff_125 (stage not settled) | sign-off | not met |
+| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 409 µV | sign-off, ff_125 | not met |
+| Power, logic included | ≤ 3 mW | 1.15 mW | sign-off, tt | met |
+| Start-up | ≤ 10 conversions | 5 at tt, not settled in 12 at ss_m40 and ff_125 | sign-off | not met |
+| Logic bench failures | 0 | 0 | sign-off, logic | met |
+| Outputs unknown after reset | 0 | 0 | sign-off, logic | met |
 
 The model, its agreement row, the pipeline record and the OpenROAD flow of the control are not built yet.
 
-When the stage has settled, it converts at tt with 0.6 mV of error in Y mode and 48.8 mV in X and Z mode at mid-scale trim, which is a shift 9.7 % high and within the trim range (residue bench, tt, untrimmed half). The trim search still reads conversions that have not settled after start-up, which is why the trimmed error is far larger. doc/design_notes.md records this and the other open causes.
+At tt the stage settles within about six conversions of reset. Its settled error at mid-scale trim is 0.6 mV in Y mode and 10.9 mV to 13.6 mV in X and Z mode, a shift 2.6 % high, which the trim removes. The output common mode of the OTA does not yet settle at vcm: it sits 17 mV below it at tt, about 60 mV below at ss_m40 and 60 mV above at ff_125, and at ff_125 it starts at the upper rail after reset. That is why the start-up, supply and residue rows fail at the outer corners. At ss_m40 the shift held from the trim point also comes out about 1.6 % low. The untrimmed figure at ss_m40 (202 mV) is not a property of the stage: the record switches the trim code in mid-run, and the conversions right after the switch have not settled. The benches measure only after six unmeasured conversions, and stop when the stage has still not settled. doc/design_notes.md records this and the other open causes.
 
 Errors are taken after trim unless marked otherwise. `spec/table.md` lists each row at each corner after a sign-off run.
 
@@ -73,7 +73,7 @@ The corner is one of `tt`, `ss_m40` and `ff_125`. Run everything that CI runs (b
 
 ## Trim
 
-The two trim codes are set once at 27 °C and 1.2 V for each part and then held over supply and temperature. Convert +0.30 V and -0.30 V at mid-scale (both codes 16). The shift is short by half the difference of the two residue errors. Each code step adds 1 % of the nominal current of its source, so the sum of the two codes sets the shift in 63 steps of about 2.5 mV. Choose the sum that leaves the smaller worst error at ±0.30 V, give the PMOS code the larger half, and check once. `scripts/residue.tcl` does exactly this in simulation.
+The two trim codes are set once at 27 °C and 1.2 V for each part and then held over supply and temperature. Let the stage convert at least six times after reset (three pairs of +0.30 V and -0.30 V), because its output common mode still settles over those conversions. Then convert +0.30 V and -0.30 V at mid-scale (both codes 16), and repeat if either residue moved by more than 0.5 mV from the same input two conversions earlier. The shift is short by half the difference of the two residue errors. Each code step adds 1 % of the nominal current of its source, so the sum of the two codes sets the shift in 63 steps of about 2.5 mV. Choose the sum that leaves the smaller worst error at ±0.30 V, give the PMOS code the larger half, and check once. `scripts/residue.tcl` does exactly this in simulation.
 
 ## Layout of the repository
 

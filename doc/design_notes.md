@@ -10,7 +10,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **KLU made the stage slower.** With `option klu` a 20 ns stretch of the whole stage ran for more than 13 minutes against 51 s with the default solver, so KLU is not used.
 
-**CPU time per conversion.** The budget of the plan is 25 s of CPU per conversion of the stage with its next-stage copy (809 PSP devices: 440 in the stage, 369 in the load copy, 284 of them in the two switch_drivers instances). With `reltol=1e-4` and a 25 ps step limit the stage ran at 2.5 s per ns of simulated time, so the sign-off configuration uses `reltol=1e-3` and the whole-stage decks a 100 ps step limit. In the CI sign-off run, the residue bench's nominal run of 1.10 µs (reset, init and 18 conversions) took 1090 s at tt, 1183 s at ss_m40 and 1067 s at ff_125, about 50 s, 54 s and 49 s per 50 ns of simulated time, and the sign-off run took 50 minutes for its rows. Two clock loads that did nothing were then removed (see "Clock edges that do nothing" below): side by side on a whole-stage deck at tt a conversion took 21.5 s of CPU instead of 27.9 s, with 1399 accepted time points instead of 1555. The same run can take half as long again when the machine is loaded (375 s and 250 s for one deck an hour apart), so only runs made side by side are compared, and the figure of the CI run is the one that counts against the budget.
+**CPU time per conversion.** The budget of the plan is 25 s of CPU per conversion of the stage with its next-stage copy (the first landing had 809 PSP devices, 284 of them in the two switch_drivers instances; the load's drivers have since lost their retiming). With `reltol=1e-4` and a 25 ps step limit the stage ran at 2.5 s per ns of simulated time, so the sign-off configuration uses `reltol=1e-3` and the whole-stage decks a 100 ps step limit. In the CI sign-off run, the residue bench's nominal run of 1.10 µs (reset, init and 18 conversions) took 1090 s at tt, 1183 s at ss_m40 and 1067 s at ff_125, about 50 s, 54 s and 49 s per 50 ns of simulated time, and the sign-off run took 50 minutes for its rows. Two clock loads that did nothing were then removed (see "Clock edges that do nothing" below): side by side on a whole-stage deck at tt a conversion took 21.5 s of CPU instead of 27.9 s, with 1399 accepted time points instead of 1555. The same run can take half as long again when the machine is loaded (375 s and 250 s for one deck an hour apart), so only runs made side by side are compared. Counting the 140 ns of reset as 2.8 conversions, the residue bench at tt took 20 s a conversion for its trim search and 27 s for its corner run when it ran alone (235 s and 761 s), which meets the 25 s budget only in part. In the full sign-off run of a clean clone, with every core busy, its single-thread runs took 40 s to 51 s a conversion of wall time at every corner (tt: 600 s for the trim search and 1112 s for the corner run; ss_m40: 561 s, 492 s for the trim check; ff_125: 554 s; mismatch samples 38 s to 43 s a conversion), and the sign-off run came to about 70 minutes. The six unmeasured conversions that the common-mode offset now forces (R15) cost about a fifth of it.
 
 **The init boost never rose.** The control raises init at once when reset is asserted, which at power-up is while the supplies ramp. The boost circuit charges its capacitor only while its input is low, so init_h stayed at 0.79 V instead of vcb + vddd, and the ties of the OTA inputs to vcm hardly conducted (tt, whole-stage transient from 0 V).
 
@@ -25,6 +25,8 @@ Each entry records a design failure met while building the stage, its cause and 
 **Output common mode 26 mV below vcm.** The CMFB and the OTA's internal error amplifier leave the output common mode about 26 mV below vcm at tt, just outside the start-up row's 25 mV bound, so the start-up count never closes in the 12 simulated conversions (startup bench, tt).
 
 **Benches read conversions that had not settled.** The trim search read conversions 1 and 2 after init, the trimmed nine inputs were conversions 1 to 9 and the supply record started at conversion 2, all inside the start-up transient, so the 284 mV, 495 mV and 497 mV residue figures and the 12 mV to 46 mV spur figures were start-up artefacts. Every whole-stage run now converts two unmeasured conversions first (X and Z mode), repeats their inputs as its first measured conversions, and stops with "not settled" when a pair differs by more than 0.5 mV. The supply spur is taken from the per-conversion difference between a run with the tone and the same run without it, so a drift that both share drops out. The power deck averages conversions 3 to 10.
+
+**The trim does not hold at ss_m40, and the untrimmed record there is unsettled.** In the sign-off run at ss_m40 the codes chosen at 27 °C and 1.2 V (23 and 23) left +7.2 mV and -8.8 mV at ±0.30 V, a shift about 1.6 % low at -40 °C and 1.14 V, of which the source's own drift is about 0.26 % (source_drift). The rest is not yet placed. The untrimmed half of the same record read up to 202 mV, because the trim code is switched in mid-run and the conversions right after the switch (settling residual up to 11.5 mV) had not settled, so that figure says nothing about the stage.
 
 **The run script never saw an ngspice error line.** Its pattern for error lines used `\b`, which in a Tcl regular expression is a backspace, not a word boundary, so "Error: no such vector" went through and only a missing waveform file stopped the run. The pattern now uses `\y`, and a test holds an error line that must fail.
 
