@@ -78,7 +78,7 @@ C {lab_pin.sym} 420 190 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 380 160 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} 420 130 0 1 {name=l43 lab=vdda}
 C {lab_pin.sym} 420 160 0 1 {name=l44 lab=vdda}
-T {load 45 uA, L 1u for gain} 460 150 0 0 0.2 0.2 {}
+T {load 48.5 uA at tt, L 1u for gain} 460 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M6 l=1u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 350 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 380 320 0 0 {name=l46 lab=pb}
