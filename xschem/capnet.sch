@@ -25,14 +25,14 @@ C {ipin.sym} -300 640 0 0 {name=p17 lab=p2_n}
 C {ipin.sym} -300 680 0 0 {name=p18 lab=pr_h}
 C {ipin.sym} -300 720 0 0 {name=p19 lab=pr_n}
 C {iopin.sym} -300 760 0 0 {name=p20 lab=vss}
-C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 0 0 0 {name=C1 model=cap_cmim w=12.9u l=12.9u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 -30 0 1 {name=l1 lab=inp}
 C {lab_pin.sym} 0 30 0 1 {name=l2 lab=a1p}
-T {C1 500 fF, top plate on the OTA input} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=C2 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+T {C1 1 pF as four 250 fF units, top plate on the OTA input} 60 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=C2 model=cap_cmim w=12.9u l=12.9u m=4 spiceprefix=X}
 C {lab_pin.sym} 0 130 0 1 {name=l3 lab=b2p}
 C {lab_pin.sym} 0 190 0 1 {name=l4 lab=a2p}
-T {C2 500 fF, top plate faces F} 60 150 0 0 0.2 0.2 {}
+T {C2 1 pF as four 250 fF units, top plate faces F} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C3 model=cap_cmim w=3.37u l=3.37u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 290 0 1 {name=l5 lab=a1p}
 C {lab_pin.sym} 0 350 0 1 {name=l6 lab=kp}
@@ -79,14 +79,14 @@ C {lab_pin.sym} 380 0 0 0 {name=l32 lab=p2_h}
 C {lab_pin.sym} 420 30 0 1 {name=l33 lab=vcm_b}
 C {lab_pin.sym} 420 0 0 1 {name=l34 lab=vss}
 T {Ck far plate to vcm_b, 3 kohm} 460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 160 0 0 {name=C11 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 160 0 0 {name=C11 model=cap_cmim w=12.9u l=12.9u m=4 spiceprefix=X}
 C {lab_pin.sym} 400 130 0 1 {name=l35 lab=inn}
 C {lab_pin.sym} 400 190 0 1 {name=l36 lab=a1n}
-T {C1 500 fF, top plate on the OTA input} 460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 320 0 0 {name=C12 model=cap_cmim w=18.2u l=18.2u m=1 spiceprefix=X}
+T {C1 1 pF as four 250 fF units, top plate on the OTA input} 460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 400 320 0 0 {name=C12 model=cap_cmim w=12.9u l=12.9u m=4 spiceprefix=X}
 C {lab_pin.sym} 400 290 0 1 {name=l37 lab=b2n}
 C {lab_pin.sym} 400 350 0 1 {name=l38 lab=a2n}
-T {C2 500 fF, top plate faces F} 460 310 0 0 0.2 0.2 {}
+T {C2 1 pF as four 250 fF units, top plate faces F} 460 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 400 480 0 0 {name=C13 model=cap_cmim w=3.37u l=3.37u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 450 0 1 {name=l39 lab=a1n}
 C {lab_pin.sym} 400 510 0 1 {name=l40 lab=kn}
