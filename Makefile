@@ -9,7 +9,7 @@ LEAVES := ota cmfb capnet input_switch clock_boost comparator cmrs_source bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/quoshift.toml
 
-.PHONY: all netlists sim check-corner unit test signoff
+.PHONY: all netlists sim check-corner unit test signoff trim residue
 
 all: netlists cosim control-gates
 
@@ -29,6 +29,14 @@ check-corner:
 # whole stage at one corner: trim, then the nine inputs
 sim: check-corner all
 	signoff sim $(CONFIG) residue --corner $(CORNER)
+
+# shift against the summed trim code at 27 C and 1.2 V, tt (JOBS runs at once)
+trim: all
+	signoff sim benches/sweeps.toml trim_sweep --corner tt
+
+# residue transfer over 41 inputs after trim, tt unless CORNER is given
+residue: check-corner all
+	signoff sim benches/sweeps.toml residue_sweep --corner $(CORNER)
 
 # own measurement tests
 unit:

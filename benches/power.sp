@@ -4,6 +4,7 @@ Quoshift power
 .include ../spice/switch_drivers.spice
 .include ../build/netlist/control_gates.spice
 .include stage_harness.sp
+.include stage_trim.sp
 .include stage_timing.sp
 
 * inputs through X, Y, Z and Y, one a conversion

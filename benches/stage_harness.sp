@@ -1,14 +1,12 @@
 * Whole-stage harness
 
-* The deck sets tper, trst and a source vvid on node vid, the differential
-* input with 100 ps edges. It may set the trim bits tpb0..tpb4 and tnb0..tnb4
-* (tpa, tna after tswitch), a supply tone and a supply ramp.
+* The deck sets tper, trst, a source vvid on node vid (the differential input
+* with 100 ps edges) and the trim pins tp0..tp4 and tn0..tn4. It may set a
+* supply tone and a supply ramp.
 
-* defaults: mid code, no tone, supplies ramped from zero in 5 ns (decks run
+* defaults: no tone, supplies ramped from zero in 5 ns (decks run
 * with uic, because an operating point of the whole stage does not converge)
-.param tpb0=0 tpb1=0 tpb2=0 tpb3=0 tpb4=1 tnb0=0 tnb1=0 tnb2=0 tnb3=0 tnb4=1
-.param tpa0=0 tpa1=0 tpa2=0 tpa3=0 tpa4=1 tna0=0 tna1=0 tna2=0 tna3=0 tna4=1
-.param tswitch=1 tone=0 tone_start=0 ramp_start=0 tramp=5n
+.param tone=0 tone_start=0 ramp_start=0 tramp=5n
 
 * supplies, the load's apart; vdda carries the tone in series
 vvdda vdda_ramp 0 pwl(0 {vdd * ramp_start} {tramp} {vdd})
@@ -34,18 +32,6 @@ bdrivep drivep 0 v = v(vcm) + v(vid) / 2
 bdriven driven 0 v = v(vcm) - v(vid) / 2
 rdrivep drivep vinp 50
 rdriven driven vinn 50
-
-* trim pins, codes tpb/tnb until tswitch, then tpa/tna
-vtp0 tp0 0 pwl(0 {vddd * tpb0} {tswitch} {vddd * tpb0} {tswitch + 100p} {vddd * tpa0})
-vtp1 tp1 0 pwl(0 {vddd * tpb1} {tswitch} {vddd * tpb1} {tswitch + 100p} {vddd * tpa1})
-vtp2 tp2 0 pwl(0 {vddd * tpb2} {tswitch} {vddd * tpb2} {tswitch + 100p} {vddd * tpa2})
-vtp3 tp3 0 pwl(0 {vddd * tpb3} {tswitch} {vddd * tpb3} {tswitch + 100p} {vddd * tpa3})
-vtp4 tp4 0 pwl(0 {vddd * tpb4} {tswitch} {vddd * tpb4} {tswitch + 100p} {vddd * tpa4})
-vtn0 tn0 0 pwl(0 {vddd * tnb0} {tswitch} {vddd * tnb0} {tswitch + 100p} {vddd * tna0})
-vtn1 tn1 0 pwl(0 {vddd * tnb1} {tswitch} {vddd * tnb1} {tswitch + 100p} {vddd * tna1})
-vtn2 tn2 0 pwl(0 {vddd * tnb2} {tswitch} {vddd * tnb2} {tswitch + 100p} {vddd * tna2})
-vtn3 tn3 0 pwl(0 {vddd * tnb3} {tswitch} {vddd * tnb3} {tswitch + 100p} {vddd * tna3})
-vtn4 tn4 0 pwl(0 {vddd * tnb4} {tswitch} {vddd * tnb4} {tswitch + 100p} {vddd * tna4})
 
 * stage under test
 xdut vinp vinn voutp voutn vcm clk rst_n ibias

@@ -4,6 +4,7 @@ Quoshift start-up
 .include ../spice/switch_drivers.spice
 .include ../spice/control_cosim.spice
 .include stage_harness.sp
+.include stage_trim.sp
 .include stage_timing.sp
 
 * supplies ramp from zero with every node at 0 V, reset held until after it

@@ -16,15 +16,6 @@ set nine {0.50 -0.50 0.0 0.30 -0.30 0.20 -0.20 0.05 -0.05}
 set settle 0.5e-3
 set warm 3
 
-# Print one conversion table
-proc report {label results} {
-    foreach result $results {
-        puts [format "  %-10s vin %+6.3f V  D %+d  residue %+8.4f V  error %+7.3f mV  settling %.3f mV" \
-            $label [dict get $result input] [dict get $result decision] [dict get $result residue] \
-            [expr {1e3 * [dict get $result error]}] [expr {1e3 * [dict get $result settling]}]]
-    }
-}
-
 # Worst figures of a list of conversions
 proc worst_of {results key} {
     set values {}
@@ -46,50 +37,41 @@ proc wrong_decisions {results} {
 }
 
 if {[catch {
-    # Measure the shift at mid code at 27 C and 1.2 V, after warm pairs of
-    # unmeasured conversions in X and Z mode
-    set trim_inputs [concat 0.0 [lrepeat [expr {$warm + 1}] 0.30 -0.30]]
-    set base [dict create root $root temp 27 vdd 1.2 vddd 1.2 codes {16 16} later {16 16} switch -1 inputs $trim_inputs]
-    stage::write_deck $folder/trim_search.sp $base
-    set search [stage::conversion_errors [stage::run_deck $folder/trim_search.sp] $trim_inputs 1.2]
-    report warm-up [lrange $search 0 end-2]
-    stage::require_settled [lrange $search end-3 end] 2 $settle [expr {[llength $search] - 3}]
-    set search [lrange $search end-1 end]
-    report search $search
-    set error_x [dict get [lindex $search 0] error]
-    set error_z [dict get [lindex $search 1] error]
-    set codes [stage::trim_codes $error_x $error_z $shift $step]
-    puts "trim codes p [lindex $codes 0] n [lindex $codes 1]"
+    set codes [stage::search_trim $folder $root $warm $settle $shift $step]
+    set base [dict create root $root temp 27 vdd 1.2 vddd 1.2 codes $codes later $codes switch -1 \
+        inputs [concat 0.0 [lrepeat [expr {$warm + 1}] 0.30 -0.30]]]
 
-    # Check the chosen codes once, unless the corner itself is at 27 C and 1.2 V
-    dict set base codes $codes
-    dict set base later $codes
+    # Check the chosen codes once, unless the corner itself is at 27 C and
+    # 1.2 V, beside the nine inputs trimmed at the corner and then at mid
+    # code, after warm pairs of their first two unmeasured. A mismatch sample
+    # skips the untrimmed half, which only the nominal run is judged on.
     set at_trim_point [expr {abs($env(SIGNOFF_TEMP) - 27) < 0.01 && abs($corner_vdd - 1.2) < 1e-6 && abs($corner_vddd - 1.2) < 1e-6}]
-    if {!$at_trim_point} {
-        stage::write_deck $folder/trim_check.sp $base
-        set check [stage::conversion_errors [stage::run_deck $folder/trim_check.sp] $trim_inputs 1.2]
-        stage::require_settled [lrange $check end-3 end] 2 $settle [expr {[llength $check] - 3}]
-        set check [lrange $check end-1 end]
-        report check $check
-    }
-
-    # Run the nine inputs trimmed at the corner, then at mid code, after warm
-    # pairs of their first two unmeasured. A mismatch sample skips the
-    # untrimmed half, which only the nominal run is judged on.
     set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
     set lead [lrepeat $warm {*}[lrange $nine 0 1]]
     set inputs [expr {$sampled ? [concat 0.0 $lead $nine] : [concat 0.0 $lead $nine $nine]}]
     set first [expr {2 * $warm}]
     set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch [expr {$sampled ? -1 : $first + 10}] inputs $inputs]
     stage::write_deck $folder/corner.sp $corner
-    set results [stage::conversion_errors [stage::run_deck $folder/corner.sp] $inputs $corner_vddd]
-    report warm-up [lrange $results 0 [expr {$first - 1}]]
+    set decks [list $folder/corner.sp]
+    if {!$at_trim_point} {
+        stage::write_deck $folder/trim_check.sp $base
+        lappend decks $folder/trim_check.sp
+    }
+    set records [stage::run_decks $decks]
+    if {!$at_trim_point} {
+        set check [stage::conversion_errors [lindex $records 1] [dict get $base inputs] 1.2]
+        stage::require_settled [lrange $check end-3 end] 2 $settle [expr {[llength $check] - 3}]
+        set check [lrange $check end-1 end]
+        stage::report check $check
+    }
+    set results [stage::conversion_errors [lindex $records 0] $inputs $corner_vddd]
+    stage::report warm-up [lrange $results 0 [expr {$first - 1}]]
     stage::require_settled [lrange $results [expr {$first - 2}] [expr {$first + 1}]] 2 $settle [expr {$first - 1}]
     set trimmed [lrange $results $first [expr {$first + 8}]]
     set untrimmed [lrange $results [expr {$first + 9}] [expr {$first + 17}]]
-    report trimmed $trimmed
+    stage::report trimmed $trimmed
     if {!$sampled} {
-        report untrimmed $untrimmed
+        stage::report untrimmed $untrimmed
     }
     if {$at_trim_point} {
         set check [lrange $trimmed 3 4]

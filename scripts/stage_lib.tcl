@@ -232,3 +232,72 @@ proc stage::common_modes {data period logic_high} {
     }
     return $found
 }
+
+# Mean shift of X and Z mode from their errors at +0.3 V and -0.3 V
+proc stage::measured_shift {error_x error_z shift_nominal} {
+    return [expr {$shift_nominal - ($error_x - $error_z) / 2.0}]
+}
+
+# Step, straightness and monotonicity of the shift against the summed code
+# The line is the least-squares fit. Returns a dict: step (volts a code),
+# worst (signed deviation from the line, volts), worst_total (its code),
+# smallest and largest (steps between neighbours) and monotonic (1 or 0).
+proc stage::trim_linearity {totals shifts} {
+    set count [llength $totals]
+    if {$count < 3 || $count != [llength $shifts]} {
+        error "trim record of [llength $totals] codes and [llength $shifts] shifts"
+    }
+    foreach total $totals shift $shifts {
+        if {![string is integer -strict $total] || ![string is double -strict $shift]} {
+            error "trim record entry '$total $shift' is not a code and a number"
+        }
+    }
+    set previous ""
+    foreach total $totals {
+        if {$previous ne "" && $total <= $previous} {
+            error "trim record codes do not rise at $total"
+        }
+        set previous $total
+    }
+
+    # Fit the line
+    set sum_x 0.0
+    set sum_y 0.0
+    foreach total $totals shift $shifts {
+        set sum_x [expr {$sum_x + $total}]
+        set sum_y [expr {$sum_y + $shift}]
+    }
+    set mean_x [expr {$sum_x / $count}]
+    set mean_y [expr {$sum_y / $count}]
+    set sxx 0.0
+    set sxy 0.0
+    foreach total $totals shift $shifts {
+        set sxx [expr {$sxx + ($total - $mean_x) ** 2}]
+        set sxy [expr {$sxy + ($total - $mean_x) * ($shift - $mean_y)}]
+    }
+    set step [expr {$sxy / $sxx}]
+
+    # Deviation from the line
+    set worst ""
+    set deviations {}
+    foreach total $totals shift $shifts {
+        set deviation [expr {$shift - $mean_y - $step * ($total - $mean_x)}]
+        lappend deviations $deviation
+        if {$worst eq "" || abs($deviation) > abs($worst)} {
+            set worst $deviation
+            set worst_total $total
+        }
+    }
+
+    # Steps between neighbours, per code
+    set steps {}
+    foreach a [lrange $totals 0 end-1] b [lrange $totals 1 end] ya [lrange $shifts 0 end-1] yb [lrange $shifts 1 end] {
+        lappend steps [expr {($yb - $ya) / ($b - $a)}]
+    }
+    set steps [lsort -real $steps]
+    set smallest [lindex $steps 0]
+    set largest [lindex $steps end]
+    set monotonic [expr {$step > 0 ? $smallest > 0 : $largest < 0}]
+    return [dict create step $step worst $worst worst_total $worst_total deviations $deviations \
+        smallest $smallest largest $largest monotonic $monotonic]
+}

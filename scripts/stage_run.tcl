@@ -60,11 +60,64 @@ proc stage::input_pwl {inputs} {
     return "pwl([join $points { }])"
 }
 
+# Trim schedule of a deck: {conversion {p n}} pairs, the first at 0
+# A deck gives either schedule or codes {p n}, later {p n} and switch (the
+# conversion where later codes start, or -1 for none).
+proc stage::trim_schedule {settings} {
+    if {[dict exists $settings schedule]} {
+        set schedule [dict get $settings schedule]
+    } else {
+        set schedule [list 0 [dict get $settings codes]]
+        if {[dict get $settings switch] >= 0} {
+            lappend schedule [dict get $settings switch] [dict get $settings later]
+        }
+    }
+    set previous -1
+    foreach {conversion codes} $schedule {
+        if {![string is integer -strict $conversion] || $conversion <= $previous} {
+            error "trim schedule conversions must rise from 0: $schedule"
+        }
+        if {$previous < 0 && $conversion != 0} {
+            error "trim schedule must start at conversion 0: $schedule"
+        }
+        if {[llength $codes] != 2} {
+            error "trim schedule entry $conversion needs two codes: $codes"
+        }
+        set previous $conversion
+    }
+    return $schedule
+}
+
+# PWL sources of the trim pins for a schedule
+# A change is set in the tracking phase of its conversion, after the last
+# window of the one before.
+proc stage::trim_sources {schedule} {
+    variable period
+    set lines {}
+    foreach pin {p n} side {0 1} {
+        for {set bit 0} {$bit < 5} {incr bit} {
+            set points {}
+            set level ""
+            foreach {conversion codes} $schedule {
+                set value [expr {[lindex [code_bits [lindex $codes $side]] $bit] ? "{vddd}" : 0}]
+                if {$conversion == 0} {
+                    lappend points 0 $value
+                } else {
+                    set time [expr {[sampling_instant [expr {$conversion - 1}]] + 10 * $period}]
+                    lappend points [format %.6e $time] $level [format %.6e [expr {$time + 100e-12}]] $value
+                }
+                set level $value
+            }
+            lappend lines "vt$pin$bit t$pin$bit 0 pwl([join $points { }])"
+        }
+    }
+    return $lines
+}
+
 # Write one whole-stage deck
-# settings: dict with temp, vdd, vddd (empty to keep the corner's), codes
-# {p n}, later {p n}, switch (conversion index where later codes start, set
-# in its tracking phase after the last window), inputs, and optionally tone
-# (peak volts on vdda) with tone_from (the conversion that it starts in)
+# settings: dict with temp, vdd, vddd (empty to keep the corner's), the trim
+# (see trim_schedule), inputs, and optionally tone (peak volts on vdda) with
+# tone_from (the conversion that it starts in)
 proc stage::write_deck {path settings} {
     variable period
     variable frame
@@ -101,18 +154,7 @@ proc stage::write_deck {path settings} {
     lappend lines ".include $copy"
     lappend lines ".include $root/benches/stage_harness.sp"
     lappend lines ".include $root/benches/stage_timing.sp"
-    set switch [dict get $settings switch]
-    set switch_time [expr {$switch < 0 ? 1.0 : [sampling_instant [expr {$switch - 1}]] + 10 * $period}]
-    lappend lines ".param tswitch=[format %.6e $switch_time]"
-    foreach {key side} {codes b later a} {
-        lassign [dict get $settings $key] code_p code_n
-        foreach bit [code_bits $code_p] index {0 1 2 3 4} {
-            lappend lines ".param tp$side$index=$bit"
-        }
-        foreach bit [code_bits $code_n] index {0 1 2 3 4} {
-            lappend lines ".param tn$side$index=$bit"
-        }
-    }
+    lappend lines {*}[trim_sources [trim_schedule $settings]]
     if {[dict exists $settings tone]} {
         set start [expr {$first_edge + [dict get $settings tone_from] * $frame}]
         lappend lines ".param tone=[dict get $settings tone] tone_start=[format %.6e $start]"
@@ -168,8 +210,12 @@ proc stage::simulate {paths} {
 }
 
 # Run decks side by side and return their waveforms in order
-proc stage::run_decks {paths} {
-    simulate $paths
+# jobs limits how many run at once (0: all).
+proc stage::run_decks {paths {jobs 0}} {
+    set size [expr {$jobs > 0 ? $jobs : max(1, [llength $paths])}]
+    for {set first 0} {$first < [llength $paths]} {incr first $size} {
+        simulate [lrange $paths $first [expr {$first + $size - 1}]]
+    }
     return [lmap path $paths {read_wrdata [file rootname $path].dat}]
 }
 
@@ -239,4 +285,30 @@ proc stage::difference_amplitude {with without bin} {
         lappend difference [expr {$a - $b}]
     }
     return [bin_amplitude $difference $bin]
+}
+
+# Print one conversion table
+proc stage::report {label results} {
+    foreach result $results {
+        puts [format "  %-10s vin %+6.3f V  D %+d  residue %+8.4f V  error %+7.3f mV  settling %.3f mV" \
+            $label [dict get $result input] [dict get $result decision] [dict get $result residue] \
+            [expr {1e3 * [dict get $result error]}] [expr {1e3 * [dict get $result settling]}]]
+    }
+}
+
+# Trim codes for 27 C and 1.2 V from the shift at mid code
+# Runs warm pairs of unmeasured X and Z conversions at +-0.30 V first and
+# fails unless they have settled within tolerance.
+proc stage::search_trim {folder root warm tolerance shift step} {
+    set inputs [concat 0.0 [lrepeat [expr {$warm + 1}] 0.30 -0.30]]
+    set settings [dict create root $root temp 27 vdd 1.2 vddd 1.2 codes {16 16} later {16 16} switch -1 inputs $inputs]
+    write_deck $folder/trim_search.sp $settings
+    set search [conversion_errors [run_deck $folder/trim_search.sp] $inputs 1.2]
+    report warm-up [lrange $search 0 end-2]
+    require_settled [lrange $search end-3 end] 2 $tolerance [expr {[llength $search] - 3}]
+    set search [lrange $search end-1 end]
+    report search $search
+    set codes [trim_codes [dict get [lindex $search 0] error] [dict get [lindex $search 1] error] $shift $step]
+    puts "trim codes p [lindex $codes 0] n [lindex $codes 1]"
+    return $codes
 }

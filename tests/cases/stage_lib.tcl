@@ -268,3 +268,97 @@ check unsettled_names_record_conversions {
     # a slice that starts at conversion 5 of the record
     fails {stage::require_settled [results_of {0.3 -0.3 0.3 -0.3} {0.1008 -0.1 0.1 -0.1}] 2 0.5e-3 5} "*from conversion 5 to 7"
 }
+
+check trim_schedule_from_codes {
+    set schedule [stage::trim_schedule [dict create codes {14 13} later {16 16} switch 7]]
+    if {$schedule ne {0 {14 13} 7 {16 16}}} {
+        error "schedule $schedule"
+    }
+    set schedule [stage::trim_schedule [dict create codes {3 2} later {16 16} switch -1]]
+    if {$schedule ne {0 {3 2}}} {
+        error "schedule $schedule"
+    }
+}
+
+check trim_schedule_rejects_disorder {
+    fails {stage::trim_schedule [dict create schedule {0 {1 1} 5 {2 2} 3 {3 3}}]} "*rise*"
+    fails {stage::trim_schedule [dict create schedule {2 {1 1}}]} "*start at conversion 0*"
+    fails {stage::trim_schedule [dict create schedule {0 {1}}]} "*two codes*"
+}
+
+check trim_sources_bits_and_times {
+    # code 1 then 16 on the PMOS DAC: bit 0 falls and bit 4 rises at conversion 2
+    set lines [stage::trim_sources {0 {1 30} 2 {16 30}}]
+    if {[llength $lines] != 10} {
+        error "[llength $lines] sources"
+    }
+    set bit0 [lindex $lines 0]
+    set bit4 [lindex $lines 4]
+    set time [format %.6e [expr {[stage::sampling_instant 1] + 10 * $stage::period}]]
+    if {$bit0 ne "vtp0 tp0 0 pwl(0 {vddd} $time {vddd} [format %.6e [expr {$time + 100e-12}]] 0)"} {
+        error "bit 0: $bit0"
+    }
+    if {![string match "vtp4 tp4 0 pwl(0 0 * 0 * {vddd})" $bit4]} {
+        error "bit 4: $bit4"
+    }
+    # NMOS code 30 = 11110: bit 0 low, bit 1 high, unchanged
+    if {![string match "vtn0 tn0 0 pwl(0 0 * 0 * 0)" [lindex $lines 5]]} {
+        error "n bit 0: [lindex $lines 5]"
+    }
+    if {![string match "vtn1 tn1 0 pwl(0 {vddd} * {vddd} * {vddd})" [lindex $lines 6]]} {
+        error "n bit 1: [lindex $lines 6]"
+    }
+}
+
+check measured_shift_from_errors {
+    # X residue 0.6 - 0.49 + 0.002 and Z residue -0.6 + 0.49 + 0.002
+    near [stage::measured_shift [expr {0.112 - 0.1}] [expr {-0.108 + 0.1}] 0.5] 0.49 1e-12
+    near [stage::measured_shift [expr {0.08 - 0.1}] [expr {-0.08 + 0.1}] 0.5] 0.52 1e-12
+}
+
+check trim_linearity_straight_line {
+    set totals {0 1 2 3 4 5}
+    set shifts [lmap total $totals {expr {0.42 + 0.005 * $total}}]
+    set result [stage::trim_linearity $totals $shifts]
+    near [dict get $result step] 0.005 1e-12
+    near [dict get $result worst] 0.0 1e-12
+    near [llength [dict get $result deviations]] 6 0
+    near [dict get $result monotonic] 1 0
+}
+
+check trim_linearity_finds_worst_either_order {
+    # one code 1 mV high, another 2 mV low, in both orders
+    set totals {0 1 2 3 4 5 6}
+    foreach {high low want_total} {2 5 5 5 2 2} {
+        set shifts {}
+        foreach total $totals {
+            set shift [expr {0.42 + 0.005 * $total}]
+            if {$total == $high} { set shift [expr {$shift + 0.001}] }
+            if {$total == $low} { set shift [expr {$shift - 0.002}] }
+            lappend shifts $shift
+        }
+        set result [stage::trim_linearity $totals $shifts]
+        near [dict get $result worst_total] $want_total 0
+        if {[dict get $result worst] >= -0.0015} {
+            error "worst [dict get $result worst] should be near -2 mV"
+        }
+    }
+}
+
+check trim_linearity_flags_a_backward_step {
+    set shifts {0.420 0.425 0.431 0.429 0.440 0.445}
+    set result [stage::trim_linearity {0 1 2 3 4 5} $shifts]
+    near [dict get $result monotonic] 0 0
+    near [dict get $result smallest] -0.002 1e-12
+    # falling shift is monotonic too, with a negative step
+    set result [stage::trim_linearity {0 1 2} {0.5 0.49 0.47}]
+    near [dict get $result monotonic] 1 0
+    near [dict get $result step] -0.015 1e-12
+}
+
+check trim_linearity_rejects_bad_records {
+    fails {stage::trim_linearity {0 1} {0.4 0.41}} "*2 codes*"
+    fails {stage::trim_linearity {0 1 2} {0.4 0.41}} "*3 codes and 2 shifts*"
+    fails {stage::trim_linearity {0 1 2} {0.4 nan? 0.42}} "*not a code and a number*"
+    fails {stage::trim_linearity {0 2 1} {0.4 0.41 0.42}} "*do not rise*"
+}
