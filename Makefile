@@ -9,7 +9,7 @@ LEAVES := ota cmfb capnet input_switch clock_boost comparator cmrs_source bias
 NETLISTS := $(LEAVES:%=build/netlist/%.spice)
 CONFIG := signoff/quoshift.toml
 
-.PHONY: all netlists sim check-corner unit test signoff trim residue
+.PHONY: all netlists sim check-corner unit test signoff trim residue crossings
 
 all: netlists cosim control-gates
 
@@ -37,6 +37,16 @@ trim: all
 # residue transfer over 41 inputs after trim, tt unless CORNER is given
 residue: check-corner all
 	signoff sim benches/sweeps.toml residue_sweep --corner $(CORNER)
+
+# each block's shortest bench at the crossed corners, JOBS at once
+CROSSED := ff_125_low ss_m40_bcs ff_125_wcs
+BLOCK_BENCHES := bias boost drivers input_switch switch_ron shift_source core_step comparator ota_loop
+crossings: all
+	@mkdir -p build/crossings
+	@{ for corner in $(CROSSED); do for bench in $(BLOCK_BENCHES); do echo $$bench $$corner; done; done; \
+	   for corner in sf_27 fs_27; do echo comparator $$corner; echo ota_loop $$corner; done; } | \
+	 xargs -P $(or $(JOBS),2) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 \
+	   > build/crossings/$$0.$$1.log 2>&1 && echo "done $$0 at $$1" || echo "FAILED $$0 at $$1 (build/crossings/$$0.$$1.log)"'
 
 # own measurement tests
 unit:
