@@ -122,7 +122,7 @@ proc touch {name net x} { lappend ::track_points($name,$net) $x }
 # Vertical Metal2 from y1 to the track of net, with the via
 proc stub {name net x y1 {half 0.1}} {
     set y [track_y $name $net]
-    if {$y > $y1} { set top [expr {$y + 0.15}]; set bottom $y1 } else { set top $y1; set bottom [expr {$y - 0.15}] }
+    if {$y > $y1} { set top [expr {$y + 0.15}]; set bottom [expr {$y1 - 0.15}] } else { set top [expr {$y1 + 0.15}]; set bottom [expr {$y - 0.15}] }
     rect m2 [expr {$x - $half}] $bottom [expr {$x + $half}] $top $net
     via via2 $x $y $net
     touch $name $net $x
@@ -144,7 +144,7 @@ proc link {net x names} {
 # Metal4 from a point up or down to a track, with via3
 proc drop {name net x y1} {
     set y [track_y $name $net]
-    if {$y > $y1} { set top [expr {$y + 0.15}]; set bottom $y1 } else { set top $y1; set bottom [expr {$y - 0.15}] }
+    if {$y > $y1} { set top [expr {$y + 0.15}]; set bottom [expr {$y1 - 0.15}] } else { set top [expr {$y1 + 0.15}]; set bottom [expr {$y - 0.15}] }
     rect m4 [expr {$x - 0.1}] $bottom [expr {$x + 0.1}] $top $net
     via via3 $x $y $net
     touch $name $net $x
@@ -599,7 +599,7 @@ set seg_l [expr {double($rl) / $segments}]
 set rname rsil_series
 load $rname -silent
 box values 0 0 0 0
-sg13g2::rsil_draw [dict merge [sg13g2::rsil_defaults] [list w $rw l $seg_l nx $segments guard 0 bar 0 doports 0]]
+sg13g2::rsil_draw [dict merge [sg13g2::rsil_defaults] [list w $rw l $seg_l nx $segments guard 0 bar 0 vias 0 doports 0]]
 load mdac_core
 set seg_pitch 0.68
 set head [expr {$seg_l / 2.0 + 0.2}]
@@ -615,8 +615,14 @@ foreach s {-1 1} {
     }
     set inner [expr {$x0 - $s * ($segments - 1) / 2.0 * $seg_pitch}]
     set outer [expr {$x0 + $s * ($segments - 1) / 2.0 * $seg_pitch}]
-    stub k2 [expr {$s < 0 ? "xp" : "xn"}] $inner [expr {$o3_y - $head}] 0.18
-    stub k2 [expr {$s < 0 ? "zp" : "zn"}] $outer [expr {$o3_y - $head}] 0.18
+    # only the two ends of the chain get via1, so no Metal2 stays below its minimum area
+    foreach x [list $inner $outer] {
+        rect m1 [expr {$x - 0.23}] [expr {$o3_y - $head - 0.15}] [expr {$x + 0.23}] [expr {$o3_y - $head + 0.15}]
+    }
+    via via1 $inner [expr {$o3_y - $head}] [expr {$s < 0 ? "xp" : "xn"}]
+    via via1 $outer [expr {$o3_y - $head}] [expr {$s < 0 ? "zp" : "zn"}]
+    stub k2 [expr {$s < 0 ? "xp" : "xn"}] $inner [expr {$o3_y - $head}]
+    stub k2 [expr {$s < 0 ? "zp" : "zn"}] $outer [expr {$o3_y - $head}]
 }
 
 # NMOS current sinks, cascodes and the common-mode amplifier (sources and drains down)
