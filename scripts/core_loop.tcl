@@ -1,0 +1,191 @@
+#!/usr/bin/env tclsh
+# Loop gain of the extracted MDAC core
+
+set here [file dirname [file normalize [info script]]]
+source [file join $here stage_lib.tcl]
+source [file join $here stage_run.tcl]
+source [file join $here loop_lib.tcl]
+
+stage::require_env core_loop {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
+set folder $env(SIGNOFF_DIR)
+set root [pwd]
+
+# Copy the extracted core with the gates of the OTA input pair moved onto two new
+# ports (gp, gn). The extraction joins those gates to inp and inn, the OTA's own
+# nodes are named after the schematic's (xsplit_xota_...), and the input pair is the
+# only device from the tail to sp or sn.
+proc break_core {netlist target} {
+    set handle [open $netlist r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set out {}
+    set inside 0
+    set moved {inp 0 inn 0}
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+mdac_core\s} $line]} {
+            set inside 1
+            set line [string map {"mdac_core " "mdac_core_break "} $line]
+            set header [llength $out]
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^x\S*\s+(\S+)\s+(inp|inn)\s+(\S+)\s+\S+\s+sg13_lv_nmos\s} $line -> drain gate source]} {
+            set pair [expr {$gate eq "inp" ? "xsplit_xota_sp" : "xsplit_xota_sn"}]
+            if {[lsort [list $drain $source]] eq [lsort [list $pair xsplit_xota_tail]]} {
+                set words [regexp -all -inline {\S+} $line]
+                lset words 2 [expr {$gate eq "inp" ? "gp" : "gn"}]
+                set line [join $words " "]
+                dict incr moved $gate
+            }
+        }
+        lappend out $line
+    }
+    if {![info exists header]} { error "$netlist has no subcircuit mdac_core" }
+    # the port list may run on over continuation lines: add the ports on a line of their own
+    set next [expr {$header + 1}]
+    while {[string match "+*" [lindex $out $next]]} { incr next }
+    set out [linsert $out $next "+ gp gn"]
+    dict for {gate count} $moved {
+        if {$count == 0} { error "no input-pair device with its gate on $gate in $netlist" }
+        puts "core_loop: $count fingers of the input pair moved from $gate"
+    }
+    if {[dict get $moved inp] != [dict get $moved inn]} { error "unequal input-pair fingers moved: $moved" }
+    set handle [open $target w]
+    puts $handle [join $out "\n"]
+    close $handle
+}
+
+set broken [file join $folder core_break.spice]
+set data [file join $folder core_loop.dat]
+set deck [file join $folder core_loop.sp]
+if {[catch {
+    break_core $env(SIGNOFF_NETLIST) $broken
+    set handle [open $deck w]
+    puts $handle "* core loop in amplification, broken at the input-pair gates
+.include $env(SIGNOFF_HEADER)
+.include $env(SIGNOFF_NETLIST)
+.include $broken
+.include [file join $root build netlist input_switch.spice]
+.include [file join $root build netlist comparator.spice]
+.include [file join $root build netlist cmrs_source.spice]
+.include [file join $root build netlist bias.spice]
+.param lbig=1e6
+
+* supplies, phase levels and the stage input at vcm through 50 ohm
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlo lo 0 0
+vdh dh 0 {vddd}
+ibias vdda ibias 10u
+xbias ibias vcm vcm_b vcb ib_ota ib_cmph ib_cmpl ib_srcp ib_srcn vdda 0 bias
+ehi hi 0 vol='v(vcb) + vddd'
+evin vin_src 0 vol='v(vcm)'
+rin vin_src vin 50
+
+* core under test in amplification (phi2), with its input switches open, its idle
+* shift source and its comparators
+xa a1p a2p kp a1n a2n kn inp inn outp outn cmc vcm vcm_b ib_ota
++ lo dh hi lo lo dh lo dh vdda 0 gp gn mdac_core_break
+xswp vin a1p a2p kn lo dh lo vddd 0 input_switch
+xswn vin a1n a2n kp lo dh lo vddd 0 input_switch
+xsrc inp inn vcm_b 0 dh 0 dh dh 0 0 0 0 0 dh 0 0 0 0 dh ib_srcp ib_srcn vdda 0 cmrs_source
+xcmph vin vin 0 qh qhn ib_cmph vdda 0 comparator
+xcmpl vin vin 0 ql qln ib_cmpl vdda 0 comparator
+
+* break: a zero-volt source from the gates to the network and a current source into
+* the network, driven one after the other
+vbp gp inp dc 0 ac 0.5
+vbn gn inn dc 0 ac 0.5 180
+ibp 0 inp dc 0 ac 0
+ibn 0 inn dc 0 ac 0 180
+
+* DC only: F through a1, the network side of the OTA inputs at the phi2 input common
+* mode with unity differential feedback, cmc where the CMFB holds it. The input common
+* mode follows vcm rather than the outputs: taken from the outputs, it also lets the
+* dead state (outputs and inputs low) solve the DC equations, and source stepping
+* lands there.
+la1p a1p vin {lbig}
+la1n a1n vin {lbig}
+eshp shp 0 vol='2 * v(vcm) + v(vcm_b) - 2 * v(vin_src) + (v(outp) - v(outn)) / 2'
+eshn shn 0 vol='2 * v(vcm) + v(vcm_b) - 2 * v(vin_src) - (v(outp) - v(outn)) / 2'
+lshp shp inp {lbig}
+lshn shn inn {lbig}
+ecmc cmcs 0 vol='vdd + (v(outp) + v(outn)) / 2 - v(vcm)'
+lcmc cmcs cmc {lbig}
+
+* next stage sampling the residue, its own core extracted as well
+ebstp bstp 0 vol='v(outp) + vddd'
+ebstn bstn 0 vol='v(outn) + vddd'
+xnswp outp na1p na2p nkn dh lo bstp vddd 0 input_switch
+xnswn outn na1n na2n nkp dh lo bstn vddd 0 input_switch
+xn na1p na2p nkp na1n na2n nkn ninp ninn noutp noutn ncmc vcm vcm_b nib
++ hi lo lo dh lo dh lo dh vdda 0 mdac_core
+inib vdda nib 10u
+xnsrc ninp ninn vcm_b 0 dh 0 dh dh 0 0 0 0 0 dh 0 0 0 0 dh nisrp nisrn vdda 0 cmrs_source
+inisrp nisrp 0 10u
+inisrn vdda nisrn 10u
+xncmph outp outn lo nqh nqhn nicph vdda 0 comparator
+xncmpl outn outp lo nql nqln nicpl vdda 0 comparator
+inicph vdda nicph 10u
+inicpl vdda nicpl 10u
+* DC only: its inputs at the output common mode of the core under test
+enfp nfp 0 vol='(v(outp) + v(outn) + v(noutp) - v(noutn)) / 2'
+enfn nfn 0 vol='(v(outp) + v(outn) - v(noutp) + v(noutn)) / 2'
+lnfp nfp ninp {lbig}
+lnfn nfn ninn {lbig}
+encm ncms 0 vol='vdd + (v(noutp) + v(noutn)) / 2 - v(vcm)'
+lncm ncms ncmc {lbig}
+
+* start both OTAs in their working state, not in the dead one at low common mode
+.nodeset v(outp)=0.67 v(outn)=0.67 v(inp)=0.67 v(inn)=0.67 v(gp)=0.67 v(gn)=0.67
+.nodeset v(noutp)=0.67 v(noutn)=0.67 v(ninp)=0.67 v(ninn)=0.67 v(cmc)=1.2 v(ncmc)=1.2
+
+.control
+set num_threads=1
+op
+print v(vcm) v(vcm_b) v(outp) v(outn) v(inp) v(inn)
+ac dec 40 1k 3g
+let tv = -(v(inp) - v(inn)) / (v(gp) - v(gn))
+alter @vbp\[acmag\] = 0
+alter @vbn\[acmag\] = 0
+alter @ibp\[acmag\] = 0.5
+alter @ibn\[acmag\] = 0.5
+ac dec 40 1k 3g
+let iy = i(vbn) - i(vbp)
+let ti = (1 - iy) / iy
+let tv_re = real(ac1.tv)
+let tv_im = imag(ac1.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata $data tv_re tv_im ti_re ti_im
+quit
+.endc
+.end"
+    close $handle
+    stage::simulate [list $deck]
+
+    # levels at the operating point: outputs near vcm, or the loop is not the working one
+    set handle [open [file rootname $deck].log r]
+    set text [read $handle]
+    close $handle
+    foreach name {vcm outp outn} {
+        if {![regexp -line "^v\\($name\\) = (\\S+)" $text -> value($name)]} { error "no operating point of $name in the log" }
+    }
+    foreach name {outp outn} {
+        if {abs($value($name) - $value(vcm)) > 0.1} {
+            error "$name sits at $value($name) V, more than 0.1 V from vcm ($value(vcm) V)"
+        }
+    }
+
+    lassign [loop::read_break $data] frequencies ratios
+    lassign [loop::margin $frequencies $ratios] margin crossover gain
+} message]} {
+    puts stderr "core_loop: $message"
+    exit 1
+}
+puts [format "phase_margin_deg = %.2f" $margin]
+puts [format "ugf_mhz = %.2f" [expr {$crossover / 1e6}]]
+puts [format "loop_gain_db = %.2f" $gain]
+puts [format "output_cm_error_mv = %.2f" [expr {1e3 * (($value(outp) + $value(outn)) / 2 - $value(vcm))}]]

@@ -1,0 +1,75 @@
+# Loop gain from a double-injection break
+
+namespace eval loop {}
+
+# Complex numbers as {re im}
+proc loop::mul {a b} {
+    lassign $a ar ai; lassign $b br bi
+    return [list [expr {$ar * $br - $ai * $bi}] [expr {$ar * $bi + $ai * $br}]]
+}
+proc loop::div {a b} {
+    lassign $a ar ai; lassign $b br bi
+    set d [expr {$br * $br + $bi * $bi}]
+    if {$d == 0} { error "division by zero in the return ratio" }
+    return [list [expr {($ar * $br + $ai * $bi) / $d}] [expr {($ai * $br - $ar * $bi) / $d}]]
+}
+
+# Return ratio from the two injections, T = (Tv Ti - 1) / (Tv + Ti + 2)
+proc loop::combine {tv ti} {
+    lassign $tv vr vi; lassign $ti ir ii
+    set top [mul $tv $ti]
+    lset top 0 [expr {[lindex $top 0] - 1}]
+    return [div $top [list [expr {$vr + $ir + 2}] [expr {$vi + $ii}]]]
+}
+
+# Read a wrdata file with frequency, tv_re, tv_im, ti_re and ti_im; returns the
+# frequencies and the return ratio at each
+proc loop::read_break {path} {
+    set data [stage::read_wrdata $path]
+    set frequencies [stage::column $data frequency]
+    set ratios {}
+    foreach vr [stage::column $data tv_re] vi [stage::column $data tv_im] \
+            ir [stage::column $data ti_re] ii [stage::column $data ti_im] {
+        lappend ratios [combine [list $vr $vi] [list $ir $ii]]
+    }
+    if {[llength $frequencies] < 10} { error "$path holds [llength $frequencies] points" }
+    return [list $frequencies $ratios]
+}
+
+# Phase margin at the first falling unity crossing of the return ratio: the phase
+# is unwrapped from the lowest frequency and interpolated in log frequency.
+# Returns the margin (deg), the crossover (Hz) and the gain at the lowest frequency (dB).
+proc loop::margin {frequencies ratios} {
+    set pi [expr {acos(-1)}]
+    set phases {}
+    set gains {}
+    set previous {}
+    foreach ratio $ratios {
+        lassign $ratio re im
+        set magnitude [expr {hypot($re, $im)}]
+        if {$magnitude == 0} { error "return ratio is zero" }
+        set phase [expr {atan2($im, $re) * 180 / $pi}]
+        if {$previous ne ""} {
+            while {$phase - $previous > 180} { set phase [expr {$phase - 360}] }
+            while {$phase - $previous < -180} { set phase [expr {$phase + 360}] }
+        }
+        lappend phases $phase
+        lappend gains [expr {20 * log10($magnitude)}]
+        set previous $phase
+    }
+    for {set i 1} {$i < [llength $gains]} {incr i} {
+        set g0 [lindex $gains [expr {$i - 1}]]
+        set g1 [lindex $gains $i]
+        if {$g0 >= 0 && $g1 < 0} {
+            set f0 [lindex $frequencies [expr {$i - 1}]]
+            set f1 [lindex $frequencies $i]
+            set part [expr {$g0 / ($g0 - $g1)}]
+            set crossover [expr {exp(log($f0) + $part * (log($f1) - log($f0)))}]
+            set p0 [lindex $phases [expr {$i - 1}]]
+            set phase [expr {$p0 + $part * ([lindex $phases $i] - $p0)}]
+            set margin [expr {180 + $phase - 360 * ceil($phase / 360.0)}]
+            return [list $margin $crossover [lindex $gains 0]]
+        }
+    }
+    error "the return ratio never falls through 0 dB (from [format %.1f [lindex $gains 0]] dB to [format %.1f [lindex $gains end]] dB)"
+}
