@@ -786,8 +786,10 @@ proc check_shapes {} {
 }
 set clashes [check_shapes]
 puts "mdac_core: [llength $devices] transistors, $clashes clashes"
+if {$clashes > 0} { error "wires of different nets too close" }
 
 # Write the layout
 select top cell
 puts "mdac_core: bounding box [box values]"
 gds write mdac_core
+quit -noprompt
