@@ -309,24 +309,27 @@ drc off
 lassign $size(cap.c1) - unit_w - unit_l - unit_count
 set plate [expr {$unit_w / 2.0 + 0.6}]
 set top_plate [expr {$unit_w / 2.0 - 0.2}]
-set gap 5.0
+set gap 6.0
 set pitch_x [expr {2 * $plate + $gap}]
-set pitch_y [expr {2 * $plate + 1.0}]
+set pitch_y [expr {2 * $plate + 2.4}]
 set ring_width 1.5
 set array_y0 [expr {$ring_width + 1.0 + $plate}]
 set ring_outer [expr {3 * $pitch_x - $gap / 2.0 + 1.0 + $ring_width}]
 set ring_top [expr {$array_y0 + 5 * $pitch_y + $plate + 1.0 + $ring_width}]
 
-# offsets of the four Metal4 lines in a gap, from its outer edge
-array set gap_line {a2p 1.0 inp 1.8 b2p 2.6 a1p 3.4}
+# Offsets of the Metal4 lines in a gap from its outer edge. A vss line keeps the
+# output-side plate a2p off inp, and a1p stands between inp and b2p: a coupling from
+# inp to a2p or b2p would take charge from the moving plates into the virtual ground.
+array set gap_line {a2p 1.0 vss 1.8 inp 2.6 a1p 3.4 b2p 4.2}
 
 # the Ck band and the signal channel above the array
 lassign $size(cap.c3) - ck_w
 set ck_plate [expr {$ck_w / 2.0 + 0.6}]
 set ck_y [expr {$ring_top + 1.0 + $ck_plate}]
 set sg_base [expr {$ck_y + $ck_plate + 1.2}]
-set sg_top [channel sg $sg_base {vss vcm_b {kp kn} {a1p a1n} {b2p b2n} {a2p a2n} {inp inn}
-    outp outn vcm {xsp xsn} {ysp ysn} {csp csn} cmc vdda}]
+# track order: inp only beside a1p and a quiet level, the moving plates apart from it
+set sg_top [channel sg $sg_base {vss {a2p a2n} vcm_b {b2p b2n} {a1p a1n} {inp inn} vcm {kp kn}
+    outp outn {xsp xsn} {ysp ysn} {csp csn} cmc vdda}]
 
 for {set c 0} {$c < 6} {incr c} {
     for {set r 0} {$r < 6} {incr r} {
@@ -377,8 +380,26 @@ for {set c 0} {$c < 6} {incr c} {
     }
 }
 
-# ring
+# shield lines in the gaps, from ring to ring
+foreach c {1 2 3 4} {
+    set s [expr {$c <= 2 ? -1 : 1}]
+    set outer [expr {($c - 2.5) * $pitch_x + $s * ($plate + $gap)}]
+    set x [expr {$outer - $s * $gap_line(vss)}]
+    rect m4 [expr {$x - 0.1}] [expr {$ring_width / 2.0 - 0.25}] [expr {$x + 0.1}] [expr {$ring_top - $ring_width / 2.0 + 0.25}] vss
+    via via4 $x [expr {$ring_width / 2.0}] vss
+    via via4 $x [expr {$ring_top - $ring_width / 2.0}] vss
+}
+
+# Metal5 vss lines between the rows, from ring to ring: they take the side coupling of
+# the bottom plates of one row to the next (a1p to a2p would act as an uncharged part
+# of C2)
 set ring_in [expr {$ring_outer - $ring_width}]
+for {set r 0} {$r < 5} {incr r} {
+    set y [expr {$array_y0 + ($r + 0.5) * $pitch_y}]
+    rect m5 -$ring_in [expr {$y - 0.5}] $ring_in [expr {$y + 0.5}] vss
+}
+
+# ring
 rect m5 -$ring_outer 0 $ring_outer $ring_width vss
 rect m5 -$ring_outer [expr {$ring_top - $ring_width}] $ring_outer $ring_top vss
 rect m5 -$ring_outer 0 -$ring_in $ring_top vss
