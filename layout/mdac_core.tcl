@@ -328,8 +328,8 @@ set ck_plate [expr {$ck_w / 2.0 + 0.6}]
 set ck_y [expr {$ring_top + 1.0 + $ck_plate}]
 set sg_base [expr {$ck_y + $ck_plate + 1.2}]
 # track order: inp only beside a1p and a quiet level, the moving plates apart from it
-set sg_top [channel sg $sg_base {vss {a2p a2n} vcm_b {b2p b2n} {a1p a1n} {inp inn} vcm {kp kn}
-    outp outn {xsp xsn} {ysp ysn} {csp csn} cmc vdda}]
+set sg_top [channel sg $sg_base {vss {a2p a2n} vcm_b {b2p b2n} {a1p a1n} {inp inn} vcm outp {kp kn}
+    outn {xsp xsn} {ysp ysn} {csp csn} cmc vdda}]
 
 for {set c 0} {$c < 6} {incr c} {
     for {set r 0} {$r < 6} {incr r} {
@@ -538,7 +538,8 @@ tie_stub sg vss [expr {-$s1_end - 0.3}] $tie_y
 # input pair, lower half of the common-centroid quad, with the cascodes interdigitated
 # beside it (gates down)
 set k0_base $ck_top
-set k0_top [channel k0 $k0_base {inp inn vcn kd}]
+# inp and inn each between a supply and vcn, so that both see the same neighbours
+set k0_top [channel k0 $k0_base {vss inp vcn inn vdda kd}]
 lassign [fingers ota.m3 1 2] cw cl cnf
 set o1_y [expr {$k0_top - $pitch + $cw / 2.0 + 0.8}]
 lassign [fingers ota.m1 1 2] qw ql qnf
@@ -761,11 +762,11 @@ foreach {net x names} {
 set vss_x [expr {$ring_outer - $ring_width / 2.0}]
 set vdda_x [expr {$ring_outer + 0.9}]
 foreach s {-1 1} {
-    link vss [expr {$s * $vss_x}] {sg k1 k3b k5}
+    link vss [expr {$s * $vss_x}] {sg k0 k1 k3b k5}
     rect m4 [expr {$s * $vss_x - 0.1}] [expr {$ring_width / 2.0 - 0.15}] [expr {$s * $vss_x + 0.1}] [track_y sg vss] vss
     via via4 [expr {$s * $vss_x}] [expr {$ring_width / 2.0}] vss
     via via4 [expr {$s * $vss_x}] [expr {$ring_top - $ring_width / 2.0}] vss
-    link vdda [expr {$s * $vdda_x}] {sg k2 k3b k4}
+    link vdda [expr {$s * $vdda_x}] {sg k0 k2 k3b k4}
 }
 
 # Port labels on their tracks

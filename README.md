@@ -81,6 +81,7 @@ The two trim codes are set once at 27 °C and 1.2 V for each part and then held 
 |---|---|
 | xschem/ | leaf cells: ota, cmfb, capnet, input_switch, clock_boost, comparator, cmrs_source, bias |
 | spice/ | mdac_core, switch_drivers, quoshift_stage, the next-stage load and the d_cosim wrapper of the control |
+| layout/ | Magic script of the drawn MDAC core (`make core`) |
 | rtl/ | conversion control in SystemVerilog |
 | tb/ | logic bench (Verilator) and reset test (Icarus) |
 | benches/ | ngspice decks |

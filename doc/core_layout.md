@@ -1,0 +1,46 @@
+# MDAC core layout
+
+![Layout of mdac_core](mdac_core.png)
+
+The core is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rsil) and wires them by hand. The array of unit capacitors sits at the bottom, the row of switches above it, and the OTA rows above that. The two sides are mirror images about x = 0, with every net of one side replaced by its partner on the other (inp by inn, a1p by a1n and so on).
+
+## Running it
+
+`make core` draws the layout into `build/layout/mdac_core.gds` and runs `signoff run signoff/mdac_core.toml`: DRC with the kit's KLayout deck, LVS by Magic and netgen, extraction, and the core_loop bench at the three corners and at -40 °C, 27 °C and 125 °C. Set `CORE_JOBS=2` to keep the run to two cores. While you change the layout, `make core-layout` followed by `signoff extract signoff/mdac_core.toml mdac_core` redraws and matches it in seconds, and `make core-picture` renews the picture above.
+
+LVS compares the layout with `build/netlist/mdac_core_drawn.spice`, which is `spice/mdac_core.spice` without its estimated wire loads, since the drawn wiring takes their place.
+
+## Changing a size
+
+Every device size of the core (W, L, ng, m, R, C) is in the table at the top of the script, copied from the schematics. A new W, L, R or C is one edit there. The interdigitated banks list the net of each source or drain stripe, so a new m of a banked device also needs its stripe list, and the script stops with an error when a device's fingers do not fill its stripes.
+
+## Floorplan
+
+| Part | Arrangement |
+|---|---|
+| C1 and C2 | 4 x 4 units of 250 fF with a ring of 20 dummy units, both plates of every dummy on vss. Each half is a checkerboard of C1 and C2, so both have their centroid at the middle of the half. |
+| array wiring | Each unit taps into the gap on its outer side. Metal4 lines for a2p, vss, inp, a1p and b2p run up every gap to the signal channel, and Metal5 vss lines run between the rows. |
+| Ck | One unit per side between the array and the signal channel. |
+| switches | One row: the capnet and init switches beside the axis, the CMFB switches outward. Sources and drains go down to the signal channel, gates up to the clock channel, so no clock line runs beside a floating node. The PMOS with their body on a1p or outp each have a well of their own. |
+| input pair | Common-centroid quad of four 4-finger quarters, the upper row shifted by half a finger pitch so that both rows share one channel. The cascodes are interdigitated beside it (ABAB). |
+| loads and mirrors | Interdigitated banks that share gate and source: the pb bank (xn, xp, vcn, pb, vcn2), the ib bank (ib, tail, pb, cmtail, lsa, lsb), the sink pair (on, op) and the ctl mirror. |
+| output stage | The output PMOS, the nulling resistors (20 rsil segments in series) and the 400 fF Miller capacitors at the outer ends, one side each. |
+
+Wires follow one scheme: sources, drains and gate pins rise or fall in Metal2 to horizontal Metal3 tracks in the channel beside their row, and Metal4 links join a net's tracks in different channels. The script checks every pair of registered wires of different nets for their spacing and stops on a clash.
+
+## Floating-node capacitance
+
+The table gives the extracted wiring capacitance of each node (Magic, capacitance only, tt) against the estimated wire load in `spice/mdac_core.spice`. Device capacitances (junctions and gates) are in the transistor models in both. The n side is within 1 fF of the p side except where noted.
+
+| Node | Estimate (fF) | Extracted total (fF) | To supplies and levels (fF) | Largest couplings to signal nodes (fF) |
+|---|---|---|---|---|
+| a1p | 6 | 70.8 | 21.5 | b2p 25.3, inp 21.3, a2p 1.2 |
+| b2p | 2 | 53.3 | 16.1 | a1p 25.3, a2p 6.4, inp 4.6 |
+| kp | 1 | 6.8 (kn 6.0) | 4.4 | outp 1.2, a1p 0.5 |
+| inp | 4 | 74.1 | 36.0 | a1p 21.3, b2p 4.6, outp 3.4 |
+| a2p | 4 | 56.0 | 39.5 | outp 6.6, b2p 6.4 |
+| outp | 8 | 85.3 | 52.0 | a2p 6.6, op 5.0, xp 3.8, inp 3.4 |
+
+Magic does not extract the junction of an n-well to the substrate. The wells of the two PMOS switches whose body is a1p or outp are 1.94 µm by 5.34 µm each, which by the kit's n-well diode (70 aF/µm² and 0.47 fF/µm at 0 V) adds about 7.6 fF at 0 V and 6 fF at 0.67 V to a1p and to outp.
+
+Couplings between a1p and b2p, between a1p and inp and between a2p and b2p lie in parallel with a node pair that the network already joins or with C1 or C2, so they do not move the residue. The couplings that do are those that connect a moving plate to the virtual ground or to the output without the charge of the sampled input: inp to b2p (4.6 fF), inp to outp (3.4 fF) and a1p to a2p (1.2 fF).
