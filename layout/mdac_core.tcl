@@ -57,7 +57,39 @@ array set size {
     cap.m21  {w 1    l 0.13 ng 1  m 1}
     init.n   {w 2    l 0.13 ng 1  m 1}
     init.p   {w 4    l 0.13 ng 1  m 1}
+    ota.m2   {w 28   l 0.5  ng 8  m 1}
+    ota.m4   {w 32   l 0.3  ng 4  m 1}
+    ota.m6   {w 5    l 1    ng 1  m 8}
+    ota.m8   {w 90   l 0.3  ng 10 m 1}
+    ota.m15  {w 10   l 1    ng 1  m 1}
+    ota.m19  {w 20   l 0.3  ng 2  m 1}
+    ota.m21  {w 68   l 1    ng 8  m 1}
+    ota.m30  {w 2    l 1    ng 1  m 1}
+    ota.m36  {w 0.5  l 1    ng 1  m 1}
+    ota.m38  {w 0.5  l 0.5  ng 1  m 1}
+    ota.r2   {w 0.5  l 170}
+    ota.c2   {w 20   l 20}
+    cmfb.c2  {w 8.1  l 8.1}
+    cmfb.c3  {w 8.1  l 8.1}
+    cmfb.c4  {w 8.1  l 8.1}
+    cap.c2   {w 12.9 l 12.9 m 4}
+    cap.c11  {w 12.9 l 12.9 m 4}
+    cap.c12  {w 12.9 l 12.9 m 4}
+    cap.c13  {w 3.37 l 3.37}
 }
+
+# Devices drawn from one entry of the table: their sizes must agree. The n side of
+# capnet and cmfb mirrors the p side device by device.
+foreach {one others} {
+    ota.m1 ota.m2  ota.m3 ota.m4  ota.m5 ota.m6  ota.m7 ota.m8  ota.m14 ota.m15  ota.m18 ota.m19
+    ota.m20 ota.m21  ota.m29 ota.m30  ota.m35 ota.m36  ota.m37 ota.m38  ota.r1 ota.r2  ota.c1 ota.c2
+    cmfb.c1 {cmfb.c2 cmfb.c3 cmfb.c4}  cap.c1 {cap.c2 cap.c11 cap.c12}  cap.c3 cap.c13
+} {
+    foreach other $others {
+        if {$size($one) ne $size($other)} { error "$other differs from $one, which is drawn for both" }
+    }
+}
+if {[dict get $size(cap.c1) m] != 4} { error "the capacitor array holds four units a capacitor" }
 
 # Drawn fingers of a device: finger width, length and count. fold splits each finger
 # into narrower ones; parts splits the fingers into equal segments (count of one).
@@ -66,6 +98,28 @@ proc fingers {device {fold 1} {parts 1}} {
     set count [expr {$s(ng) * $s(m) * $fold}]
     if {$count % $parts} { error "$device: $count fingers do not split into $parts" }
     return [list [expr {double($s(w)) / $s(ng) / $fold}] $s(l) [expr {$count / $parts}]]
+}
+
+# Check a bank that shares gate and source: count the fingers of each drain net
+# (a finger lies between two stripes, one of them the source) against the devices
+proc bank {stripes source devices} {
+    set count [dict create]
+    foreach left [lrange $stripes 0 end-1] right [lrange $stripes 1 end] {
+        if {$left ne $source && $right ne $source} { error "bank finger $left-$right has no $source side" }
+        dict incr count [expr {$left eq $source ? $right : $left}]
+    }
+    set finger {}
+    foreach {net device} $devices {
+        array set s $::size($device)
+        set shape [list [expr {double($s(w)) / $s(ng)}] $s(l)]
+        if {$finger eq ""} { set finger $shape }
+        if {$shape ne $finger} { error "bank $stripes: $device has fingers $shape, the bank $finger" }
+        set want [expr {$s(ng) * $s(m)}]
+        if {![dict exists $count $net] || [dict get $count $net] != $want} {
+            error "bank $stripes: $net has [expr {[dict exists $count $net] ? [dict get $count $net] : 0}] fingers, $device needs $want"
+        }
+    }
+    return $stripes
 }
 
 # Names of the mirrored side
@@ -358,8 +412,8 @@ for {set c 0} {$c < 6} {incr c} {
             continue
         }
         # active unit: checkerboard of C1 and C2 in each half
-        set first [expr {($c == 1 || $c == 4) ? ($r % 2) : 1 - ($r % 2)}]
-        if {$first} { set top inp; set bottom a1p } else { set top b2p; set bottom a2p }
+        set is_c1 [expr {($c == 1 || $c == 4) ? ($r % 2) : 1 - ($r % 2)}]
+        if {$is_c1} { set top inp; set bottom a1p } else { set top b2p; set bottom a2p }
         if {$c >= 3} { set top [swap $top]; set bottom [swap $bottom] }
         set s [expr {$c <= 2 ? -1 : 1}]
         set outer [expr {$x + $s * ($plate + $gap)}]
@@ -464,8 +518,7 @@ proc wells {placed yc gate tie_offset sd_channel} {
                 set i 0
                 foreach stripe $stripes {
                     if {$stripe eq $well} {
-                        set x [expr {$side * -1 * ($dfirst + $i * $p)}]
-                        if {$side < 0} { set x [expr {$dfirst + $i * $p}] }
+                        set x [expr {-$side * ($dfirst + $i * $p)}]
                         set end [expr {$yc + $sign * ($dw / 2.0 - 0.1)}]
                         rect m1 [expr {$x - 0.15}] [expr {min($end, $tie_y)}] [expr {$x + 0.15}] [expr {max($end, $tie_y)}]
                         set joined 1
@@ -579,12 +632,13 @@ set k3a_top [channel k3a $k3a_base {{xp xn} pb pe pd}]
 set k3b_top [channel k3b $k3a_top {pd pe vss op on {outp outn} tail ctl vcn2 vcn cmtail vdda lsa lsb}]
 # pb bank: sources on the even stripes, pb in the middle, the load pairs interdigitated
 lassign [fingers ota.m5] bw bl -
-set bank {vdda xn vdda xp vdda xn vdda xp vdda vcn vdda pb vdda vcn2 vdda xn vdda xp vdda xn vdda xp vdda}
+set bank [bank {vdda xn vdda xp vdda xn vdda xp vdda vcn vdda pb vdda vcn2 vdda xn vdda xp vdda xn vdda xp vdda} vdda \
+    {xn ota.m5 xp ota.m6 vcn ota.m13 pb ota.m11 vcn2 ota.m23}]
 set pb_nf [expr {[llength $bank] - 1}]
 lassign [mos pmos $bw $bl $pb_nf 0 $o3_y up both $bank pb k2 k3a] pb_first pb_last
 # pd bank on the left: mirror of the common-mode amplifier output
 lassign [fingers ota.m17] dw dl -
-set pd_bank {vdda pd vdda ctl vdda ctl vdda pd vdda}
+set pd_bank [bank {vdda pd vdda ctl vdda ctl vdda pd vdda} vdda {pd ota.m17 ctl ota.m25}]
 set pd_nf [expr {[llength $pd_bank] - 1}]
 set last [expr {$pb_first - 1.2}]
 set first [expr {$last - $pd_nf * ($dl + 0.38)}]
@@ -653,7 +707,7 @@ lassign [fingers ota.m20] nw nl -
 set o4_y [expr {$k3b_top + $xw / 2.0 + 0.6}]
 set k4_base [expr {$o4_y + $xw / 2.0 + 0.9}]
 set k4_top [channel k4 $k4_base {vdda cmc lsb lsa vcn ctl vcn2 ib}]
-set sink {vss op vss on vss op vss on vss op vss on vss op vss on vss}
+set sink [bank {vss op vss on vss op vss on vss op vss on vss op vss on vss} vss {op ota.m21 on ota.m20}]
 set sink_nf [expr {[llength $sink] - 1}]
 lassign [mos nmos $nw $nl $sink_nf 0 $o4_y up both $sink ib k3b k4] sink_first sink_last
 lassign [half_row [expr {$sink_first - 1.2}] $o4_y up k3b k4 {
@@ -661,7 +715,7 @@ lassign [half_row [expr {$sink_first - 1.2}] $o4_y up k3b k4 {
 }] cursor -
 # ctl mirror of the tail on the left
 lassign [fingers ota.m28] tw tl -
-set ctl_bank {vss tail vss tail vss tail vss ctl vss ctl vss tail vss tail vss tail vss}
+set ctl_bank [bank {vss tail vss tail vss tail vss ctl vss ctl vss tail vss tail vss tail vss} vss {tail ota.m28 ctl ota.m27}]
 set ctl_nf [expr {[llength $ctl_bank] - 1}]
 set last $cursor
 set first [expr {$last - $ctl_nf * ($tl + 0.38)}]
@@ -694,7 +748,8 @@ lassign [fingers ota.m0] mw ml -
 set o5_y [expr {$k4_top - $pitch + $mw / 2.0 + 0.9}]
 set k5_base [expr {$o5_y + $mw / 2.0 + 1.2}]
 set k5_top [channel k5 $k5_base {vss ib tail pb cmtail lsa lsb}]
-set mirror {vss lsa vss tail vss cmtail vss tail vss cmtail vss ib vss pb vss cmtail vss tail vss cmtail vss tail vss lsb vss}
+set mirror [bank {vss lsa vss tail vss cmtail vss tail vss cmtail vss ib vss pb vss cmtail vss tail vss cmtail vss tail vss lsb vss} vss \
+    {lsa ota.m31 tail ota.m9 cmtail ota.m16 ib ota.m0 pb ota.m10 lsb ota.m32}]
 set mirror_nf [expr {[llength $mirror] - 1}]
 lassign [mos nmos $mw $ml $mirror_nf 0 $o5_y down both $mirror ib k5 k4] mirror_first mirror_last
 set tie_y [expr {$o5_y + $mw / 2.0 + 0.6}]

@@ -60,7 +60,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **The noise decks found the OTA's dead state.** In the sampling configuration the OTA sits in unity gain, and its operating point from scratch settled at every corner with inputs and outputs near 0.2 V and the input pair off, the state that the start-up clamp cannot leave at DC. Nothing checked it, so the earlier noise estimates were taken there. cmc, which only capacitors hold, also drifted to vdda through the leakage of the off switches at 125 °C. The noise decks now hold cmc at the level that the CMFB's refresh keeps (vdda + Vocm - vcm) and the φ2 input common mode at 2 Vocm + vcm_b - 2 vcm, settle each configuration in a 1 µs transient from its outputs at vcm, start the operating point from that state, and stop when an output lies more than 100 mV from vcm. The estimate at 125 °C is then 383 µV (tt), 367 µV (ss_m40) and 406 µV (ff_125) against 300 µV (noise bench, schematic).
 
-**Floating nodes coupled to the moving plates in the first drawn core.** The first layout ran the Metal4 lines of a2p, inp, b2p and a1p side by side at 0.8 µm pitch up each gap of the capacitor array, for about 85 µm, and put the inp track of the signal channel between the a2p and outp tracks. The extraction gave 15.1 fF from inp to a2p, 17.4 fF from inp to b2p, 7.2 fF from inp to outp and 6.1 fF from a1p to a2p (Magic, tt). A coupling from a moving plate to the virtual ground, or from F to the output, acts as an uncharged part of C1 or C2. By the charge balance of F, 5 fF of it is a gain error of 0.5 %, or 2.5 mV of residue at a 0.5 V differential input. A vss line now separates a2p from inp in every gap, a1p runs between inp and b2p, Metal5 vss lines run between the rows of units, and inp has only a1p and vcm beside it in the signal channel. The same extraction then gave 1.2 fF, 4.6 fF, 3.4 fF and 1.2 fF. The couplings that are left scale with the input like the parasitic that Ck cancels, so Ck must be set from the extracted core.
+**Floating nodes coupled to the moving plates in the first drawn core.** The first layout ran the Metal4 lines of a2p, inp, b2p and a1p side by side at 0.8 µm pitch up each gap of the capacitor array, for about 85 µm, and put the inp track of the signal channel between the a2p and outp tracks. The extraction gave 15.1 fF from inp to a2p, 17.4 fF from inp to b2p, 7.2 fF from inp to outp and 6.1 fF from a1p to a2p (Magic, tt). A coupling from a moving plate to the virtual ground, or from F to the output, acts as an uncharged part of C1 or C2. By the charge balance of F, 5 fF of it is a gain error of 0.5 %, or 2.5 mV of residue at a 0.5 V differential input. A vss line now separates a2p from inp in every gap, a1p runs between inp and b2p, Metal5 vss lines run between the rows of units, and inp has only a1p and vcm beside it in the signal channel. The same extraction then gave 1.2 fF, 4.6 fF, 3.6 fF and 1.2 fF. The couplings that are left scale with the input like the parasitic that Ck cancels, so Ck must be set from the extracted core.
 
 **core_step drove φ1e during init.** The bench stopped at the first φ1e fall (25 ns, tt). Holding every phase low during init, as the control does, moved the stop to 275 ns, again at a φ1e fall ("timestep too small"). That stop is still open.
 
