@@ -32,3 +32,6 @@ core-picture: doc/mdac_core.png
 
 doc/mdac_core.png: $(CORE_GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $(CORE_GDS) mdac_core $@ 900
+
+# CI signs off every configuration in signoff/, the drawn core's included
+test: core
