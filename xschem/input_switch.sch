@@ -91,25 +91,25 @@ C {lab_pin.sym} 20 730 0 1 {name=l50 lab=vss}
 C {lab_pin.sym} 20 700 0 1 {name=l51 lab=vss}
 C {lab_pin.sym} -20 700 0 0 {name=l52 lab=phi1_n}
 T {W 6u: pull-down} 50 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 260 700 0 0 {name=M20 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 260 700 0 0 {name=M20 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 280 670 0 1 {name=l53 lab=a1}
 C {lab_pin.sym} 280 730 0 1 {name=l54 lab=vin}
 C {lab_pin.sym} 280 700 0 1 {name=l55 lab=vss}
 C {lab_pin.sym} 240 700 0 0 {name=l56 lab=bst}
-T {W 3u: about 400 ohm at ss_m40 and vin 0.95 V, into 500 fF} 310 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=M21 l=0.13u w=3u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {W 6u: about 200 ohm at ss_m40 and vin 0.95 V, into 1 pF} 310 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 520 700 0 0 {name=M21 l=0.13u w=6u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 540 670 0 1 {name=l57 lab=a2}
 C {lab_pin.sym} 540 730 0 1 {name=l58 lab=vin}
 C {lab_pin.sym} 540 700 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 500 700 0 0 {name=l60 lab=bst}
 T {same as M20, equal injection on both plates} 570 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 780 700 0 0 {name=M22 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 780 700 0 0 {name=M22 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 800 670 0 1 {name=l61 lab=kf}
 C {lab_pin.sym} 800 730 0 1 {name=l62 lab=vin}
 C {lab_pin.sym} 800 700 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 760 700 0 0 {name=l64 lab=bst}
-T {W 0.5u: Ck plate of a few fF} 830 640 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1040 700 0 0 {name=C1 model=cap_cmim w=24u l=24u m=1 spiceprefix=X}
+T {W 1u: Ck plate of 33 fF} 830 640 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1040 700 0 0 {name=C1 model=cap_cmim w=26u l=26u m=1 spiceprefix=X}
 C {lab_pin.sym} 1040 670 0 1 {name=l65 lab=top}
 C {lab_pin.sym} 1040 730 0 1 {name=l66 lab=bottom}
-T {Cb 0.86 pF: about 90 % of vddd across the switch gates} 1090 640 0 0 0.2 0.2 {}
+T {Cb 1.0 pF: about 90 % of vddd across the switch gates} 1090 640 0 0 0.2 0.2 {}
