@@ -12,9 +12,9 @@ xcvcb vcb 0 cap_cmim w=58u l=58u m=1
 vin drive 0 pulse(0 {vddd} 2n 50p 50p 21.825n 50n)
 xdrv in drive vddd 0 sg13g2_buf_4
 
-* Boost into 100 fF of switch gates
+* Boost into 150 fF of switch gates
 xdut in vcb out vddd 0 clock_boost
-xload out 0 cap_cmim w=8.16u l=8.16u m=1
+xload out 0 cap_cmim w=10u l=10u m=1
 
 .save v(vddd) v(in) v(out) v(vcb) i(vcbs) v(xdut.top) v(xdut.bottom) v(xdut.gate) v(xdut.stack) v(xdut.inb)
 + v(xdut.early) v(xdut.late)

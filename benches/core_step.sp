@@ -83,12 +83,14 @@ xnext qa1p qa2p qkp qa1n qa2n qkn qinp qinn qoutp qoutn qcmc vcm vcm_b qib
 + qp1e_h qp1e_n qp2_h qp2_n qpr_h qpr_n init_h init_n vdda 0 mdac_core
 iqib vdda qib 10u
 
-.option method=gear reltol=1e-4
+* A 1 Tohm shunt on every node and a 20 ps step limit carry the run past the phase
+* edges where it stopped with "timestep too small" (ss_m40, 250 ns).
+.option method=gear reltol=1e-4 rshunt=1e12
 .save v(outp) v(outn) v(inp) v(inn) v(cmc) v(qoutp) v(qoutn)
 
 .control
 set num_threads=1
-tran 5p 453.125n
+tran 5p 453.125n 0 20p
 let vout = v(outp) - v(outn)
 
 * residue at E15 and settling over the last half period of each conversion

@@ -18,9 +18,9 @@ rsig sig vin 50
 
 * Signal plates of C1 and C2, far plate of Ck
 xdut vin a1 a2 kf phi1 phi1_n bst vddd 0 input_switch
-xc1 vcm a1 cap_cmim w=18.26u l=18.26u m=1
-xc2 vcm a2 cap_cmim w=18.26u l=18.26u m=1
-xck kf vcm cap_cmim w=2u l=2u m=1
+xc1 vcm a1 cap_cmim w=12.9u l=12.9u m=4
+xc2 vcm a2 cap_cmim w=12.9u l=12.9u m=4
+xck kf vcm cap_cmim w=4.5u l=4.5u m=1
 
 * On-resistance: 20 uA through each switch while vin ramps over its range
 vramp rsig 0 pwl(0 0.45 152n 0.45 172n 0.95)
@@ -29,8 +29,16 @@ xron rvin ra1 ra2 rkf phi1 phi1_n rbst vddd 0 input_switch
 ia1 0 ra1 20u
 ikf 0 rkf 20u
 
+* Full-scale 10 MHz sine through 50 ohm, crossing 0.7 V at the sampling instants near 73.9 ns and 123.9 ns
+vsine sine 0 sin(0.7 0.25 10meg 0 0 93.96)
+rsine sine svin 50
+xsin svin sa1 sa2 skf phi1 phi1_n sbst vddd 0 input_switch
+xsc1 vcm sa1 cap_cmim w=12.9u l=12.9u m=4
+xsc2 vcm sa2 cap_cmim w=12.9u l=12.9u m=4
+xsck skf vcm cap_cmim w=4.5u l=4.5u m=1
+
 .save v(vddd) v(drive) v(phi1) v(phi1_n) v(sig) v(vin) v(a1) v(a2) v(kf) v(bst) v(rvin) v(ra1) v(rkf) v(rbst)
-+ v(xdut.top) v(xdut.bottom) v(xdut.gate) v(xdut.stack) v(xdut.early) v(xdut.late)
++ v(xdut.top) v(xdut.bottom) v(xdut.gate) v(xdut.stack) v(xdut.early) v(xdut.late) v(sine) v(sa1) v(sa2)
 
 .control
 tran 2p 175n 0 10p
@@ -52,6 +60,15 @@ meas tran err_rise_kf find err_kf at=$&t2
 let input_switch_track_error_mv = 1e3 * max(max(abs(err_rise_a1), abs(err_rise_a2)), max(abs(err_fall_a1), abs(err_fall_a2)))
 let input_switch_kf_error_mv = 1e3 * abs(err_rise_kf)
 meas tran bst_over_vin find boost at=$&t2
+
+* Lag behind a full-scale 10 MHz sine at its steepest, rising and falling
+let err_sine_a1 = v(sa1) - v(sine)
+let err_sine_a2 = v(sa2) - v(sine)
+meas tran sine_rise_a1 find err_sine_a1 at=$&t2
+meas tran sine_fall_a1 find err_sine_a1 at=$&t3
+meas tran sine_rise_a2 find err_sine_a2 at=$&t2
+meas tran sine_fall_a2 find err_sine_a2 at=$&t3
+let input_switch_sine_error_mv = 1e3 * max(max(abs(sine_rise_a1), abs(sine_fall_a1)), max(abs(sine_rise_a2), abs(sine_fall_a2)))
 
 * On-resistance over the input range
 let ron_a1_wave = (v(ra1) - v(rvin)) / 20u
@@ -86,6 +103,7 @@ let input_switch_junction_v = vecmax(bst)
 
 echo "input_switch_track_error_mv = $&input_switch_track_error_mv"
 echo "input_switch_kf_error_mv = $&input_switch_kf_error_mv"
+echo "input_switch_sine_error_mv = $&input_switch_sine_error_mv"
 echo "input_switch_boost_v = $&bst_over_vin"
 echo "input_switch_ron_max_ohm = $&ron_a1"
 echo "input_switch_ron_min_ohm = $&ron_a1_min"

@@ -32,7 +32,7 @@ alter Vdda dc=1.2
 alter Vddd dc=1.2
 op
 let i_trim = i(Vamp) + i(Vamn)
-if i_trim < 15u
+if i_trim < 30u
   echo "ERROR: shift current at the trim point is $&i_trim A"
   quit 1
 end

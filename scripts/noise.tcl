@@ -9,7 +9,7 @@ source [file join $here stage_run.tcl]
 stage::require_env noise {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_TEMP}
 set folder $env(SIGNOFF_DIR)
 set window 6.25e-9
-set ceq 250e-15
+set ceq 500e-15
 
 # Common part of the three decks: bias, levels, supplies
 set common {

@@ -83,3 +83,11 @@ check final_state_missing_or_garbled_fails {
     fails {noise::final_state [stage::read_wrdata $scratch/nan.dat]} "*no number"
     fails {noise::final_state [dict create time {0 1} vvdda#branch {0 1}]} "no node voltage*"
 }
+
+check window_white_source_doubled_known_answer {
+    # twice the current at the same overdrive (80 uS) on twice the capacitance (500 fF) gives 171 uV / sqrt(2)
+    set density [noise::white_current 80e-6 125 [expr {2.0 / 3}]]
+    lassign [flat_spectrum $density] frequencies densities
+    set rms [expr {sqrt([noise::window_variance $frequencies $densities 6.25e-9 500e-15])}]
+    near $rms 121.1e-6 1.5e-6
+}
