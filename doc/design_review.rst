@@ -171,8 +171,11 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
        mode sat 28 mV below vcm, so it relaxed by half each conversion and
        moved the residue by several millivolts.
      - serious
-     - Open. vcm now settles with τ of about 21 ns at tt (7.5 mV off at
-       130 ns) and the output common mode still sits -17 mV (tt) to -65 mV
+     - Open. The replica gate of the vcm_b follower is driven harder and
+       carries less capacitance, so vcm is within 2.85 mV (tt) and 8.77 mV
+       (ff_125) from 130 ns after a 5 ns supply ramp, against 7.5 mV and
+       18.6 mV before, and vcm_b recovers from a charge step as fast as
+       before. The output common mode still sits -17 mV (tt) to -65 mV
        (ss_m40) and +45 mV (ff_125) from vcm, because the common-mode error
        amplifier lacks gain. An integrating path that brought it within
        2.5 mV slowed the recovery after init and was taken out. At ff_125
@@ -230,8 +233,11 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
        sampled noise both above their budget lines and a feedback factor
        of 0.65.
      - serious
-     - Open. With the operating point corrected, the estimate at 125 °C is
-       383 µV (tt), 367 µV (ss_m40) and 406 µV (ff_125).
+     - Open. C1 and C2 are 1 pF each and the shift sources 20 µA at the
+       same overdrive, for which the PMOS headroom at ss_m40 leaves no room
+       to grow. The estimate at 125 °C is 304.3 µV (tt), 292.8 µV (ss_m40)
+       and 322.5 µV (ff_125), with the OTA's φ2 share (195 µV to 220 µV)
+       as the largest term.
      - ``noise`` bench at 125 °C.
    * - R21
      - The phase margins came from Blackman's relation, whose error grows

@@ -2,7 +2,7 @@
 
 Quoshift is the front-end stage of a pipeline ADC for an automotive FMCW radar receiver, on IHP SG13G2. It samples a 1.0 Vpp differential input at 20 MS/s, decides D = +1, 0 or -1 with two comparators at +125 mV and -125 mV, and hands the residue 2·Vin - D·0.5 V to the next stage to 8-bit accuracy.
 
-The stage needs no reference voltage. It is a current-mode reference shifting (CMRS) MDAC after *Reference-Free CMOS Pipeline Analog-to-Digital Converters*, Sect. 3.2. The gain of two comes from two 500 fF sampling capacitors switched into series around the OTA, so it does not depend on their ratio, and the feedback factor is close to one. The ±0.5 V shift is a trimmed 10 µA current that flows for exactly two periods of the 320 MHz clock onto the series capacitors.
+The stage needs no reference voltage. It is a current-mode reference shifting (CMRS) MDAC after *Reference-Free CMOS Pipeline Analog-to-Digital Converters*, Sect. 3.2. The gain of two comes from two 1 pF sampling capacitors switched into series around the OTA, so it does not depend on their ratio, and the feedback factor is close to one. The ±0.5 V shift is a trimmed 20 µA current from each source that flows for exactly two periods of the 320 MHz clock onto the series capacitors.
 
 ```
              +------------------------------------------------------------------+

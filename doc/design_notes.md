@@ -26,11 +26,13 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Benches read conversions that had not settled.** The trim search read conversions 1 and 2 after init, the trimmed nine inputs were conversions 1 to 9 and the supply record started at conversion 2, all inside the start-up transient, so the 284 mV, 495 mV and 497 mV residue figures and the 12 mV to 46 mV spur figures were start-up artefacts. Every whole-stage run now converts two unmeasured conversions first (X and Z mode), repeats their inputs as its first measured conversions, and stops with "not settled" when a pair differs by more than 0.5 mV. The supply spur is taken from the per-conversion difference between a run with the tone and the same run without it, so a drift that both share drops out. The power deck averages conversions 3 to 10.
 
-**The trim does not hold at ss_m40, and the untrimmed record there is unsettled.** In the sign-off run at ss_m40 the codes chosen at 27 °C and 1.2 V (23 and 23) left +7.2 mV and -8.8 mV at ±0.30 V, a shift about 1.6 % low at -40 °C and 1.14 V, of which the source's own drift is about 0.26 % (source_drift). The rest is not yet placed. The untrimmed half of the same record read up to 202 mV, because the trim code is switched in mid-run and the conversions right after the switch (settling residual up to 11.5 mV) had not settled, so that figure says nothing about the stage.
+**The trim does not hold at ss_m40, and the untrimmed record there is unsettled.** In the sign-off run at ss_m40 the codes chosen at 27 °C and 1.2 V (23 and 23) left +7.2 mV and -8.8 mV at ±0.30 V, a shift about 1.6 % low at -40 °C and 1.14 V, of which the source's own drift is about 0.26 % (source_drift). Two mechanisms inside the source were found since (see "NMOS trim step shrank at -40 °C" and "Charge of the source's output nodes" under Shift source), and the drivers' window is 6213 ps at ss_m40 against 6224 ps at tt (drivers bench), while the trim point of ss was not run. The MIM capacitance's own coefficient (3.6 ppm/K) gives only +0.02 % at -40 °C. The whole-stage run at ss_m40 has not been repeated, so the share of each is not measured there. The untrimmed half of the same record read up to 202 mV, because the trim code is switched in mid-run and the conversions right after the switch (settling residual up to 11.5 mV) had not settled, so that figure says nothing about the stage.
 
 **The run script never saw an ngspice error line.** Its pattern for error lines used `\b`, which in a Tcl regular expression is a backspace, not a word boundary, so "Error: no such vector" went through and only a missing waveform file stopped the run. The pattern now uses `\y`, and a test holds an error line that must fail.
 
 **The startup script expected a sampling instant in the init conversion.** Since φ1e stays off during init, conversion 0 has none, and the script stopped. It now starts at conversion 1 and counts the init conversion as one.
+
+**Full-scale conversions after the change to 1 pF.** With C1 and C2 at 1 pF and the sources at 20 µA the trim search at tt chose codes 16 and 15, and the trimmed residue error was 4.49 mV at tt against 2.09 mV before. The ±0.5 V conversions set it (-4.50 mV and +3.70 mV, still moving by about 0.25 mV from one pair to the next), while ±0.30 V, ±0.20 V and ±0.05 V stayed within 1.43 mV. The untrimmed error was 6.51 mV (residue bench, tt, schematic). The three mismatch samples of the same run read 4.84 mV to 8.72 mV. One likely cause is the charge of the source's output nodes: the node connected to an OTA input leaves the window at that input's level, so if the OTA has not left clipping by E10.5, the PMOS and NMOS errors add in the differential shift. The output nodes carry about twice their former capacitance since the switches and cascodes were doubled. No run has isolated it yet.
 
 ## MDAC core
 
@@ -47,6 +49,12 @@ Each entry records a design failure met while building the stage, its cause and 
 **Bottom-plate switch too weak.** The b2-to-vcm_b switch was 5.5 kΩ at ss_m40. The b2, k and unity-gain switches were widened to 1.5 µm, 1.2 µm and 1.5 µm (1.46 kΩ to 1.91 kΩ at ss_m40, switch_ron).
 
 **Parasitic of the floating node larger than planned.** The Y-mode gain error went from +0.93 % to -0.11 % at ss_m40 as Ck went from 8.3 fF to 17.6 fF (core_step), so the parasitic on the C2 side of F is about 17 fF to 18 fF, mostly the junctions of the a1-b2 transmission gate, twice the plan's estimate.
+
+**Switches for 1 pF.** With C1 and C2 at 1 pF each, every capnet switch was widened to keep the time constant it had with 500 fF. At ss_m40 the unity-gain and bottom-plate switches read 1185 Ω and 1186 Ω (2 µm), the φ2 transmission gates 157 Ω (8 µm NMOS, 16 µm PMOS) and the reset switch 1216 Ω (switch_ron). The a1-b2 gate and the b2 switch are drawn as two fingers with b2 on the shared drain, which keeps their junctions on F near those of the narrower single-finger devices.
+
+**Ck for the wider switches.** With Ck at 32.7 fF, core_step at ss_m40 gave a Y-mode gain error of -0.175 % from the ±0.05 V and ±0.10 V points after the first, and the first judged conversion had not settled (29 mV over the last half period, output common mode 74 mV below vcm in φ1). At 1 pF a femtofarad of Ck moves the gain by about 0.056 %, and finite OTA gain accounts for about -0.08 %, so Ck is now 31.1 fF. The run with 31.1 fF has not been made. core_step stopped at 250 ns with "timestep too small" at ss_m40 until it got a 1 TΩ shunt on every node and a 20 ps step limit.
+
+**Noise estimate with 1 pF.** At 125 °C the noise bench reads 304.3 µV (tt), 292.8 µV (ss_m40) and 322.5 µV (ff_125). The sampled part is 124.0, 112.8 and 133.4 µV, the OTA in φ2 201.2, 194.9 and 219.5 µV, and the shift sources 191.8, 187.1 and 195.0 µV. The shift part equals the plan's figures for the sources and their gate lines together (196 µV), and sampled kT/C alone is now 74 µV, but the OTA's φ2 share is more than twice the plan's 90 µV, so the row is met only at ss_m40 and the 261 µV target is not reached (schematic).
 
 **A cmc capacitor helped one corner and broke another.** 150 fF from cmc to vss raised the common-mode margin and made ss_m40 clean in core_step, but lost the sense-capacitor charge whenever the OTA left regulation and collapsed tt every second conversion. It was removed.
 
@@ -94,6 +102,10 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Boost bottom plate below ground.** The bottom plate floated before the output rose, dipping to -0.45 V (1.61 V across a device, 230 ps rise at ss_m40). The plate is now released through a two-inverter delay, which brings the stress to 1.47 V and the rise to 148 ps.
 
+**Input switch for 1 pF.** The signal switches are 6 µm (186 Ω at ss_m40 and 0.95 V, 159 Ω at ff_125), the Ck plate switch 1 µm, and the bootstrap capacitor 1.0 pF. A full-scale 10 MHz sine lags by 5.60 mV at the sampling instant at ss_m40, against 5.61 mV for the 500 fF design beside it in the same run. No device sees more than 1.46 V at ff_125 (input_switch bench).
+
+**Boost for the wider φ2 switches.** The φ2 switches doubled the gate load of p2_h to about 150 fF, so every device of the boost circuit and its capacitor were scaled by 1.5 (Cb 2.25 pF). Into 150 fF at ff_125 the high level is 1.614 V with 80 ps rise and 79 ps fall, and no device sees more than 1.456 V (boost bench). The rise time at ss_m40 was not run.
+
 ## Comparator
 
 **Ratio of 4 gave half the threshold.** With 2 µm by 1.75 µm devices at 20 µA the pair sat in moderate inversion and the threshold was 45 mV to 50 mV. Devices of L 2.8 µm, a 40 µA tail and three switched-off balancing units on the signal side give +127 mV and -120 mV at tt.
@@ -116,6 +128,18 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Trim DAC not monotonic at mid-scale.** After trim at tt the residue error was still 5.6 mV at ±0.3 V, because moving both codes from 16 to 13 moved the shift by 9.4 mV where 15 mV was due. Codes 15 and 16 gave 249.6 mV and 248.5 mV of shift per side: the 16 % device of each DAC delivered 14.9 (PMOS) and 14.8 (NMOS) units instead of 16, and the 4 % PMOS unit 4.3. The kit's narrow devices carry more current per µm than wide ones, so a 1.28 µm device is not four 0.32 µm units. The 16 % and 8 % devices, and the 16 % piece of each reference that sets code 16, are now drawn as fingers of the unit width (0.32 µm PMOS, 0.24 µm NMOS). Every code from 0 to 31 then lay within 0.12 unit of a straight line, but the PMOS step was 1.22 % of its source against 0.99 % for the NMOS, because the 84 % piece and the reference of the PMOS side were single 6.72 µm devices. The trim search, which takes 1 % a code, then overshot by about 2 mV. Those two devices are now 21 fingers of 0.32 µm as well. Both DACs step 0.99 % a code (2.45 mV per side), and every code lies within 0.14 unit of a straight line (development deck of the source alone sweeping codes 0 to 31 with both DACs equal, tt, schematic; the trim sweep of the whole range is still to be built). The first three windows after power-up stay within 0.031 % of the settled charge, and the shift current moves 0.015 % per 10 mV of vdda (source_startup and source_drift, tt).
 
+**Shift current doubled for 1 pF.** With Ceq at 500 fF the 0.5 V shift over the same 6.25 ns window needs 20 µA per source. The bias block sends 20 µA into each reference line and every mirror device of the source is drawn at twice its width in unit fingers, so the overdrive is unchanged: 0.19 V at -40 °C and 0.25 V at 125 °C for the PMOS, 0.17 V and 0.27 V for the NMOS (unit devices at ss). At codes 16 and 16 the shift is 246.5 mV per side at ss_m40 and 247.4 mV at ss, 27 °C and 1.2 V, and both DACs step 0.99 % a code over 30.6 % to 30.7 % (shift_source).
+
+**More overdrive was not available (R20).** At ss_m40 with the outputs at 0.70 V the PMOS source keeps 50 mV over its saturation voltage (0.23 V against 0.18 V) and its cascode 21 mV, and its current starts to fall above about 0.72 V (-0.06 % at 0.75 V), so the PMOS has room for neither more overdrive nor degeneration. The kit's PMOS has a thermal noise factor of 1.85, which makes it about two thirds of the source's white noise at equal current. The NMOS mirror keeps 0.27 V over its saturation voltage, but its output node is set by the steering switch (vddd less its VGS, 0.58 V at ss_m40), and the current already falls below about 0.60 V (-0.03 % at 0.60 V, -0.11 % at 0.55 V). NMOS units of 0.24 µm by 8 µm at half the current per finger would cut the NMOS noise per microampere by a quarter (ss, 125 °C), but their VGS is 34 mV higher at ss_m40, and the sink's lowest output would follow it. The larger capacitors were therefore chosen with the overdrive kept. The shift part of the noise estimate fell from 249 µV to 187 µV (ss_m40, 125 °C).
+
+**Gate lines and flicker.** At ss and 125 °C the source's window noise is 184.8 µV with 2 pF on each gate line and 163.3 µV with 20 pF, against a white level of 148 µV (development deck beside source_noise). The lines thus give about 87 µV and flicker most of the rest. The lines have 2 pF each, with which the first window after power-up lies within 0.056 % of the settled charge (source_startup, tt). More capacitance would need a start-up path to settle within one conversion.
+
+**NMOS trim step shrank at -40 °C.** With the NMOS 84 % pieces drawn as 2.52 µm fingers and the DAC bits as 0.24 µm units, the NMOS DAC covered only 22.7 % at ss_m40 (0.73 % a code) while the PMOS covered 30.6 % (shift_source, intermediate cut). Narrow fingers lose current against wide ones in the cold, so a trim code away from 16 drifts with temperature. The trim at ss chose codes 23 and 23, seven codes above mid-scale. The NMOS reference and 84 % piece are now unit fingers as well, and both DACs step 0.99 % a code at ss_m40 and at ss, 27 °C and 1.2 V (2.433 mV and 2.450 mV per side).
+
+**Charge of the source's output nodes.** When the window opens, the steered node (pcd or ncd) swings from the dump level (vcm_b) to the OTA input, and its charge goes to the output. The PMOS charge falls by 1.5 % to 1.7 % and the NMOS charge rises by 0.7 % to 2.2 % per 100 mV of output level (shift_source, outputs at 0.60 V and 0.78 V, ss_m40 and ss at 27 °C). The NMOS cascode was shortened to 0.5 µm and the NMOS switches widened to balance the two, which leaves -0.43 % and +0.22 % per 100 mV on the sum. The φ2 input common mode sits 2 (Vocm - vcm) from vcm_b, so with the output common mode 65 mV low at ss_m40 the shift moves by about 0.5 %. What is left needs the output common mode at vcm (R15).
+
+**Drift from the trim point.** The DC shift current moves -0.29 % from 27 °C and 1.2 V to ss_m40, of which -0.17 % is the 1.14 V supply at 27 °C (source_drift). With the window driven through kit-cell flip-flops and drivers and the outputs held at vcm_b, the X and Z shifts moved -0.26 % and -0.34 % (development deck, intermediate cut). Both exceed the 0.18 % budget.
+
 ## Bias
 
 **vcm too close to its limit.** vcm was 696.7 mV at ff_125 against 700 mV. The level resistor was shortened.
@@ -133,3 +157,7 @@ Each entry records a design failure met while building the stage, its cause and 
 **vcm settles through the replica's gate node (open).** After power-up the replica gate gp lags vcmref with τ ≈ C_gp·(1/gm_MRP + RA + 1/gm_MN4), about 21 ns at tt and 40 ns to 50 ns at ff_125, and vcm_b copies gp. A slow tail on the PMOS cascode bias also moves the PMOS line, which vcm follows about four to one. With the 5 ns supply ramp vcm is still 7.5, 7.2 and 18.6 mV off at 130 ns (tt, ss_m40, ff_125), and with the supplies ramped over 138 ns it is 7.0, 7.3 and 9.1 mV off at 190 ns, the end of the init conversion (levels_startup bench, schematic). A source follower that drives gp brought the slow-ramp case to 0.4, 1.8 and 1.7 mV but slowed the recovery of vcm_b from a charge step at every corner (bias bench: 30.6 ns against 28.0 ns upward at tt), so it was not taken. A flipped-voltage follower on gp rang for more than 300 ns, and a cascode on the follower loaded the vcb reference (64 mV off at 130 ns, ff_125).
 
 **The recovery figures of the bias bench could read the end of their window.** At ff_125 the upward vcm_b recovery read 49.99 ns, the end of its 50 ns window, which meant that vcm_b never came back within 1 mV. The bench now prints a line saying so instead of a figure.
+
+**vcm settling before the CMFB preset (R15).** The replica gate gp settled with τ = C_gp (1/gm_MRP + RA + 1/gm_MN4). MRP and its sink now carry 20 µA, RA is halved to 430 µm and carries 20 µA, MN4 is scaled with it, C_gp is 0.5 pF, and the PMOS cascode bias vcpb is fed 10 µA. After the 5 ns supply ramp vcm is within 2.85 mV (tt) and 8.77 mV (ff_125) from 130 ns, and after the 138 ns ramp within 2.74 mV and 6.29 mV from 190 ns, against 7.5, 18.6, 7.0 and 9.1 mV before (levels_startup; ff_125 from a development copy of it). vcm_b recovers from the charge step in 23.95 ns down and 27.17 ns up at tt, against 28.0 ns up before (bias bench), so no follower was needed. vcm is 677.2 mV at tt and 689.7 mV at ff_125, and the bias draws 265 µW at tt. At ff_125 vcbref and vcmref still rise by about 14 mV over 200 ns with the slow loops of pgate, vcpb and vcnb, so the 1 mV target is not reached.
+
+**vcb overshoot at power-up (open).** After the 5 ns supply ramp the gate of the pass device M2A (xa) is at only 0.87 V at 20 ns, so M2A conducts, and vcb reaches 0.89 V at ff_125. Only MSA's 20 µA brings the 15 pF back, so vcb is still 204 mV off at 130 ns at ff_125 and 45.8 mV at tt (levels_startup).
