@@ -130,7 +130,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Shift current doubled for 1 pF.** With Ceq at 500 fF the 0.5 V shift over the same 6.25 ns window needs 20 µA per source. The bias block sends 20 µA into each reference line and every mirror device of the source is drawn at twice its width in unit fingers, so the overdrive is unchanged: 0.19 V at -40 °C and 0.25 V at 125 °C for the PMOS, 0.17 V and 0.27 V for the NMOS (unit devices at ss). At codes 16 and 16 the shift is 246.5 mV per side at ss_m40 and 247.4 mV at ss, 27 °C and 1.2 V, and both DACs step 0.99 % a code over 30.6 % to 30.7 % (shift_source).
 
-**More overdrive was not available (R20).** At ss_m40 with the outputs at 0.70 V the PMOS source keeps 50 mV over its saturation voltage (0.23 V against 0.18 V) and its cascode 21 mV, and its current starts to fall above about 0.72 V (-0.06 % at 0.75 V), so the PMOS has room for neither more overdrive nor degeneration. The kit's PMOS has a thermal noise factor of 1.85, which makes it about two thirds of the source's white noise at equal current. The NMOS mirror keeps 0.27 V over its saturation voltage, but its output node is set by the steering switch (vddd less its VGS, 0.58 V at ss_m40), and the current already falls below about 0.60 V (-0.03 % at 0.60 V, -0.11 % at 0.55 V). NMOS units of 0.24 µm by 8 µm at half the current per finger would cut the NMOS noise per microampere by a quarter (ss, 125 °C), but their VGS is 34 mV higher at ss_m40, and the sink's lowest output would follow it. The larger capacitors were therefore chosen with the overdrive kept. The shift part of the noise estimate fell from 249 µV to 187 µV (ss_m40, 125 °C).
+**More overdrive was not available (R20).** At ss_m40 with the outputs at 0.70 V the PMOS source keeps 50 mV over its saturation voltage (0.23 V against 0.18 V) and its cascode 21 mV, and its current starts to fall above about 0.72 V (-0.06 % at 0.75 V), so the PMOS has room for neither more overdrive nor degeneration. The kit's PMOS has a thermal noise factor of 1.85, which makes it about two thirds of the source's white noise at equal current. The NMOS mirror keeps 0.27 V over its saturation voltage, but its output node is set by the steering switch (vddd less its VGS, 0.58 V at ss_m40), and the current already falls below about 0.60 V (-0.03 % at 0.60 V, -0.11 % at 0.55 V). These operating points come from a development deck of an intermediate cut with the same PMOS chain and 8 µm NMOS switches, and the final 16 µm switches should add about 25 mV of room (an estimate, not run). NMOS units of 0.24 µm by 8 µm at half the current per finger would cut the NMOS noise per microampere by a quarter (ss, 125 °C), but their VGS is 34 mV higher at ss_m40, and the sink's lowest output would follow it. The larger capacitors were therefore chosen with the overdrive kept. The shift part of the noise estimate fell from 249 µV to 187 µV (ss_m40, 125 °C).
 
 **Gate lines and flicker.** At ss and 125 °C the source's window noise is 184.8 µV with 2 pF on each gate line and 163.3 µV with 20 pF, against a white level of 148 µV (development deck beside source_noise). The lines thus give about 87 µV and flicker most of the rest. The lines have 2 pF each, with which the first window after power-up lies within 0.056 % of the settled charge (source_startup, tt). More capacitance would need a start-up path to settle within one conversion.
 
