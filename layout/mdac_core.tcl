@@ -46,15 +46,15 @@ array set size {
     cmfb.m28 {w 2    l 0.13 ng 1  m 1}
     cmfb.m29 {w 4    l 0.13 ng 1  m 1}
     cap.c1   {w 12.9 l 12.9 m 4}
-    cap.c3   {w 3.37 l 3.37}
-    cap.m1   {w 1.5  l 0.13 ng 1  m 1}
-    cap.m2   {w 1.5  l 0.13 ng 1  m 1}
-    cap.m3   {w 4    l 0.13 ng 1  m 1}
-    cap.m4   {w 8    l 0.13 ng 1  m 1}
-    cap.m5   {w 4    l 0.13 ng 1  m 1}
-    cap.m6   {w 8    l 0.13 ng 1  m 1}
-    cap.m7   {w 1.2  l 0.13 ng 1  m 1}
-    cap.m21  {w 1    l 0.13 ng 1  m 1}
+    cap.c3   {w 2.65 l 2.65}
+    cap.m1   {w 2    l 0.13 ng 2  m 1}
+    cap.m2   {w 2    l 0.13 ng 2  m 1}
+    cap.m3   {w 8    l 0.13 ng 2  m 1}
+    cap.m4   {w 16   l 0.13 ng 2  m 1}
+    cap.m5   {w 8    l 0.13 ng 2  m 1}
+    cap.m6   {w 16   l 0.13 ng 2  m 1}
+    cap.m7   {w 2    l 0.13 ng 1  m 1}
+    cap.m21  {w 2    l 0.13 ng 2  m 1}
     init.n   {w 2    l 0.13 ng 1  m 1}
     init.p   {w 4    l 0.13 ng 1  m 1}
     ota.m2   {w 28   l 0.5  ng 8  m 1}
@@ -75,7 +75,7 @@ array set size {
     cap.c2   {w 12.9 l 12.9 m 4}
     cap.c11  {w 12.9 l 12.9 m 4}
     cap.c12  {w 12.9 l 12.9 m 4}
-    cap.c13  {w 3.37 l 3.37}
+    cap.c13  {w 2.65 l 2.65}
 }
 
 # Devices drawn from one entry of the table: their sizes must agree. The n side of
@@ -544,18 +544,20 @@ set ck_top [channel ck $ck_base {p1e_h p2_h pr_h init_h init_n p2_n p1e_n pr_n}]
 touch ck pr_n -2.0
 touch ck pr_n 2.0
 
-lassign [fingers cap.m21] w l nf
-mos nmos $w $l $nf 0 $s1_y up both {outp outn} pr_h sg ck
-lassign [half_row [expr {-($l + 0.38) / 2.0 - 1.2}] $s1_y up sg ck {
-    {nmos cap.m1 1 {inp outp} p1e_h}
+# The output short is split into one finger a side, so that outp and outn each get
+# one stripe. b2p takes the inner stripes of its switches, the smaller share of their
+# junctions, because its parasitic sets Ck.
+lassign [half_row -0.6 $s1_y up sg ck {
+    {nmos cap.m21 {1 2} {outp outn} pr_h}
+    {nmos cap.m1 1 {outp inp outp} p1e_h}
     {nmos init.n 1 {vcm inp} init_h}
     {pmos init.p 1 {vcm inp} init_n vdda}
-    {nmos cap.m3 1 {b2p a1p} p2_h}
-    {pmos cap.m4 2 {a1p b2p a1p} p2_n a1p}
-    {nmos cap.m2 1 {vcm_b b2p} p1e_h}
+    {nmos cap.m3 1 {a1p b2p a1p} p2_h}
+    {pmos cap.m4 2 {a1p b2p a1p b2p a1p} p2_n a1p}
+    {nmos cap.m2 1 {vcm_b b2p vcm_b} p1e_h}
     {nmos cap.m7 1 {kp vcm_b} p2_h}
-    {nmos cap.m5 1 {outp a2p} p2_h}
-    {pmos cap.m6 2 {outp a2p outp} p2_n outp}
+    {nmos cap.m5 1 {outp a2p outp} p2_h}
+    {pmos cap.m6 2 {outp a2p outp a2p outp} p2_n outp}
     {nmos cmfb.m3 1 {xsp outp} p2_h}
     {nmos cmfb.m28 1 {csp outp} init_n}
     {nmos cmfb.m1 1 {vcm xsp} p1e_h}

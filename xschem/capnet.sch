@@ -33,10 +33,10 @@ C {sg13g2_pr/cap_cmim.sym} 0 160 0 0 {name=C2 model=cap_cmim w=12.9u l=12.9u m=4
 C {lab_pin.sym} 0 130 0 1 {name=l3 lab=b2p}
 C {lab_pin.sym} 0 190 0 1 {name=l4 lab=a2p}
 T {C2 1 pF as four 250 fF units, top plate faces F} 60 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C3 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 0 320 0 0 {name=C3 model=cap_cmim w=2.65u l=2.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 0 290 0 1 {name=l5 lab=a1p}
 C {lab_pin.sym} 0 350 0 1 {name=l6 lab=kp}
-T {Ck 31.1 fF: equals the parasitic on the C2 side of F} 60 310 0 0 0.2 0.2 {}
+T {Ck 11.0 fF: zero Y-mode gain error on the extracted core (core_step, tt)} 60 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 480 0 0 {name=M1 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 450 0 1 {name=l7 lab=inp}
 C {lab_pin.sym} -20 480 0 0 {name=l8 lab=p1e_h}
@@ -87,10 +87,10 @@ C {sg13g2_pr/cap_cmim.sym} 400 320 0 0 {name=C12 model=cap_cmim w=12.9u l=12.9u 
 C {lab_pin.sym} 400 290 0 1 {name=l37 lab=b2n}
 C {lab_pin.sym} 400 350 0 1 {name=l38 lab=a2n}
 T {C2 1 pF as four 250 fF units, top plate faces F} 460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 400 480 0 0 {name=C13 model=cap_cmim w=4.5u l=4.5u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 400 480 0 0 {name=C13 model=cap_cmim w=2.65u l=2.65u m=1 spiceprefix=X}
 C {lab_pin.sym} 400 450 0 1 {name=l39 lab=a1n}
 C {lab_pin.sym} 400 510 0 1 {name=l40 lab=kn}
-T {Ck 31.1 fF: equals the parasitic on the C2 side of F} 460 470 0 0 0.2 0.2 {}
+T {Ck 11.0 fF: zero Y-mode gain error on the extracted core (core_step, tt)} 460 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=M11 l=0.13u w=2u ng=2 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 610 0 1 {name=l41 lab=inn}
 C {lab_pin.sym} 380 640 0 0 {name=l42 lab=p1e_h}
