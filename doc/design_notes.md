@@ -48,6 +48,10 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Parasitic of the floating node larger than planned.** The Y-mode gain error went from +0.93 % to -0.11 % at ss_m40 as Ck went from 8.3 fF to 17.6 fF (core_step), so the parasitic on the C2 side of F is about 17 fF to 18 fF, mostly the junctions of the a1-b2 transmission gate, twice the plan's estimate.
 
+**Ck from the schematic estimate was 20 fF too large on the drawn core.** Ck was a 4.5 µm square (31.1 fF), which gave a Y-mode gain error of +0.09 % on the schematic core but -1.01 % on the extracted core. A 3.0 µm square (14.0 fF) gave -0.15 % on the extracted core. The gain error moves by -0.050 % per fF of Ck, which is 1/(2 C2) as the charge balance of F predicts, and crosses zero at 11.0 fF. Ck is now a 2.65 µm square (11.0 fF), and the extracted core gives +0.0004 % (core_step, tt, 27 °C). The extraction has 18 fF of wiring from b2p to vss and vcm_b where the schematic estimates 2 fF, but it also couples the OTA input to outp (5.3 fF) and to b2p (4.6 fF). By the charge balance of the OTA input those two couplings lower the gain by about (2 Cio + Cib)/C1, or 1.5 %, so the Ck that cancels the gain error is smaller than the parasitic of b2p alone. The schematic core has none of these couplings and now reads +1.09 % at tt, so a whole-stage figure taken on the schematic core carries about 11 mV of gain error at full scale until the stage is simulated with the extracted core.
+
+At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measured conversion (+0.05 V) had not recovered from init. Its residue error was -99.7 mV at ss_m40 and -52.8 mV at ff_125 on the extracted core, and -24.5 mV and -58.0 mV on the schematic core, with the output common mode 72 mV below and 128 mV above vcm at the last sampling instant (extracted). From the ±0.10 V pair alone the extracted core gives -0.05 % at ss_m40 and -0.66 % at ff_125, where the schematic core gives +0.90 % and +0.36 %. The step from schematic to extraction is thus -0.95 % to -1.09 % at all three corners, and what is left at ff_125 follows the schematic core.
+
 **A cmc capacitor helped one corner and broke another.** 150 fF from cmc to vss raised the common-mode margin and made ss_m40 clean in core_step, but lost the sense-capacitor charge whenever the OTA left regulation and collapsed tt every second conversion. It was removed.
 
 **Sampling-phase margin read high by Blackman's relation.** ota_loop read 58.5° for the φ1 loop, but a double-injection break of the same loop gives 36.9°, with the crossover at 325 MHz (tt, 27 °C). The 3.9 kΩ nulling resistor with the 90 µm output gate put a pole near 270 MHz. Resistors of 2.4 kΩ give 59.2° with a closed-loop time constant of 1.22 ns in φ2 (ota_loop_break, tt, 27 °C). By the row bench, which still uses Blackman's relation, the change costs about 6° of common-mode margin, and four of its points now miss 55°: φ1 53.7° at ff_125 and -40 °C, common mode 54.7° at tt and -40 °C, and 47.8° and 50.4° at ff_125 and -40 °C or 27 °C. The double-injection bench is kept beside the rows until its operating point converges at all nine points (it fails at tt and -40 °C or 125 °C).
