@@ -27,21 +27,21 @@ check-corner:
 	  *) echo "unknown corner '$(CORNER)': choose one of $(CORNERS)" >&2; exit 2;; esac
 
 # whole stage at one corner: trim, then the nine inputs
-sim: check-corner all
+sim: check-corner all core-layout
 	signoff sim $(CONFIG) residue --corner $(CORNER)
 
 # shift against the summed trim code at 27 C and 1.2 V, tt (JOBS runs at once)
-trim: all
+trim: all core-layout
 	signoff sim benches/sweeps.toml trim_sweep --corner tt
 
 # residue transfer over 41 inputs after trim, tt unless CORNER is given
-residue: check-corner all
+residue: check-corner all core-layout
 	signoff sim benches/sweeps.toml residue_sweep --corner $(CORNER)
 
 # each block's shortest bench at the crossed corners, JOBS at once
 CROSSED := ff_125_low ss_m40_bcs ff_125_wcs
 BLOCK_BENCHES := bias boost drivers input_switch switch_ron shift_source core_step comparator ota_loop
-crossings: all
+crossings: all core-layout
 	@mkdir -p build/crossings
 	@{ for corner in $(CROSSED); do for bench in $(BLOCK_BENCHES); do echo $$bench $$corner; done; done; \
 	   for corner in sf_27 fs_27; do echo comparator $$corner; echo ota_loop $$corner; done; } | \
@@ -53,7 +53,7 @@ unit:
 	tclsh tests/run_tests.tcl
 
 # every row at every corner
-signoff: all
+signoff: all core-layout
 	signoff run $(CONFIG)
 
 test: all unit logic reset-test signoff
