@@ -10,6 +10,10 @@ OTA loop gain of the MDAC core
 * loop gain reads somewhat low near crossover.
 
 .include ../spice/mdac_core.spice
+* the split core's blocks, which the drawn core's extraction does not define
+.include ../build/netlist/ota.spice
+.include ../build/netlist/cmfb.spice
+.include ../build/netlist/capnet.spice
 
 .param vcb=0.55 vcmv=0.70 vcmbv=0.70 vincm=0.70 lbig=1e6
 
@@ -29,8 +33,10 @@ vin vin_src 0 {vincm}
 rin vin_src vin 50
 
 * amplification, working loop, next stage attached
+* the split core, whose inner nets the saturation figures read (mdac_core may be
+* an extraction without them)
 xa a1pa a2pa kpa a1na a2na kna inpa inna outpa outna cmca vcm vcm_b iba
-+ lo dh hi lo lo dh lo dh vdda 0 mdac_core
++ lo dh hi lo lo dh lo dh vdda 0 inpa inna outpa outna b2pa b2na mdac_core_split
 iba vdda iba 10u
 xswpa vin a1pa a2pa kna lo dh lo vddd 0 input_switch
 xswna vin a1na a2na kpa lo dh lo vddd 0 input_switch
@@ -235,14 +241,14 @@ echo "feedback_factor = $&beta_mid"
 
 * saturation margins (VDS - VDSAT) in phi2, stepping the stage input common mode from
 * vcm to vcm - 25 mV and to vcm + 25 mV
-save all @n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vdss]
-save @n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vds] @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vdss] @n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vds] @n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vdss] @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vds] @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vdss]
+save all @n.xa.xota.xm1.nsg13_lv_nmos[vds] @n.xa.xota.xm1.nsg13_lv_nmos[vdss] @n.xa.xota.xm2.nsg13_lv_nmos[vds] @n.xa.xota.xm2.nsg13_lv_nmos[vdss] @n.xa.xota.xm3.nsg13_lv_nmos[vds] @n.xa.xota.xm3.nsg13_lv_nmos[vdss] @n.xa.xota.xm4.nsg13_lv_nmos[vds] @n.xa.xota.xm4.nsg13_lv_nmos[vdss] @n.xa.xota.xm9.nsg13_lv_nmos[vds] @n.xa.xota.xm9.nsg13_lv_nmos[vdss] @n.xa.xota.xm28.nsg13_lv_nmos[vds] @n.xa.xota.xm28.nsg13_lv_nmos[vdss]
+save @n.xa.xota.xm20.nsg13_lv_nmos[vds] @n.xa.xota.xm20.nsg13_lv_nmos[vdss] @n.xa.xota.xm21.nsg13_lv_nmos[vds] @n.xa.xota.xm21.nsg13_lv_nmos[vdss] @n.xa.xota.xm18.nsg13_lv_nmos[vds] @n.xa.xota.xm18.nsg13_lv_nmos[vdss] @n.xa.xota.xm19.nsg13_lv_nmos[vds] @n.xa.xota.xm19.nsg13_lv_nmos[vdss] @n.xa.xota.xm7.nsg13_lv_pmos[vds] @n.xa.xota.xm7.nsg13_lv_pmos[vdss] @n.xa.xota.xm8.nsg13_lv_pmos[vds] @n.xa.xota.xm8.nsg13_lv_pmos[vdss]
 
 dc vin 0.7 0.675 -0.025
-let pair = 1e3 * min(min(@n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vdss][1]))
-let tail = 1e3 * min(@n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vdss][1])
-let outp = 1e3 * min(@n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vdss][1])
-let outn = 1e3 * min(min(@n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vdss][1]))
+let pair = 1e3 * min(min(@n.xa.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss][1]))
+let tail = 1e3 * min(@n.xa.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss][1])
+let outp = 1e3 * min(@n.xa.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss][1])
+let outn = 1e3 * min(min(@n.xa.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss][1]))
 let output = min(outp, outn)
 echo "sat_margin_pair_low_mv = $&pair"
 echo "sat_margin_tail_low_mv = $&tail"
@@ -251,10 +257,10 @@ let low_min = min(pair, min(tail, output))
 set low_min = "$&low_min"
 
 dc vin 0.7 0.725 0.025
-let pair = 1e3 * min(min(@n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm4.nsg13_lv_nmos[vdss][1]))
-let tail = 1e3 * min(@n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm28.nsg13_lv_nmos[vdss][1])
-let outp = 1e3 * min(@n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xsplit.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xsplit.xota.xm8.nsg13_lv_pmos[vdss][1])
-let outn = 1e3 * min(min(@n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xsplit.xota.xm19.nsg13_lv_nmos[vdss][1]))
+let pair = 1e3 * min(min(@n.xa.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss][1]))
+let tail = 1e3 * min(@n.xa.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss][1])
+let outp = 1e3 * min(@n.xa.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss][1])
+let outn = 1e3 * min(min(@n.xa.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss][1]))
 let output = min(outp, outn)
 echo "sat_margin_pair_high_mv = $&pair"
 echo "sat_margin_tail_high_mv = $&tail"

@@ -19,12 +19,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {bias diode 10 uA, L 2u for ratio accuracy} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M9 l=2u w=4u ng=1 m=8 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M9 l=2u w=4u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 20 190 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=vss}
-T {fixed tail 40 uA, wide: 0.15 V headroom at ss_m40} 60 150 0 0 0.2 0.2 {}
+T {fixed tail 80 uA, wide: 0.15 V headroom at ss_m40} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M10 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=ib}
@@ -73,13 +73,13 @@ C {lab_pin.sym} 380 0 0 0 {name=l38 lab=pb}
 C {lab_pin.sym} 420 -30 0 1 {name=l39 lab=vdda}
 C {lab_pin.sym} 420 0 0 1 {name=l40 lab=vdda}
 T {10 uA into the tail node} 460 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 160 0 0 {name=M5 l=1u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 160 0 0 {name=M5 l=1u w=5u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 190 0 1 {name=l41 lab=xn}
 C {lab_pin.sym} 380 160 0 0 {name=l42 lab=pb}
 C {lab_pin.sym} 420 130 0 1 {name=l43 lab=vdda}
 C {lab_pin.sym} 420 160 0 1 {name=l44 lab=vdda}
-T {load 48.5 uA at tt, L 1u for gain} 460 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M6 l=1u w=5u ng=1 m=8 model=sg13_lv_pmos spiceprefix=X}
+T {load about 73 uA at tt, L 1u for gain} 460 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 400 320 0 0 {name=M6 l=1u w=5u ng=1 m=12 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 420 350 0 1 {name=l45 lab=xp}
 C {lab_pin.sym} 380 320 0 0 {name=l46 lab=pb}
 C {lab_pin.sym} 420 290 0 1 {name=l47 lab=vdda}
@@ -162,7 +162,7 @@ C {lab_pin.sym} 820 990 0 1 {name=l97 lab=outn}
 C {lab_pin.sym} 780 960 0 0 {name=l98 lab=xn}
 C {lab_pin.sym} 820 930 0 1 {name=l99 lab=vdda}
 C {lab_pin.sym} 820 960 0 1 {name=l100 lab=vdda}
-T {output 170 uA, short L for the second pole} 860 950 0 0 0.2 0.2 {}
+T {output 340 uA into the 2 pF next-stage load, short L for the second pole} 860 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 800 1120 0 0 {name=M8 l=0.3u w=90u ng=10 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 820 1150 0 1 {name=l101 lab=outp}
 C {lab_pin.sym} 780 1120 0 0 {name=l102 lab=xp}
@@ -181,13 +181,13 @@ C {lab_pin.sym} 1180 0 0 0 {name=l110 lab=vcn2}
 C {lab_pin.sym} 1220 30 0 1 {name=l111 lab=op}
 C {lab_pin.sym} 1220 0 0 1 {name=l112 lab=vss}
 T {sink cascode} 1260 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=M20 l=1u w=68u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 160 0 0 {name=M20 l=1u w=136u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 130 0 1 {name=l113 lab=on}
 C {lab_pin.sym} 1180 160 0 0 {name=l114 lab=ib}
 C {lab_pin.sym} 1220 190 0 1 {name=l115 lab=vss}
 C {lab_pin.sym} 1220 160 0 1 {name=l116 lab=vss}
-T {sink 170 uA} 1260 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=M21 l=1u w=68u ng=8 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sink 340 uA} 1260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1200 320 0 0 {name=M21 l=1u w=136u ng=16 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1220 290 0 1 {name=l117 lab=op}
 C {lab_pin.sym} 1180 320 0 0 {name=l118 lab=ib}
 C {lab_pin.sym} 1220 350 0 1 {name=l119 lab=vss}
@@ -243,11 +243,11 @@ C {sg13g2_pr/rsil.sym} 1600 320 0 0 {name=R2 w=0.5u l=170u model=rsil body=vss s
 C {lab_pin.sym} 1600 290 0 1 {name=l151 lab=xp}
 C {lab_pin.sym} 1600 350 0 1 {name=l152 lab=zp}
 T {nulling 2.4 kohm} 1660 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=C1 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=C1 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 450 0 1 {name=l153 lab=zn}
 C {lab_pin.sym} 1600 510 0 1 {name=l154 lab=outn}
-T {Miller 0.6 pF, top plate on the high-impedance side} 1660 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=C2 model=cap_cmim w=20u l=20u m=1 spiceprefix=X}
+T {Miller 0.66 pF, top plate on the high-impedance side} 1660 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=C2 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 610 0 1 {name=l155 lab=zp}
 C {lab_pin.sym} 1600 670 0 1 {name=l156 lab=outp}
-T {Miller 0.6 pF} 1660 630 0 0 0.2 0.2 {}
+T {Miller 0.66 pF} 1660 630 0 0 0.2 0.2 {}
