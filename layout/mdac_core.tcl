@@ -3,7 +3,7 @@
 # Device sizes from the schematics (um; w is the total width, as in xschem)
 array set size {
     ota.m0   {w 4    l 2    ng 1  m 2}
-    ota.m9   {w 4    l 2    ng 1  m 8}
+    ota.m9   {w 4    l 2    ng 1  m 16}
     ota.m10  {w 4    l 2    ng 1  m 2}
     ota.m16  {w 4    l 2    ng 1  m 8}
     ota.m31  {w 4    l 2    ng 1  m 2}
@@ -13,7 +13,7 @@ array set size {
     ota.m12  {w 1.1  l 2    ng 1  m 1}
     ota.m11  {w 5    l 1    ng 1  m 2}
     ota.m13  {w 5    l 1    ng 1  m 2}
-    ota.m5   {w 5    l 1    ng 1  m 8}
+    ota.m5   {w 5    l 1    ng 1  m 12}
     ota.m23  {w 5    l 1    ng 1  m 2}
     ota.m29  {w 2    l 1    ng 1  m 1}
     ota.m14  {w 10   l 1    ng 1  m 1}
@@ -24,13 +24,13 @@ array set size {
     ota.m28  {w 1    l 0.5  ng 1  m 12}
     ota.m7   {w 90   l 0.3  ng 10 m 1}
     ota.m18  {w 20   l 0.3  ng 2  m 1}
-    ota.m20  {w 68   l 1    ng 8  m 1}
+    ota.m20  {w 136  l 1    ng 16 m 1}
     ota.m22  {w 0.5  l 2    ng 1  m 1}
     ota.m34  {w 1    l 2    ng 1  m 1}
     ota.m35  {w 0.5  l 1    ng 1  m 1}
     ota.m37  {w 0.5  l 0.5  ng 1  m 1}
     ota.r1   {w 0.5  l 170}
-    ota.c1   {w 20   l 20}
+    ota.c1   {w 21   l 21}
     cmfb.c1  {w 8.1  l 8.1}
     cmfb.m1  {w 1    l 0.13 ng 1  m 1}
     cmfb.m2  {w 1    l 0.13 ng 1  m 1}
@@ -59,16 +59,16 @@ array set size {
     init.p   {w 4    l 0.13 ng 1  m 1}
     ota.m2   {w 28   l 0.5  ng 8  m 1}
     ota.m4   {w 32   l 0.3  ng 4  m 1}
-    ota.m6   {w 5    l 1    ng 1  m 8}
+    ota.m6   {w 5    l 1    ng 1  m 12}
     ota.m8   {w 90   l 0.3  ng 10 m 1}
     ota.m15  {w 10   l 1    ng 1  m 1}
     ota.m19  {w 20   l 0.3  ng 2  m 1}
-    ota.m21  {w 68   l 1    ng 8  m 1}
+    ota.m21  {w 136  l 1    ng 16 m 1}
     ota.m30  {w 2    l 1    ng 1  m 1}
     ota.m36  {w 0.5  l 1    ng 1  m 1}
     ota.m38  {w 0.5  l 0.5  ng 1  m 1}
     ota.r2   {w 0.5  l 170}
-    ota.c2   {w 20   l 20}
+    ota.c2   {w 21   l 21}
     cmfb.c2  {w 8.1  l 8.1}
     cmfb.c3  {w 8.1  l 8.1}
     cmfb.c4  {w 8.1  l 8.1}
@@ -634,7 +634,7 @@ set k3a_top [channel k3a $k3a_base {{xp xn} pb pe pd}]
 set k3b_top [channel k3b $k3a_top {pd pe vss op on {outp outn} tail ctl vcn2 vcn cmtail vdda lsa lsb}]
 # pb bank: sources on the even stripes, pb in the middle, the load pairs interdigitated
 lassign [fingers ota.m5] bw bl -
-set bank [bank {vdda xn vdda xp vdda xn vdda xp vdda vcn vdda pb vdda vcn2 vdda xn vdda xp vdda xn vdda xp vdda} vdda \
+set bank [bank {vdda xn vdda xp vdda xn vdda xp vdda xn vdda xp vdda vcn vdda pb vdda vcn2 vdda xn vdda xp vdda xn vdda xp vdda xn vdda xp vdda} vdda \
     {xn ota.m5 xp ota.m6 vcn ota.m13 pb ota.m11 vcn2 ota.m23}]
 set pb_nf [expr {[llength $bank] - 1}]
 lassign [mos pmos $bw $bl $pb_nf 0 $o3_y up both $bank pb k2 k3a] pb_first pb_last
@@ -709,7 +709,8 @@ lassign [fingers ota.m20] nw nl -
 set o4_y [expr {$k3b_top + $xw / 2.0 + 0.6}]
 set k4_base [expr {$o4_y + $xw / 2.0 + 0.9}]
 set k4_top [channel k4 $k4_base {vdda cmc lsb lsa vcn ctl vcn2 ib}]
-set sink [bank {vss op vss on vss op vss on vss op vss on vss op vss on vss} vss {op ota.m21 on ota.m20}]
+set sink [bank {vss op vss on vss op vss on vss op vss on vss op vss on vss op vss on vss op vss on vss op vss on vss op vss on vss} vss \
+    {op ota.m21 on ota.m20}]
 set sink_nf [expr {[llength $sink] - 1}]
 lassign [mos nmos $nw $nl $sink_nf 0 $o4_y up both $sink ib k3b k4] sink_first sink_last
 lassign [half_row [expr {$sink_first - 1.2}] $o4_y up k3b k4 {
@@ -750,7 +751,7 @@ lassign [fingers ota.m0] mw ml -
 set o5_y [expr {$k4_top - $pitch + $mw / 2.0 + 0.9}]
 set k5_base [expr {$o5_y + $mw / 2.0 + 1.2}]
 set k5_top [channel k5 $k5_base {vss ib tail pb cmtail lsa lsb}]
-set mirror [bank {vss lsa vss tail vss cmtail vss tail vss cmtail vss ib vss pb vss cmtail vss tail vss cmtail vss tail vss lsb vss} vss \
+set mirror [bank {vss lsa vss tail vss cmtail vss tail vss tail vss cmtail vss tail vss ib vss pb vss tail vss cmtail vss tail vss tail vss cmtail vss tail vss lsb vss} vss \
     {lsa ota.m31 tail ota.m9 cmtail ota.m16 ib ota.m0 pb ota.m10 lsb ota.m32}]
 set mirror_nf [expr {[llength $mirror] - 1}]
 lassign [mos nmos $mw $ml $mirror_nf 0 $o5_y down both $mirror ib k5 k4] mirror_first mirror_last
