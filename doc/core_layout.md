@@ -24,27 +24,27 @@ Every device size of the core (W, L, ng, m, R, C) is in the table at the top of 
 | switches | One row: the capnet and init switches beside the axis, the CMFB switches outward. Sources and drains go down to the signal channel, gates up to the clock channel, so no clock line runs beside a floating node. The φ2 and b2 switches have b2p and a2p on their inner stripes. The output short is one finger on each side of the axis, so that outp and outn each have one stripe of it. The PMOS with their body on a1p or outp each have a well of their own. |
 | input pair | Common-centroid quad of four 4-finger quarters, the upper row shifted by half a finger pitch so that both rows share one channel. The cascodes are interdigitated beside it (ABAB). |
 | loads and mirrors | Interdigitated banks that share gate and source: the pb bank (xn, xp, vcn, pb, vcn2), the ib bank (ib, tail, pb, cmtail, lsa, lsb), the sink pair (on, op) and the ctl mirror. |
-| output stage | The output PMOS, the nulling resistors (20 rsil segments in series) and the 0.6 pF Miller capacitors at the outer ends, one side each. |
+| output stage | The output PMOS, the nulling resistors (20 rsil segments in series) and the 0.66 pF Miller capacitors at the outer ends, one side each. |
 
 Wires follow one scheme: sources, drains and gate pins rise or fall in Metal2 to horizontal Metal3 tracks in the channel beside their row, and Metal4 links join a net's tracks in different channels. The script checks every pair of registered wires of different nets for their spacing and stops on a clash.
 
 ## Loop gain
 
-core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from `make core` on the extracted core with Ck at 11.0 fF.
+core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from one `make core` run with `CORE_JOBS=2` (signoff 1.6c) on the extracted core with Ck at 11.0 fF, drawn with the OTA currents for the 1 pF network (tail 80 µA, output stage 340 µA, Miller 0.66 pF).
 
 | Corner | Temperature | Phase margin | Crossover | Loop gain at 1 kHz |
 |---|---|---|---|---|
-| tt | -40 °C | 64.8° | 115 MHz | 73.0 dB |
-| tt | 27 °C | 67.8° | 105 MHz | 70.6 dB |
-| tt | 125 °C | 71.9° | 87 MHz | 59.1 dB |
-| ss_m40 | -40 °C | 71.8° | 108 MHz | 72.5 dB |
-| ss_m40 | 27 °C | 74.2° | 98 MHz | 67.6 dB |
-| ss_m40 | 125 °C | 78.2° | 79 MHz | 52.3 dB |
-| ff_125 | -40 °C | 59.3° | 125 MHz | 72.2 dB |
-| ff_125 | 27 °C | 62.6° | 112 MHz | 69.5 dB |
-| ff_125 | 125 °C | 67.0° | 95 MHz | 61.0 dB |
+| tt | -40 °C | 75.0° | 181 MHz | 71.3 dB |
+| tt | 27 °C | 75.2° | 172 MHz | 68.8 dB |
+| tt | 125 °C | 76.9° | 143 MHz | 54.5 dB |
+| ss_m40 | -40 °C | 81.8° | 180 MHz | 70.7 dB |
+| ss_m40 | 27 °C | 80.6° | 167 MHz | 63.5 dB |
+| ss_m40 | 125 °C | 83.5° | 130 MHz | 47.4 dB |
+| ff_125 | -40 °C | 69.7° | 188 MHz | 70.6 dB |
+| ff_125 | 27 °C | 71.3° | 177 MHz | 68.0 dB |
+| ff_125 | 125 °C | 73.5° | 155 MHz | 58.1 dB |
 
-The row holds the margin to 55°. The crossover of 79 MHz to 125 MHz is a closed-loop time constant of 1.3 ns to 2.0 ns. The first drawn core gave 3.4° to 4.9° more margin in the same bench (62.6° at ff_125 and -40 °C). Since then the capnet switches, Ck and the bias block have changed, and which of them costs the margin was not isolated.
+The row holds the margin to 55°. The crossover of 130 MHz to 188 MHz is a closed-loop time constant of 0.85 ns to 1.2 ns. With the earlier OTA currents (tail 40 µA, output stage 170 µA, Miller 0.6 pF) the same bench gave 5.0° to 10.4° less margin (59.3° at ff_125 and -40 °C), a crossover of 79 MHz to 125 MHz and 1.5 dB to 4.9 dB more loop gain at 1 kHz.
 
 ## Floating-node capacitance
 
@@ -57,11 +57,11 @@ The table gives the extracted wiring capacitance of each node (Magic, capacitanc
 | kp | 1 | 6.4 (kn 6.6) | 3.5 | outp 2.1, a1p 0.5 |
 | inp | 4 | 78.1 | 39.2 | a1p 21.1, outp 5.3, b2p 4.6, vcn 2.2 |
 | a2p | 4 | 61.8 (a2n 60.9) | 38.9 | outp 13.6, b2p 6.2 |
-| outp | 8 | 102.1 (outn 97.6) | 56.7 | a2p 13.6, inp 5.3, op 5.0, xp 3.8 |
+| outp | 8 | 107.2 (outn 103.8) | 56.6 | a2p 13.6, inp 5.3, op 5.2, xp 4.0 |
 
 Magic does not extract the junction of an n-well to the substrate. The wells of the two PMOS switches whose body is a1p or outp are 2.96 µm by 5.34 µm each, which by the kit's n-well diode (70 aF/µm² and 0.47 fF/µm at 0 V) adds about 8.9 fF at 0 V and 7 fF at 0.67 V to a1p and to outp.
 
-Couplings between a1p and b2p, between a1p and inp and between a2p and b2p lie in parallel with a node pair that the network already joins or with C1 or C2, so they do not move the residue. The couplings that do are those that connect a moving plate to the virtual ground or to the output without the charge of the sampled input: inp to b2p (4.6 fF), inp to outp (5.3 fF) and a1p to a2p (1.2 fF). They lower the gain, so Ck is set on the extracted core for zero Y-mode gain error rather than to the parasitic of b2p alone. With 11.0 fF the core_step bench gives +0.0004 % at tt on the extracted core. The figures before and after are in the design notes (MDAC core).
+Couplings between a1p and b2p, between a1p and inp and between a2p and b2p lie in parallel with a node pair that the network already joins or with C1 or C2, so they do not move the residue. The couplings that do are those that connect a moving plate to the virtual ground or to the output without the charge of the sampled input: inp to b2p (4.6 fF), inp to outp (5.3 fF) and a1p to a2p (1.2 fF). They lower the gain, so Ck is set on the extracted core for zero Y-mode gain error rather than to the parasitic of b2p alone. With 11.0 fF the core_step bench gave +0.0004 % at tt on the extracted core with the earlier OTA currents. The floating-node capacitances did not change with the new currents, so Ck was kept, and core_step has not been run on the current core. The figures before and after are in the design notes (MDAC core).
 
 ## Planted fault
 
