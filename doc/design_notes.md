@@ -34,6 +34,8 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **Full-scale conversions after the change to 1 pF.** With C1 and C2 at 1 pF and the sources at 20 µA the trim search at tt chose codes 16 and 15, and the trimmed residue error was 4.49 mV at tt against 2.09 mV before. The ±0.5 V conversions set it (-4.50 mV and +3.70 mV, still moving by about 0.25 mV from one pair to the next), while ±0.30 V, ±0.20 V and ±0.05 V stayed within 1.43 mV. The untrimmed error was 6.51 mV (residue bench, tt, schematic). The three mismatch samples of the same run read 4.84 mV to 8.72 mV. One likely cause is the charge of the source's output nodes: the node connected to an OTA input leaves the window at that input's level, so if the OTA has not left clipping by E10.5, the PMOS and NMOS errors add in the differential shift. The output nodes carry about twice their former capacitance since the switches and cascodes were doubled. No run has isolated it yet.
 
+**The OTA was too slow for the 1 pF network.** A whole-stage deck at tt (codes 16 and 15, ±0.5 V alternating, OTA inputs and source output nodes saved) showed the cause. During the window the OTA inputs swung to 1.0 V and 0.39 V, so the loop had let go of its virtual ground, and at the end of the window (E10.5) they were still 100 mV from where they settled. The ±0.5 V residues still moved by 1.9 mV between E14 and E15. The output stage drove the next stage's 2 pF sampling load and C2 from 170 µA, and the first stage slewed its Miller capacitors from 70 µA, both sized for 500 fF. With the fixed tail and the loads at 1.5 times their current (M9 m 16, M5 and M6 m 12), the output stage at twice its current (M20 and M21 136 µm) and the Miller capacitors at 0.66 pF, the settling residual fell from 0.85 mV to 0.005 mV and the trimmed error to 3.09 mV (residue bench, tt, schematic core with Ck at 31.1 fF, codes 16 and 16). The untrimmed error was 3.62 mV in the same run. The Blackman bench read 61.6° in φ2 at tt and 55.8° at ff_125, both at -40 °C. The pair of the first stage then reads below its saturation edge at tt, 27 °C and 125 °C (ota_loop), where A0 falls to 72 dB and 62 dB, because its cascode gate rides on the tail node at the old current. This is open.
+
 ## MDAC core
 
 **Common-mode loop sign and reference.** One device driven by a passive switched-capacitor CMFB had the wrong sign through the two stages and could not refer the output to vcm. An error amplifier inside the OTA now compares cmc with vdda, and the CMFB refresh puts cmc at vdda + Vocm - vcm.
