@@ -30,7 +30,7 @@ array set size {
     ota.m35  {w 0.5  l 1    ng 1  m 1}
     ota.m37  {w 0.5  l 0.5  ng 1  m 1}
     ota.r1   {w 0.5  l 170}
-    ota.c1   {w 21   l 21}
+    ota.c1   {w 23   l 23}
     cmfb.c1  {w 8.1  l 8.1}
     cmfb.m1  {w 1    l 0.13 ng 1  m 1}
     cmfb.m2  {w 1    l 0.13 ng 1  m 1}
@@ -68,7 +68,7 @@ array set size {
     ota.m36  {w 0.5  l 1    ng 1  m 1}
     ota.m38  {w 0.5  l 0.5  ng 1  m 1}
     ota.r2   {w 0.5  l 170}
-    ota.c2   {w 21   l 21}
+    ota.c2   {w 23   l 23}
     cmfb.c2  {w 8.1  l 8.1}
     cmfb.c3  {w 8.1  l 8.1}
     cmfb.c4  {w 8.1  l 8.1}

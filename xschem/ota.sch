@@ -243,11 +243,11 @@ C {sg13g2_pr/rsil.sym} 1600 320 0 0 {name=R2 w=0.5u l=170u model=rsil body=vss s
 C {lab_pin.sym} 1600 290 0 1 {name=l151 lab=xp}
 C {lab_pin.sym} 1600 350 0 1 {name=l152 lab=zp}
 T {nulling 2.4 kohm} 1660 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=C1 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
+C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=C1 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 450 0 1 {name=l153 lab=zn}
 C {lab_pin.sym} 1600 510 0 1 {name=l154 lab=outn}
-T {Miller 0.66 pF, top plate on the high-impedance side} 1660 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=C2 model=cap_cmim w=21u l=21u m=1 spiceprefix=X}
+T {Miller 0.79 pF, top plate on the high-impedance side} 1660 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=C2 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 610 0 1 {name=l155 lab=zp}
 C {lab_pin.sym} 1600 670 0 1 {name=l156 lab=outp}
-T {Miller 0.66 pF} 1660 630 0 0 0.2 0.2 {}
+T {Miller 0.79 pF} 1660 630 0 0 0.2 0.2 {}

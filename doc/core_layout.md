@@ -24,13 +24,13 @@ Every device size of the core (W, L, ng, m, R, C) is in the table at the top of 
 | switches | One row: the capnet and init switches beside the axis, the CMFB switches outward. Sources and drains go down to the signal channel, gates up to the clock channel, so no clock line runs beside a floating node. The φ2 and b2 switches have b2p and a2p on their inner stripes. The output short is one finger on each side of the axis, so that outp and outn each have one stripe of it. The PMOS with their body on a1p or outp each have a well of their own. |
 | input pair | Common-centroid quad of four 4-finger quarters, the upper row shifted by half a finger pitch so that both rows share one channel. The cascodes are interdigitated beside it (ABAB). |
 | loads and mirrors | Interdigitated banks that share gate and source: the pb bank (xn, xp, vcn, pb, vcn2), the ib bank (ib, tail, pb, cmtail, lsa, lsb), the sink pair (on, op) and the ctl mirror. |
-| output stage | The output PMOS, the nulling resistors (20 rsil segments in series) and the 0.66 pF Miller capacitors at the outer ends, one side each. |
+| output stage | The output PMOS, the nulling resistors (20 rsil segments in series) and the 0.79 pF Miller capacitors at the outer ends, one side each. |
 
 Wires follow one scheme: sources, drains and gate pins rise or fall in Metal2 to horizontal Metal3 tracks in the channel beside their row, and Metal4 links join a net's tracks in different channels. The script checks every pair of registered wires of different nets for their spacing and stops on a clash.
 
 ## Loop gain
 
-core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from one `make core` run with `CORE_JOBS=2` (signoff 1.6c) on the extracted core with Ck at 11.0 fF, drawn with the OTA currents for the 1 pF network (tail 80 µA, output stage 340 µA, Miller 0.66 pF).
+core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from one `make core` run with `CORE_JOBS=2` (signoff 1.6c) on the extracted core with Ck at 11.0 fF, drawn with the OTA currents for the 1 pF network (tail 80 µA, output stage 340 µA, Miller 0.66 pF). The Miller capacitors have since gone to 0.79 pF for the stage's phase-margin rows at ff_125 and -40 °C, and the table has not been rerun with them.
 
 | Corner | Temperature | Phase margin | Crossover | Loop gain at 1 kHz |
 |---|---|---|---|---|

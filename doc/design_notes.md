@@ -36,6 +36,8 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **The OTA was too slow for the 1 pF network.** A whole-stage deck at tt (codes 16 and 15, ±0.5 V alternating, OTA inputs and source output nodes saved) showed the cause. During the window the OTA inputs swung to 1.0 V and 0.39 V, so the loop had let go of its virtual ground, and at the end of the window (E10.5) they were still 100 mV from where they settled. The ±0.5 V residues still moved by 1.9 mV between E14 and E15. The output stage drove the next stage's 2 pF sampling load and C2 from 170 µA, and the first stage slewed its Miller capacitors from 70 µA, both sized for 500 fF. With the fixed tail and the loads at 1.5 times their current (M9 m 16, M5 and M6 m 12), the output stage at twice its current (M20 and M21 136 µm) and the Miller capacitors at 0.66 pF, the settling residual fell from 0.85 mV to 0.005 mV and the trimmed error to 3.09 mV (residue bench, tt, schematic core with Ck at 31.1 fF, codes 16 and 16). The untrimmed error was 3.62 mV in the same run. The Blackman bench read 61.6° in φ2 at tt and 55.8° at ff_125, both at -40 °C. The pair of the first stage then reads below its saturation edge at tt, 27 °C and 125 °C (ota_loop), where A0 falls to 72 dB and 62 dB, because its cascode gate rides on the tail node at the old current. This is open.
 
+**Amplification margin lost to the drawn load.** With the next-stage copies simulated from the extracted core, ota_loop read 54.4° in φ2 at ff_125 and -40 °C (Miller 0.66 pF), below the 55° row, with the feedback factor down from 0.72 to 0.68. Miller capacitors of 0.79 pF (23 µm squares) gave 60.0° in φ2, 60.4° in φ1 and 59.8° on the common-mode path at the same point (ota_loop, ff_125, -40 °C, extracted loads).
+
 ## MDAC core
 
 **Common-mode loop sign and reference.** One device driven by a passive switched-capacitor CMFB had the wrong sign through the two stages and could not refer the output to vcm. An error amplifier inside the OTA now compares cmc with vdda, and the CMFB refresh puts cmc at vdda + Vocm - vcm.
