@@ -60,7 +60,7 @@ if {[catch {
 # Print and write the transfer
 file mkdir [file dirname $output]
 set handle [open $output w]
-puts $handle "# residue against input at $env(SIGNOFF_CORNER) (schematic), trim codes $codes, written by scripts/residue_sweep.tcl"
+puts $handle "# residue against input at $env(SIGNOFF_CORNER), trim codes $codes, written by scripts/residue_sweep.tcl"
 puts $handle "input_v,mode,residue_v,ideal_v,error_mv,settling_mv"
 set worst {}
 foreach mode {X Y Z} {

@@ -72,7 +72,7 @@ if {[catch {
 # Print and write the record
 file mkdir [file dirname $output]
 set handle [open $output w]
-puts $handle "# shift against the summed trim code at tt, 27 C, 1.2 V (schematic), written by scripts/trim_sweep.tcl"
+puts $handle "# shift against the summed trim code at 27 C and 1.2 V, written by scripts/trim_sweep.tcl"
 puts $handle "total,code_p,code_n,shift_mv,deviation_mv"
 set step [dict get $line step]
 foreach total $totals value $shifts {

@@ -72,6 +72,8 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 **An integrating common-mode path fixed the offset and slowed the recovery.** A 0.6 µA weak-inversion pair on the error amplifier's follower outputs, integrating on about 1.9 pF and injecting into the tail-control line, brought the settled output common mode within 2.5 mV of vcm at every corner (-1.3 mV at tt, -2.2 mV at ss_m40, +1.4 mV at ff_125 in φ2, ota_loop_break) and raised the common-mode margin at all nine points of ota_loop. But after init the common mode now had to wait for the slow node, and core_step at tt read -13.8 mV and +39.4 mV of residue error at conversions 4 and 5, against -2.1 mV and +1.9 mV without it. A path four times faster recovered (+0.2 mV) but cost up to 7.5° of common-mode margin (ss_m40, 125 °C). The path was taken out again. A lag at the error amplifier's output, the other way to raise its DC gain, would have needed about 25 pF to sit a decade below the 20 MHz to 30 MHz common-mode crossover. In weak inversion the kit's lv NMOS reaches a gm/gds of only about 30 because of DIBL, even at L 4 µm, which limits what a single stage can give.
 
+**A slow common-mode path broke the stage's common mode.** The second attempt at the common-mode offset put a 2 µA weak-inversion pair on the error amplifier's follower outputs, driving a 2.5 pF lag node that set a tail share of its own (32 µA through a diode and mirror), beside a faster error amplifier (6 µm followers at 30 µA, a 20 µm pair at 60 µA) and 0.68 pF Miller capacitors. In the loop bench the settled output common mode came within 4 mV of vcm at every corner and temperature that converged (schematic, 500 fF switches, 1 pF capacitors), against -57 mV to +36 mV before. In the whole stage it never settled: the startup bench read -358 mV to +264 mV from vcm over conversions 1 to 11 at tt and +68 mV to -563 mV at ff_125. The slow pair most likely saturates at each phase change and its lag node rectifies the kicks. The path was not taken into the design.
+
 **ota_loop settled in the dead state.** Making the φ2 input common mode follow the bench's own output common mode formed a DC positive loop with a gain of two, and ngspice settled with the outputs at 0.28 V to 0.47 V and the tail at 20 mV. Taking the common mode from a forced φ1 copy cured it at tt and 27 °C.
 
 **The noise decks found the OTA's dead state.** In the sampling configuration the OTA sits in unity gain, and its operating point from scratch settled at every corner with inputs and outputs near 0.2 V and the input pair off, the state that the start-up clamp cannot leave at DC. Nothing checked it, so the earlier noise estimates were taken there. cmc, which only capacitors hold, also drifted to vdda through the leakage of the off switches at 125 °C. The noise decks now hold cmc at the level that the CMFB's refresh keeps (vdda + Vocm - vcm) and the φ2 input common mode at 2 Vocm + vcm_b - 2 vcm, settle each configuration in a 1 µs transient from its outputs at vcm, start the operating point from that state, and stop when an output lies more than 100 mV from vcm. The estimate at 125 °C is then 383 µV (tt), 367 µV (ss_m40) and 406 µV (ff_125) against 300 µV (noise bench, schematic).
