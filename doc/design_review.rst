@@ -235,9 +235,9 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
      - serious
      - Open. C1 and C2 are 1 pF each and the shift sources 20 µA at the
        same overdrive, for which the PMOS headroom at ss_m40 leaves no room
-       to grow. The estimate at 125 °C is 304.3 µV (tt), 292.8 µV (ss_m40)
-       and 322.5 µV (ff_125), with the OTA's φ2 share (195 µV to 220 µV)
-       as the largest term.
+       to grow. The estimate at 125 °C is 310.1 µV (tt), 297.7 µV (ss_m40)
+       and 327.3 µV (ff_125) on the drawn core, with the OTA's φ2 share
+       (about 200 µV) as the largest term.
      - ``noise`` bench at 125 °C.
    * - R21
      - The phase margins came from Blackman's relation, whose error grows
@@ -248,6 +248,12 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
        double injection at the OTA. The nulling resistors went from
        3.9 kΩ to 2.4 kΩ (φ1 59.2°, φ2 77.8°, common mode 66.0° at tt and
        27 °C). The rows still read the Blackman bench, because the break's
-       operating point fails at tt and -40 °C or 125 °C. Open.
+       operating point fails at tt and -40 °C or 125 °C. The drawn core's
+       own row (core_phase_margin) is read by double injection at the
+       gates of the input pair in the extraction: 69.7° worst, at ff_125
+       and -40 °C with 0.66 pF Miller capacitors. Open for the stage's
+       rows.
      - ``ota_loop_break`` at tt 27 °C, ss_m40 -40 °C and ff_125 125 °C;
-       the rows' ``ota_loop`` bench.
+       the rows' ``ota_loop`` bench; ``core_loop`` of the drawn core and
+       the tests of its margin arithmetic (known two-pole loops within
+       0.5°).
