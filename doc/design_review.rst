@@ -180,7 +180,7 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
        amplifier lacks gain. An integrating path that brought it within
        2.5 mV slowed the recovery after init and was taken out. At ff_125
        the common mode starts at the upper rail after init. Meanwhile every
-       whole-stage run converts six unmeasured conversions before it
+       whole-stage run converts four unmeasured conversions before it
        measures.
      - ``levels_startup`` deck (vcm at 130 ns and 190 ns); DC section of
        ``ota_loop_break``; ``startup`` bench, which prints the common-mode

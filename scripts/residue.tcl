@@ -14,7 +14,7 @@ set shift 0.5
 set step 0.01
 set nine {0.50 -0.50 0.0 0.30 -0.30 0.20 -0.20 0.05 -0.05}
 set settle 0.5e-3
-set warm 3
+set warm 2
 
 # Worst figures of a list of conversions
 proc worst_of {results key} {

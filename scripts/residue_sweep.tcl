@@ -9,7 +9,7 @@ stage::require_env residue_sweep {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIG
 set root [file dirname $here]
 set folder $env(SIGNOFF_DIR)
 set settle 0.5e-3
-set warm 3
+set warm 2
 set runs 4
 set jobs [expr {[info exists env(JOBS)] && $env(JOBS) ne "" ? $env(JOBS) : $runs}]
 set output [file join $root build sweeps residue.csv]

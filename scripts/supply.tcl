@@ -9,7 +9,7 @@ stage::require_env supply {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST SIGNOFF_VD
 set root [file dirname $here]
 set folder $env(SIGNOFF_DIR)
 set input 0.30
-set warm 6
+set warm 4
 set record 20
 
 # The tone starts after the warm-up conversions and spans one period of

@@ -10,7 +10,7 @@ set root [file dirname $here]
 set folder $env(SIGNOFF_DIR)
 set shift 0.5
 set settle 0.5e-3
-set warm 3
+set warm 2
 set block 8
 set jobs [expr {[info exists env(JOBS)] && $env(JOBS) ne "" ? $env(JOBS) : 8}]
 set output [file join $root build sweeps trim.csv]

@@ -36,7 +36,7 @@ The figures below come from single-bench runs (`signoff sim`) of the design as i
 | Start-up | ≤ 10 conversions | not settled at ss_m40 and ff_125 before the change to 1 pF (R15) | startup | not met |
 | Logic bench failures, outputs unknown after reset | 0 | 0 | logic | met |
 
-The output common mode of the OTA does not yet settle at vcm at the outer corners (design review R15). It sits tens of millivolts from vcm at ss_m40 and ff_125 and takes many conversions to get there after reset, so the start-up, supply and corner residue rows fail there. The benches measure only after six unmeasured conversions and stop when the stage has still not settled. doc/design_notes.md records this and the other open causes. The power row, the threshold rows and the whole set of rows at every corner are judged by the sign-off run, which the closing figures of each landing come from.
+The output common mode of the OTA does not yet settle at vcm at the outer corners (design review R15). It sits tens of millivolts from vcm at ss_m40 and ff_125 and takes many conversions to get there after reset, so the start-up, supply and corner residue rows fail there. The benches measure only after four unmeasured conversions and stop when the stage has still not settled. doc/design_notes.md records this and the other open causes. The power row, the threshold rows and the whole set of rows at every corner are judged by the sign-off run, which the closing figures of each landing come from.
 
 Errors are taken after trim unless marked otherwise. `spec/table.md` lists each row at each corner after a sign-off run.
 
@@ -83,7 +83,7 @@ These runs are too long for CI. Each trims the stage at 27 °C and 1.2 V first w
 
 ## Trim
 
-The two trim codes are set once at 27 °C and 1.2 V for each part and then held over supply and temperature. Let the stage convert at least six times after reset (three pairs of +0.30 V and -0.30 V), because its output common mode still settles over those conversions. Then convert +0.30 V and -0.30 V at mid-scale (both codes 16), and repeat if either residue moved by more than 0.5 mV from the same input two conversions earlier. The shift is short by half the difference of the two residue errors. Each code step adds 1 % of the nominal current of its source, so the sum of the two codes sets the shift in 63 steps of about 2.5 mV. Choose the sum that leaves the smaller worst error at ±0.30 V, give the PMOS code the larger half, and check once. `scripts/residue.tcl` does exactly this in simulation.
+The two trim codes are set once at 27 °C and 1.2 V for each part and then held over supply and temperature. Let the stage convert at least four times after reset (two pairs of +0.30 V and -0.30 V), because its output common mode still settles over those conversions. Then convert +0.30 V and -0.30 V at mid-scale (both codes 16), and repeat if either residue moved by more than 0.5 mV from the same input two conversions earlier. The shift is short by half the difference of the two residue errors. Each code step adds 1 % of the nominal current of its source, so the sum of the two codes sets the shift in 63 steps of about 2.5 mV. Choose the sum that leaves the smaller worst error at ±0.30 V, give the PMOS code the larger half, and check once. `scripts/residue.tcl` does exactly this in simulation.
 
 ## Layout of the repository
 

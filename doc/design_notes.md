@@ -104,7 +104,7 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 **The clock-gating cell switched at every edge.** The first gated retiming used sg13g2_lgcp_1 on the inverted clock. Its internal clock inverters and the inverter ahead of it still switched at every edge, and a conversion took 1599 time points, more than before, so the NOR replaced it.
 
-**XSPICE lowers trtol for the whole circuit.** ngspice sets trtol to 1 when an XSPICE device is present, which tightens the step control of every transistor. `.option xtrtol=7` cut the time points by a third but moved the X-mode residue by 1.0 mV, so it is not used. With xtrtol=2 the residue moved by 0.16 mV (Z), 0.04 mV (X) and 0.007 mV (Y) for 17 % less CPU, about as much as a 1 % change of reltol moves it (0.12 mV in Z).
+**XSPICE lowers trtol for the whole circuit.** ngspice sets trtol to 1 when an XSPICE device is present, which tightens the step control of every transistor. `.option xtrtol=7` cut the time points by a third but moved the X-mode residue by 1.0 mV, so it is not used. With xtrtol=2 the residue moved by 0.16 mV (Z), 0.04 mV (X) and 0.007 mV (Y) for 17 % less CPU, about as much as a 1 % change of reltol moves it (0.12 mV in Z). The sign-off configuration now sets xtrtol=2, because the drawn core made each whole-stage conversion about 1.3 times slower (trim search at tt, 900 s against 683 s for the schematic core under a similar load), and the sign-off run would otherwise have come close to its two-hour limit. The whole-stage benches also convert two unmeasured pairs instead of three: at tt the residue of the second pair lay within 0.2 mV of the third.
 
 **The driver bench measured a conversion that never came.** Since init keeps φ1e and the strobe off, the second fall of φ1e lay beyond the deck's 120 ns, and the deck did not include switch_drivers.spice, so every measure failed. It now measures the first conversion after init. Window widths from it: 6213.1 ps (ss_m40), 6223.8 ps (tt) and 6243.1 ps (ff_125).
 
