@@ -27,12 +27,12 @@ The figures below come from single-bench runs (`signoff sim`) of the design as i
 | Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 4.84 mV to 8.72 mV at tt | residue, schematic, before the OTA currents were raised | not met |
 | Residue error before trim (stretch) | ≤ 12 mV | 3.62 mV at tt | residue, tt, schematic core | met at tt |
 | Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV | sign-off of the earlier landing, ff_125 | met |
-| OTA phase margin, amplification | ≥ 55° | 60.0° | ota_loop, ff_125 at -40 °C | met |
-| OTA phase margin, sampling | ≥ 55° | 60.4° | ota_loop, ff_125 at -40 °C | met |
-| Common-mode phase margin | ≥ 55° | 59.8° | ota_loop, ff_125 at -40 °C | met |
+| OTA phase margin, amplification | ≥ 55° | 60.0° at ff_125 and -40 °C | ota_loop, nine points, in the sign-off run of a clean clone on commit d5acd72 | met |
+| OTA phase margin, sampling | ≥ 55° | 60.4° at ss_m40 and -40 °C | ota_loop, same run | met |
+| Common-mode phase margin | ≥ 55° | 59.8° at ff_125 and -40 °C | ota_loop, same run | met |
 | Phase margin of the drawn core alone | ≥ 55° | 69.7° | core_loop, extracted, ff_125 at -40 °C, Miller 0.66 pF | met |
 | Supply spur, input-referred | ≤ 1 mV | no figure at ff_125 (not settled, R15) | supply, ff_125 | not met |
-| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.3 µV | noise, ff_125 | not met |
+| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.3 µV at ff_125 (310.1 µV at tt, 297.7 µV at ss_m40) | noise, same run | not met |
 | Start-up | ≤ 10 conversions | not settled at ss_m40 and ff_125 before the change to 1 pF (R15) | startup | not met |
 | Logic bench failures, outputs unknown after reset | 0 | 0 | logic | met |
 
