@@ -11,7 +11,7 @@ Quoshift start-up
 .param ramp_start=0 tramp={trst - 2n}
 vvid vid 0 0.3
 
-.tran 100p {tfirst + (12 * 16 + 9) * tper} uic
+.tran 100p {tfirst + (12 * 16 + 9) * tper} 0 1n uic
 .save v(voutp) v(voutn) v(xdut.phi1e) v(d_x) v(d_z) v(vcm)
 .control
 run

@@ -41,24 +41,26 @@ if {[catch {
     set base [dict create root $root temp 27 vdd 1.2 vddd 1.2 codes $codes later $codes switch -1 \
         inputs [concat 0.0 [lrepeat [expr {$warm + 1}] 0.30 -0.30]]]
 
-    # Check the chosen codes once, unless the corner itself is at 27 C and
-    # 1.2 V, beside the nine inputs trimmed at the corner and then at mid
-    # code, after warm pairs of their first two unmeasured. A mismatch sample
-    # skips the untrimmed half, which only the nominal run is judged on.
+    # Check the chosen codes once at 27 C and 1.2 V on a nominal run away
+    # from that point, beside the nine inputs trimmed at the corner and then
+    # at mid code, after warm pairs of their first two unmeasured. A mismatch
+    # sample skips the check and the untrimmed half, which only the nominal
+    # run is judged on.
     set at_trim_point [expr {abs($env(SIGNOFF_TEMP) - 27) < 0.01 && abs($corner_vdd - 1.2) < 1e-6 && abs($corner_vddd - 1.2) < 1e-6}]
     set sampled [expr {[info exists env(SIGNOFF_SEED)] && $env(SIGNOFF_SEED) ne ""}]
+    set checked [expr {!$at_trim_point && !$sampled}]
     set lead [lrepeat $warm {*}[lrange $nine 0 1]]
     set inputs [expr {$sampled ? [concat 0.0 $lead $nine] : [concat 0.0 $lead $nine $nine]}]
     set first [expr {2 * $warm}]
     set corner [dict create root $root temp "" vdd "" vddd "" codes $codes later {16 16} switch [expr {$sampled ? -1 : $first + 10}] inputs $inputs]
     stage::write_deck $folder/corner.sp $corner
     set decks [list $folder/corner.sp]
-    if {!$at_trim_point} {
+    if {$checked} {
         stage::write_deck $folder/trim_check.sp $base
         lappend decks $folder/trim_check.sp
     }
     set records [stage::run_decks $decks]
-    if {!$at_trim_point} {
+    if {$checked} {
         set check [stage::conversion_errors [lindex $records 1] [dict get $base inputs] 1.2]
         stage::require_settled [lrange $check end-3 end] 2 $settle [expr {[llength $check] - 3}]
         set check [lrange $check end-1 end]
@@ -86,7 +88,9 @@ if {!$sampled} {
     puts [format "error_untrimmed_mv = %.4f" [expr {1e3 * abs([worst_of $untrimmed error])}]]
 }
 puts [format "settling_mv = %.4f" [expr {1e3 * abs([worst_of $trimmed settling])}]]
-puts [format "trim_check_mv = %.4f" [expr {1e3 * abs([worst_of $check error])}]]
+if {[info exists check]} {
+    puts [format "trim_check_mv = %.4f" [expr {1e3 * abs([worst_of $check error])}]]
+}
 puts [format "trim_code_p = %d" [lindex $codes 0]]
 puts [format "trim_code_n = %d" [lindex $codes 1]]
 puts [format "wrong_decisions = %d" [expr {[wrong_decisions $trimmed] + ($sampled ? 0 : [wrong_decisions $untrimmed])}]]

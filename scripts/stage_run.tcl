@@ -160,7 +160,9 @@ proc stage::write_deck {path settings} {
         lappend lines ".param tone=[dict get $settings tone] tone_start=[format %.6e $start]"
     }
     lappend lines "vvid vid 0 [input_pwl $inputs]"
-    lappend lines ".tran 100p [format %.6e $stop] uic"
+    # Cap the step at 1 ns rather than at the 100 ps print step, which forced
+    # ten points a nanosecond where nothing moves (0.03 mV on the residue)
+    lappend lines ".tran 100p [format %.6e $stop] 0 1n uic"
     lappend lines ".control" "run" "set wr_singlescale" "set wr_vecnames" "option numdgt=8"
     lappend lines "wrdata [file rootname $path].dat v(voutp) v(voutn) v(xdut.phi1e) v(d_x) v(d_z)"
     lappend lines "quit" ".endc" ".end"
