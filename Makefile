@@ -39,14 +39,20 @@ residue: check-corner all core-layout
 	signoff sim benches/sweeps.toml residue_sweep --corner $(CORNER)
 
 # each block's shortest bench at the crossed corners, JOBS at once
+# ota_loop is left out of the default list while the OTA changes. Run it alone
+# with `make crossings CROSSED_BENCHES=ota_loop`. Each run gets a folder of its
+# own, because signoff empties its output folder when it starts.
 CROSSED := ff_125_low ss_m40_bcs ff_125_wcs
-BLOCK_BENCHES := bias boost drivers input_switch switch_ron shift_source core_step comparator ota_loop
+SKEWED := sf_27 fs_27
+CROSSED_BENCHES ?= bias boost drivers input_switch switch_ron shift_source source_drift core_step comparator
+SKEWED_BENCHES := $(filter comparator ota_loop,$(CROSSED_BENCHES))
 crossings: all core-layout
 	@mkdir -p build/crossings
-	@{ for corner in $(CROSSED); do for bench in $(BLOCK_BENCHES); do echo $$bench $$corner; done; done; \
-	   for corner in sf_27 fs_27; do echo comparator $$corner; echo ota_loop $$corner; done; } | \
-	 xargs -P $(or $(JOBS),2) -n 2 sh -c 'signoff sim benches/crossings.toml $$0 --corner $$1 \
-	   > build/crossings/$$0.$$1.log 2>&1 && echo "done $$0 at $$1" || echo "FAILED $$0 at $$1 (build/crossings/$$0.$$1.log)"'
+	@{ for corner in $(CROSSED); do for bench in $(CROSSED_BENCHES); do echo $$bench $$corner; done; done; \
+	   for corner in $(SKEWED); do for bench in $(SKEWED_BENCHES); do echo $$bench $$corner; done; done; } | \
+	 xargs -P $(or $(JOBS),2) -n 2 sh -c 'signoff sim -j 1 --samples 0 --out build/crossings/$$0.$$1 \
+	   benches/crossings.toml $$0 --corner $$1 > build/crossings/$$0.$$1.log 2>&1 \
+	   && echo "done $$0 at $$1" || echo "FAILED $$0 at $$1 (build/crossings/$$0.$$1.log)"'
 
 # own measurement tests
 unit:

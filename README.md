@@ -60,9 +60,9 @@ These runs are too long for CI. Each trims the stage at 27 °C and 1.2 V first w
 |---|---|---|
 | `make trim` | the differential shift against the 63 steps of the summed trim code at tt, 27 °C and 1.2 V, with the step, the worst deviation from a least-squares line and monotonicity | `build/sweeps/trim.csv` |
 | `make residue` | the residue against 41 inputs from -0.5 V to +0.5 V after trim, with the mode (X, Y or Z) that the comparators chose, at tt or at `CORNER` | `build/sweeps/residue.csv` |
-| `make crossings` | each block's shortest bench at the crossed corners (ff at 125 °C and 1.14 V, ss at -40 °C and 1.14 V with the resistors and capacitors at bcs, ff at 125 °C and 1.26 V with them at wcs, and the comparator and OTA at sf and fs, 27 °C) | `build/crossings/` |
+| `make crossings` | each block's shortest bench at the crossed corners (ff at 125 °C and 1.14 V, ss at -40 °C and 1.14 V with the resistors and capacitors at bcs, ff at 125 °C and 1.26 V with them at wcs, and the comparator at sf and fs, 27 °C), without mismatch | `build/crossings/BENCH.CORNER.log` |
 
-`JOBS` sets how many ngspice runs go at once (8 for `make trim`, 4 for `make residue`, 2 for `make crossings`).
+`JOBS` sets how many ngspice runs go at once (8 for `make trim`, 4 for `make residue`, 2 for `make crossings`). `CROSSED_BENCHES` sets the benches of `make crossings`. ota_loop is not in its default list, and `make crossings CROSSED_BENCHES=ota_loop` runs it alone at all five crossed corners. The design notes keep the last results under "Crossed corners".
 
 ## Ports of quoshift_stage
 

@@ -173,3 +173,39 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 **vcm settling before the CMFB preset (R15).** The replica gate gp settled with τ = C_gp (1/gm_MRP + RA + 1/gm_MN4). MRP and its sink now carry 20 µA, RA is halved to 430 µm and carries 20 µA, MN4 is scaled with it, C_gp is 0.5 pF, and the PMOS cascode bias vcpb is fed 10 µA. After the 5 ns supply ramp vcm is within 2.85 mV (tt) and 8.77 mV (ff_125) from 130 ns, and after the 138 ns ramp within 2.74 mV and 6.29 mV from 190 ns, against 7.5, 18.6, 7.0 and 9.1 mV before (levels_startup; ff_125 from a development copy of it). vcm_b recovers from the charge step in 23.95 ns down and 27.17 ns up at tt, against 28.0 ns up before (bias bench), so no follower was needed. vcm is 677.2 mV at tt and 689.7 mV at ff_125, and the bias draws 265 µW at tt. At ff_125 vcbref and vcmref still rise by about 14 mV over 200 ns with the slow loops of pgate, vcpb and vcnb, so the 1 mV target is not reached.
 
 **vcb overshoot at power-up (open).** After the 5 ns supply ramp the gate of the pass device M2A (xa) is at only 0.87 V at 20 ns, so M2A conducts, and vcb reaches 0.89 V at ff_125. Only MSA's 20 µA brings the 15 pF back, so vcb is still 204 mV off at 130 ns at ff_125 and 45.8 mV at tt (levels_startup).
+
+## Crossed corners
+
+The locked corners pair the slow process with the cold, low-supply end and the fast process with the hot, high-supply end. Five more corners cross them: ff at 125 °C and 1.14 V (ff_125_low), ss at -40 °C and 1.14 V with the resistors and capacitors at bcs (ss_m40_bcs), ff at 125 °C and 1.26 V with them at wcs (ff_125_wcs), and sf and fs at 27 °C and 1.2 V (sf_27, fs_27). `make crossings` runs each block's shortest bench once at each of them, without mismatch, outside CI. The blocks are simulated from their schematics and core_step from the extracted core. The last run is summed up below, with the nearest locked corner beside it where the same bench was run for comparison.
+
+ota_loop was not run at any crossed corner, because the OTA was being changed. Run it with `make crossings CROSSED_BENCHES=ota_loop`. The comparator's mismatch samples, the whole-stage benches and noise were not run at the crossed corners either.
+
+| Bench | Figure | Budget | ff_125_low | ss_m40_bcs | ff_125_wcs | Locked, same bench | Result |
+|---|---|---|---|---|---|---|---|
+| bias | vcm (mV) | 650 to 700 | 667.1 | 674.6 | 718.1 | 691.2 (ff_125) | missed at ff_125_wcs |
+| bias | last time a level is 2 mV off (ns) | settled before reset is released at 140 ns | 268.3 | 118.1 | 400 or more | 284.1 (ff_125) | missed at both ff crossings, as at ff_125 |
+| bias | OTA and comparator currents (µA) | 10 within 5 % | 10.35 | 10.12 | 10.42 | 10.40 (ff_125) | met |
+| boost | largest voltage across a device (V) | 1.65 | 1.321 | 1.337 | 1.469 | | met |
+| drivers | shift window (ps) | 6250, the rest trimmed | 6242.5 | 6213.2 | 6243.6 | 6243.4 (ff_125) | met |
+| drivers | strobe after the boosted φ1e fall (ps) | 0 to 300 | 12.2 | 37.4 | 8.2 | 10.9 (ff_125) | met, with little margin at ff |
+| input_switch | largest voltage across a device (V) | 1.65 | 1.425 | 1.574 | 1.479 | 1.591 (ss_m40) | met |
+| input_switch | on-resistance, worst over the range (Ω) | | 187.7 | 194.6 | 155.3 | 184.9 (ss_m40) | as at the locked corners |
+| switch_ron | unity-gain and bottom-plate switches (Ω) | 3000 | 809 | 1185 | 626 | | met |
+| switch_ron | φ2 switches (Ω) | 600 | 96 | 156 | 83 | | met |
+| shift_source | trim range (%) | ±16 % of the plan | 30.58 | 30.62 | 30.62 | 30.6 (ss_m40, shift source entry) | as at the locked corners |
+| source_drift | shift current from the trim point (%) | ±0.18 | -0.149 | -0.294 | +0.248 | -0.294 (ss_m40), +0.248 (ff_125) | met at ff_125_low only, as at the locked corners |
+| core_step | gain error from ±0.05 V and ±0.10 V (%) | ±0.08 | -1.14 | -100.3 | -0.33 | -0.16 (ff_125), -99.3 (ss_m40) | missed, the core does not work at ss_m40_bcs |
+| core_step | settling residual (mV) | 0.2 | 7.85 | 61.7 | 0.99 | 0.14 (ff_125), 45.9 (ss_m40) | missed |
+| comparator | systematic error, high and low threshold (mV) | ±45 | +29.5, -20.0 | -13.0, +20.0 | +32.0, -22.5 | +32.0, -22.5 (ff_125, comparator entry) | met |
+
+At sf_27 the comparator reads +7.0 mV and 0.0 mV, and at fs_27 -0.5 mV and +10.0 mV, against +2 mV and +5 mV at tt, with decisions within 1.69 ns and 3.8 mV to 4.3 mV of kickback left at the sampling instant. The shift per side at codes 16 and 16 is 249.0, 246.4 and 250.5 mV at the three crossings, and the trim step 2.43 mV to 2.47 mV. The passives do not enter source_drift, so its crossings read exactly as the locked corner of the same process and temperature. The budget of ±0.18 % is the 0.9 mV drift row of the residue budget at the 0.5 V shift. The core_step budgets are the rows for gain error and finite OTA gain (0.5 mV and 0.3 mV at 1 V) and for settling (0.2 mV).
+
+**vcm above its range at ff_125_wcs (open).** The bias bench reads 718.1 mV at ff, 125 °C and 1.26 V with the resistors at wcs, above the 0.70 V end of the vcm pin's range. vcm is the VGS of MN4 plus 20 µA through RA, and at 125 °C the drop on RA grows from 143 mV (bcs) to 183 mV (wcs), because ibias is external and does not follow the rsil corner. The follower M1B adds 8.5 mV at 1.14 V and 25.1 mV at 1.26 V (ff, 125 °C, bcs), because M2B leaves it 86 mV of VSD at the high supply. Both figures come from operating points of the bias cell alone with the bench's loads (development deck). A weaker M2B (3 µm by 1 µm) gives M1B 235 mV and brings ff_125_wcs to 705 mV, but it also lowers vcm by 4.3 mV at tt and 3.1 mV at ss_m40, where the OTA's input common mode is already short, so it was not taken. vcm spans 667 mV to 718 mV over the three crossings and the locked corners, wider than the 50 mV range, so a level that does not follow the rsil corner is needed to close it.
+
+**Bias levels still settling at ff_125_wcs (open).** The bias bench finds a level more than 2 mV from its final value up to the end of its 400 ns window at ff_125_wcs, against 284 ns at ff_125 and 268 ns at ff_125_low. At 1073 ns vcm still lies 2.0 mV from its mean over 300 ns to 400 ns (0.3 mV at ff_125). The cause is the one under "vcm settling before the CMFB preset (R15)", with 22 % more capacitance and 33 % more resistance on the slow lines than at ff_125, whose passives are at bcs.
+
+**The core does not work at ss_m40_bcs, nor at ss_m40 (open).** core_step reads all four small conversions near 0 V at ss_m40_bcs (outputs 0.7 V below vcm at the last E15), and the same bench at the locked ss_m40 reads them near 0 V as well (-404 mV of output common mode). A development copy of core_step at ss_m40_bcs with the OTA's inner nodes saved shows why. During init the common-mode loop is held, the first-stage loads outrun the input pair's tail (xn and xp at 1.03 V, tail node at 0.25 V), and both outputs sit at 0 V. In the first φ1 the unity-gain loop then starts from 0 V, the start-up clamp (kd) needs about 70 ns to rise, and the OTA leaves the dead state only in the φ1 of the third conversion after init. In the next φ2 the input common mode falls with the output common mode and the outputs collapse to 0 V again. This is the input common-mode headroom that "Common-mode collapse in φ2" leaves open, and it lies in the OTA, which these runs did not change.
+
+**Unsettled conversions at ff_125_low (open).** At ff, 125 °C and 1.14 V the errors of the four small conversions shrink from one conversion to the next (-6.0, +1.4, -1.2 and +0.8 mV), so the output common mode has not recovered from init, and the fitted gain error of -1.14 % is mostly that recovery. The ±0.45 V conversions ask for an output of 1.15 V, above the 1.14 V supply, and read -46.5 mV and +79.0 mV. Those two inputs lie outside the stage's residue range of ±0.5 V differential. At ff_125_wcs the same bench reads -1.2 mV for the first conversion and a settling residual of 0.99 mV, against 0.86 mV and 0.14 mV at ff_125.
+
+**Strobe margin at the fast corners.** The strobe rises 8.2 ps after the boosted φ1e falls through half of vddd at ff_125_wcs, and 10.9 ps after it at ff_125 (drivers). The φ1e switches are already off at that level, so the strobe still follows the sampling instant, but the margin is small.
