@@ -176,14 +176,14 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 ## Crossed corners
 
-The locked corners pair the slow process with the cold, low-supply end and the fast process with the hot, high-supply end. Five more corners cross them: ff at 125 °C and 1.14 V (ff_125_low), ss at -40 °C and 1.14 V with the resistors and capacitors at bcs (ss_m40_bcs), ff at 125 °C and 1.26 V with them at wcs (ff_125_wcs), and sf and fs at 27 °C and 1.2 V (sf_27, fs_27). `make crossings` runs each block's shortest bench once at each of them, without mismatch, outside CI. The blocks are simulated from their schematics and core_step from the extracted core. The last run is summed up below, with the nearest locked corner beside it where the same bench was run for comparison.
+The locked corners pair the slow process with the cold, low-supply end and the fast process with the hot, high-supply end. Five more corners cross them: ff at 125 °C and 1.14 V (ff_125_low), ss at -40 °C and 1.14 V with the resistors and capacitors at bcs (ss_m40_bcs), ff at 125 °C and 1.26 V with them at wcs (ff_125_wcs), and sf and fs at 27 °C and 1.2 V (sf_27, fs_27). `make crossings` runs each block's shortest bench once at each of them, without mismatch, outside CI. The blocks are simulated from their schematics and core_step from the extracted core. The last run is summed up below. The locked column comes from `signoff sim benches/crossings.toml BENCH --corner CORNER` on the same netlists, made only where a comparison was needed, or from the entry named.
 
 ota_loop was not run at any crossed corner, because the OTA was being changed. Run it with `make crossings CROSSED_BENCHES=ota_loop`. The comparator's mismatch samples, the whole-stage benches and noise were not run at the crossed corners either.
 
 | Bench | Figure | Budget | ff_125_low | ss_m40_bcs | ff_125_wcs | Locked, same bench | Result |
 |---|---|---|---|---|---|---|---|
 | bias | vcm (mV) | 650 to 700 | 667.1 | 674.6 | 718.1 | 691.2 (ff_125) | missed at ff_125_wcs |
-| bias | last time a level is 2 mV off (ns) | settled before reset is released at 140 ns | 268.3 | 118.1 | 400 or more | 284.1 (ff_125) | missed at both ff crossings, as at ff_125 |
+| bias | last time a level is 2 mV off (ns) | settled before reset is released at 140 ns | 268.3 | 118.1 | 400, the end of its window | 284.1 (ff_125) | missed at both ff crossings, as at ff_125 |
 | bias | OTA and comparator currents (µA) | 10 within 5 % | 10.35 | 10.12 | 10.42 | 10.40 (ff_125) | met |
 | boost | largest voltage across a device (V) | 1.65 | 1.321 | 1.337 | 1.469 | | met |
 | drivers | shift window (ps) | 6250, the rest trimmed | 6242.5 | 6213.2 | 6243.6 | 6243.4 (ff_125) | met |
@@ -204,8 +204,8 @@ At sf_27 the comparator reads +7.0 mV and 0.0 mV, and at fs_27 -0.5 mV and +10.0
 
 **Bias levels still settling at ff_125_wcs (open).** The bias bench finds a level more than 2 mV from its final value up to the end of its 400 ns window at ff_125_wcs, against 284 ns at ff_125 and 268 ns at ff_125_low. At 1073 ns vcm still lies 2.0 mV from its mean over 300 ns to 400 ns (0.3 mV at ff_125). The cause is the one under "vcm settling before the CMFB preset (R15)", with 22 % more capacitance and 33 % more resistance on the slow lines than at ff_125, whose passives are at bcs.
 
-**The core does not work at ss_m40_bcs, nor at ss_m40 (open).** core_step reads all four small conversions near 0 V at ss_m40_bcs (outputs 0.7 V below vcm at the last E15), and the same bench at the locked ss_m40 reads them near 0 V as well (-404 mV of output common mode). A development copy of core_step at ss_m40_bcs with the OTA's inner nodes saved shows why. During init the common-mode loop is held, the first-stage loads outrun the input pair's tail (xn and xp at 1.03 V, tail node at 0.25 V), and both outputs sit at 0 V. In the first φ1 the unity-gain loop then starts from 0 V, the start-up clamp (kd) needs about 70 ns to rise, and the OTA leaves the dead state only in the φ1 of the third conversion after init. In the next φ2 the input common mode falls with the output common mode and the outputs collapse to 0 V again. This is the input common-mode headroom that "Common-mode collapse in φ2" leaves open, and it lies in the OTA, which these runs did not change.
+**The core does not work at ss_m40_bcs, nor at ss_m40 (open).** core_step reads all four small conversions near 0 V at ss_m40_bcs (outputs 0.7 V below vcm at the last E15), and the same bench at the locked ss_m40 reads them near 0 V as well (-404 mV of output common mode). A development copy of core_step at ss_m40_bcs with the OTA's inner nodes saved shows why. During init the common-mode loop is held, the first-stage outputs xn and xp sit at 1.03 V with the tail node at 0.25 V, so the output PMOS devices are off and both outputs sit at 0 V. In the first φ1 the unity-gain loop then starts from 0 V, the start-up clamp (kd) needs about 70 ns to rise, and the OTA leaves the dead state only in the φ1 of the third conversion after init. In the next φ2 the input common mode falls with the output common mode and the outputs collapse to 0 V again. This is the input common-mode headroom that "Common-mode collapse in φ2" leaves open, and it lies in the OTA, which these runs did not change.
 
-**Unsettled conversions at ff_125_low (open).** At ff, 125 °C and 1.14 V the errors of the four small conversions shrink from one conversion to the next (-6.0, +1.4, -1.2 and +0.8 mV), so the output common mode has not recovered from init, and the fitted gain error of -1.14 % is mostly that recovery. The ±0.45 V conversions ask for an output of 1.15 V, above the 1.14 V supply, and read -46.5 mV and +79.0 mV. Those two inputs lie outside the stage's residue range of ±0.5 V differential. At ff_125_wcs the same bench reads -1.2 mV for the first conversion and a settling residual of 0.99 mV, against 0.86 mV and 0.14 mV at ff_125.
+**Unsettled conversions at ff_125_low (open).** At ff, 125 °C and 1.14 V the errors of the four small conversions shrink from one conversion to the next (-6.0, +1.4, -1.2 and +0.8 mV), which points to a recovery from init that is still going on, and the fitted gain error of -1.14 % is mostly that recovery. The output common mode at the last E15 is 19.1 mV below 0.70 V, against 14.8 mV at ff_125. The ±0.45 V conversions ask for an output of 1.15 V, above the 1.14 V supply, and read -46.5 mV and +79.0 mV. Those two inputs lie outside the stage's residue range of ±0.5 V differential. At ff_125_wcs the same bench reads -1.2 mV for the first conversion and a settling residual of 0.99 mV, against -0.86 mV and 0.14 mV at ff_125.
 
 **Strobe margin at the fast corners.** The strobe rises 8.2 ps after the boosted φ1e falls through half of vddd at ff_125_wcs, and 10.9 ps after it at ff_125 (drivers). The φ1e switches are already off at that level, so the strobe still follows the sampling instant, but the margin is small.
