@@ -178,10 +178,13 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
        before. The output common mode still sits -17 mV (tt) to -65 mV
        (ss_m40) and +45 mV (ff_125) from vcm, because the common-mode error
        amplifier lacks gain. An integrating path that brought it within
-       2.5 mV slowed the recovery after init and was taken out. At ff_125
-       the common mode starts at the upper rail after init. Meanwhile every
-       whole-stage run converts four unmeasured conversions before it
-       measures.
+       2.5 mV slowed the recovery after init and was taken out, and a slow
+       path with a lag node never settled in the stage. A replica tail
+       bias brought the offset to about -12 mV in the stage and the
+       start-up count to 4, 3 and 7, but the outputs still leave init near
+       the upper rail and the residue at tt did not settle within the
+       warm-up, so it is not taken yet. Meanwhile every whole-stage run
+       converts four unmeasured conversions before it measures.
      - ``levels_startup`` deck (vcm at 130 ns and 190 ns); DC section of
        ``ota_loop_break``; ``startup`` bench, which prints the common-mode
        error per conversion; the settled check of every whole-stage run.
@@ -214,7 +217,9 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
      - moderate
      - The load drops its retiming. The control's retime_enable (E7 to E12)
        gates the stage's retiming clock through a NOR and holds the
-       flip-flops in reset otherwise.
+       flip-flops in reset otherwise. With the drawn core a conversion
+       costs about 35 s to 48 s at tt even with the step limit raised to
+       1 ns, so the budget is still missed. Open.
      - Logic bench (the enable covers both retimed edges, at most 6 of 16
        edges clocked); ``drivers`` deck at three corners (window width,
        gated-clock peak); CPU per conversion in doc/design_notes.md.

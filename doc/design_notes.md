@@ -74,6 +74,8 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 **A slow common-mode path broke the stage's common mode.** The second attempt at the common-mode offset put a 2 µA weak-inversion pair on the error amplifier's follower outputs, driving a 2.5 pF lag node that set a tail share of its own (32 µA through a diode and mirror), beside a faster error amplifier (6 µm followers at 30 µA, a 20 µm pair at 60 µA) and 0.68 pF Miller capacitors. In the loop bench the settled output common mode came within 4 mV of vcm at every corner and temperature that converged (schematic, 500 fF switches, 1 pF capacitors), against -57 mV to +36 mV before. In the whole stage it never settled: the startup bench read -358 mV to +264 mV from vcm over conversions 1 to 11 at tt and +68 mV to -563 mV at ff_125. The slow pair most likely saturates at each phase change and its lag node rectifies the kicks. The path was not taken into the design.
 
+**A replica tail bias removed most of the offset but did not yet settle the residue (third attempt, not taken yet).** The third attempt traced the offset to the tail bias: the fixed tail, the load bias and the control share were mirrored from diodes whose drains sat far from those of their copies, and the kit's NMOS current moves by about 0.45 % per 10 mV of VDS at any length. The tail and the load bias were then made to follow one replica of the tail held at the tail voltage (one unit size and density for the fixed tail, the control share, the tail diode and the replica, one finger of each input device holding the replica, the error amplifier's two halves subtracted), with the output devices at 135 µm for the cascode's headroom, 1.8 kΩ nulling resistors, 1.0 pF Miller capacitors and 200 fF refresh capacitors in the CMFB. The loop-break bench read 87.4°, 68.0° and 74.1° (φ2, φ1, common mode) at tt and 27 °C with a φ2 time constant of 1.06 ns and the output common mode 5.8 mV below vcm (schematic OTA). The startup bench on the core drawn for it counted 4 conversions at tt and 7 at ff_125 (extracted, 100 fF refresh capacitors), and 3 at ss_m40 on the schematic core, against 13 at tt for the stage as it stands. The drawn core signed off with DRC and LVS clean and 80.1° worst in core_loop, 20 % larger because the wider output rows no longer fit beside the capacitor array. Three faults kept it out of the stage. The outputs still leave init near the upper rail (+184 mV at tt and +474 mV at ff_125 at conversion 1), so the common mode creeps toward its settled -12 mV offset for about eight conversions, and the residue bench at tt stopped on its settled check (0.86 mV between two conversions of one input, limit 0.5 mV), where the stage as it stands meets the typical row. The loop-break bench's operating point solves or fails by corner and nodeset, and only three of its nine points were run. The extracted core stays in its dead state after init in core_step at tt, because pb is fed only by the replica fingers and the start-up clamp's feed M34 hangs on pb. The next step is a defined output common mode through init that does not load vcm, and operating points for the loop-break bench taken from a settled transient.
+
 **ota_loop settled in the dead state.** Making the φ2 input common mode follow the bench's own output common mode formed a DC positive loop with a gain of two, and ngspice settled with the outputs at 0.28 V to 0.47 V and the tail at 20 mV. Taking the common mode from a forced φ1 copy cured it at tt and 27 °C.
 
 **The noise decks found the OTA's dead state.** In the sampling configuration the OTA sits in unity gain, and its operating point from scratch settled at every corner with inputs and outputs near 0.2 V and the input pair off, the state that the start-up clamp cannot leave at DC. Nothing checked it, so the earlier noise estimates were taken there. cmc, which only capacitors hold, also drifted to vdda through the leakage of the off switches at 125 °C. The noise decks now hold cmc at the level that the CMFB's refresh keeps (vdda + Vocm - vcm) and the φ2 input common mode at 2 Vocm + vcm_b - 2 vcm, settle each configuration in a 1 µs transient from its outputs at vcm, start the operating point from that state, and stop when an output lies more than 100 mV from vcm. The estimate at 125 °C is then 383 µV (tt), 367 µV (ss_m40) and 406 µV (ff_125) against 300 µV (noise bench, schematic).
