@@ -255,8 +255,8 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
        27 °C). The rows still read the Blackman bench, because the break's
        operating point fails at tt and -40 °C or 125 °C. The drawn core's
        own row (core_phase_margin) is read by double injection at the
-       gates of the input pair in the extraction: 69.7° worst, at ff_125
-       and -40 °C with 0.66 pF Miller capacitors. Open for the stage's
+       gates of the input pair in the extraction: 75.5° worst, at ff_125
+       and -40 °C with 0.79 pF Miller capacitors. Open for the stage's
        rows.
      - ``ota_loop_break`` at tt 27 °C, ss_m40 -40 °C and ff_125 125 °C;
        the rows' ``ota_loop`` bench; ``core_loop`` of the drawn core and

@@ -18,25 +18,26 @@ The stage needs no reference voltage. It is a current-mode reference shifting (C
 
 The MDAC core is drawn in Magic (`make core`, doc/core_layout.md) and every whole-stage bench simulates its extraction, with capacitance only. The loop-gain bench of the stage (ota_loop) places a schematic copy of the core for the amplifier under test and extracted copies for its loads. The other blocks are schematics with estimated wire loads. Corners are tt (1.20 V, 27 °C), ss_m40 (1.14 V, -40 °C) and ff_125 (1.26 V, 125 °C).
 
-The figures below come from single-bench runs (`signoff sim`) of the design as it now stands, unless the table says otherwise. Every unmet row is on the list of open items (`signoff/pending`) with its reason.
+The figures below come from the sign-off run of a clean clone on commit 2af0c83 (`make test`, the three locked corners, mismatch samples where the row asks for them), unless the table says otherwise. The MDAC core is the extracted one in every whole-stage row. Every unmet row is on the list of open items (`signoff/pending`) with its reason.
 
 | Row | Limit | Worst figure | Run and where | Status |
 |---|---|---|---|---|
-| Residue error after trim, typical | ≤ 4 mV | 3.09 mV | residue, tt, schematic core with the same OTA and Ck of 31.1 fF | met |
-| Residue error after trim, every corner | ≤ 4 mV | not settled at ss_m40 and ff_125 (R15) | residue, before the change to 1 pF | not met |
-| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 4.84 mV to 8.72 mV at tt | residue, schematic, before the OTA currents were raised | not met |
-| Residue error before trim (stretch) | ≤ 12 mV | 3.62 mV at tt | residue, tt, schematic core | met at tt |
-| Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV | sign-off of the earlier landing, ff_125 | met |
-| OTA phase margin, amplification | ≥ 55° | 60.0° at ff_125 and -40 °C | ota_loop, nine points, in the sign-off run of a clean clone on commit d5acd72 | met |
-| OTA phase margin, sampling | ≥ 55° | 60.4° at ss_m40 and -40 °C | ota_loop, same run | met |
-| Common-mode phase margin | ≥ 55° | 59.8° at ff_125 and -40 °C | ota_loop, same run | met |
-| Phase margin of the drawn core alone | ≥ 55° | 69.7° | core_loop, extracted, ff_125 at -40 °C, Miller 0.66 pF | met |
-| Supply spur, input-referred | ≤ 1 mV | no figure at ff_125 (not settled, R15) | supply, ff_125 | not met |
-| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.3 µV at ff_125 (310.1 µV at tt, 297.7 µV at ss_m40) | noise, same run | not met |
-| Start-up | ≤ 10 conversions | not settled at ss_m40 and ff_125 before the change to 1 pF (R15) | startup | not met |
+| Residue error after trim, typical | ≤ 4 mV | 1.36 mV (trim codes 19 and 18) | residue, tt | met |
+| Residue error after trim, every corner | ≤ 4 mV | no figure: the trim search at ss_m40 and ff_125 stops on its settled check (R15) | residue | not met |
+| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 8 of 9 samples stop on their settled check (R15) | residue | not met |
+| Residue error before trim (stretch) | ≤ 12 mV | 13.7 mV at tt | residue, tt | not met |
+| Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV and -38.3 mV | comparator, ff_125 | met |
+| OTA phase margin, amplification | ≥ 55° | 60.0° at ff_125 and -40 °C | ota_loop, nine points | met |
+| OTA phase margin, sampling | ≥ 55° | 60.4° at ss_m40 and -40 °C | ota_loop | met |
+| Common-mode phase margin | ≥ 55° | 59.8° at ff_125 and -40 °C | ota_loop | met |
+| Phase margin of the drawn core alone | ≥ 55° | 75.5° at ff_125 and -40 °C | core_loop, extracted, nine points (`make core` in the same CI run) | met |
+| Supply spur, input-referred | ≤ 1 mV | 0.64 mV at tt, no figure at ss_m40 and ff_125 (not settled, R15) | supply | not met |
+| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.3 µV at ff_125 (310.1 µV at tt, 297.7 µV at ss_m40) | noise | not met |
+| Power, both supplies with the logic, 20 MS/s | ≤ 3 mW | 1.66 mW | power, tt | met |
+| Start-up | ≤ 10 conversions | 13 at tt and ss_m40, 9 at ff_125 | startup | not met |
 | Logic bench failures, outputs unknown after reset | 0 | 0 | logic | met |
 
-The output common mode of the OTA does not yet settle at vcm at the outer corners (design review R15). It sits tens of millivolts from vcm at ss_m40 and ff_125 and takes many conversions to get there after reset, so the start-up, supply and corner residue rows fail there. The benches measure only after four unmeasured conversions and stop when the stage has still not settled. doc/design_notes.md records this and the other open causes. The power row, the threshold rows and the whole set of rows at every corner are judged by the sign-off run, which the closing figures of each landing come from.
+The output common mode of the OTA does not yet settle at vcm (design review R15). It sits tens of millivolts from vcm at ss_m40 and ff_125 and takes many conversions to get there after reset, so the start-up, supply, mismatch and corner residue rows fail there. The benches measure only after four unmeasured conversions and stop when the stage has still not settled. doc/design_notes.md records this, the three attempts at it and the other open causes.
 
 Errors are taken after trim unless marked otherwise. `spec/table.md` lists each row at each corner after a sign-off run.
 

@@ -30,21 +30,21 @@ Wires follow one scheme: sources, drains and gate pins rise or fall in Metal2 to
 
 ## Loop gain
 
-core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from one `make core` run with `CORE_JOBS=2` (signoff 1.6c) on the extracted core with Ck at 11.0 fF, drawn with the OTA currents for the 1 pF network (tail 80 µA, output stage 340 µA, Miller 0.66 pF). The Miller capacitors have since gone to 0.79 pF for the stage's phase-margin rows at ff_125 and -40 °C, and the table has not been rerun with them.
+core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from the `make core` run inside the sign-off run of a clean clone on commit 2af0c83 (signoff 1.6c), on the extracted core with Ck at 11.0 fF, drawn with the OTA currents for the 1 pF network (tail 80 µA, output stage 340 µA, Miller 0.79 pF). The last column is the output common mode from vcm that the bench prints.
 
-| Corner | Temperature | Phase margin | Crossover | Loop gain at 1 kHz |
-|---|---|---|---|---|
-| tt | -40 °C | 75.0° | 181 MHz | 71.3 dB |
-| tt | 27 °C | 75.2° | 172 MHz | 68.8 dB |
-| tt | 125 °C | 76.9° | 143 MHz | 54.5 dB |
-| ss_m40 | -40 °C | 81.8° | 180 MHz | 70.7 dB |
-| ss_m40 | 27 °C | 80.6° | 167 MHz | 63.5 dB |
-| ss_m40 | 125 °C | 83.5° | 130 MHz | 47.4 dB |
-| ff_125 | -40 °C | 69.7° | 188 MHz | 70.6 dB |
-| ff_125 | 27 °C | 71.3° | 177 MHz | 68.0 dB |
-| ff_125 | 125 °C | 73.5° | 155 MHz | 58.1 dB |
+| Corner | Temperature | Phase margin | Crossover | Loop gain at 1 kHz | Output common mode |
+|---|---|---|---|---|---|
+| tt | -40 °C | 80.1° | 180 MHz | 71.3 dB | -58.0 mV |
+| tt | 27 °C | 79.3° | 173 MHz | 68.8 dB | -38.3 mV |
+| tt | 125 °C | 80.2° | 145 MHz | 54.5 dB | -2.2 mV |
+| ss_m40 | -40 °C | 85.9° | 181 MHz | 70.7 dB | -70.0 mV |
+| ss_m40 | 27 °C | 83.8° | 169 MHz | 63.5 dB | -47.3 mV |
+| ss_m40 | 125 °C | 86.2° | 132 MHz | 47.4 dB | -4.0 mV |
+| ff_125 | -40 °C | 75.5° | 185 MHz | 70.6 dB | -41.3 mV |
+| ff_125 | 27 °C | 76.3° | 176 MHz | 68.0 dB | -26.3 mV |
+| ff_125 | 125 °C | 77.6° | 156 MHz | 58.1 dB | +5.0 mV |
 
-The row holds the margin to 55°. The crossover of 130 MHz to 188 MHz is a closed-loop time constant of 0.85 ns to 1.2 ns. With the earlier OTA currents (tail 40 µA, output stage 170 µA, Miller 0.6 pF) the same bench gave 5.0° to 10.4° less margin (59.3° at ff_125 and -40 °C), a crossover of 79 MHz to 125 MHz and 1.5 dB to 4.9 dB more loop gain at 1 kHz.
+With 0.66 pF Miller capacitors an earlier run gave 69.7° worst, at ff_125 and -40 °C. The row holds the margin to 55°. The crossover of 130 MHz to 188 MHz is a closed-loop time constant of 0.85 ns to 1.2 ns. With the earlier OTA currents (tail 40 µA, output stage 170 µA, Miller 0.6 pF) the same bench gave 5.0° to 10.4° less margin (59.3° at ff_125 and -40 °C), a crossover of 79 MHz to 125 MHz and 1.5 dB to 4.9 dB more loop gain at 1 kHz.
 
 ## Floating-node capacitance
 

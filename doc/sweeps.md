@@ -18,4 +18,16 @@ The Y-mode error rises linearly with the input (+0.94 mV at +0.125 V, -0.93 mV a
 
 ## Trim sweep
 
-`make trim` converts +0.30 V and -0.30 V at each of the 63 summed codes at 27 °C and 1.2 V, in eight runs of up to eight codes, with a settling pair after each code change. It prints the shift against the code, the least-squares step, the worst deviation from that line and whether the shift rises at every step. It has not been run yet.
+`make trim` converts +0.30 V and -0.30 V at each of the 63 summed codes at 27 °C and 1.2 V, in eight runs of up to eight codes, with a settling pair after each code change. It prints the shift against the code, the least-squares step, the worst deviation from that line and whether the shift rises at every step.
+
+The last record was made at tt on the stage as it now stands (extracted core, commit 8f670be), and doc/trim_sweep.csv keeps it. The shift is the differential shift of X and Z mode taken from the errors at ±0.30 V.
+
+| Figure | Value |
+|---|---|
+| Shift at summed code 0 and 62 | 407.9 mV and 560.3 mV |
+| Least-squares step | 2.460 mV (0.492 % of the nominal 0.5 V) |
+| Smallest and largest step | 2.180 mV and 2.690 mV |
+| Worst deviation from the line | 0.302 mV (0.12 step) at code 42 |
+| Monotonic | yes |
+
+The nominal shift of 0.5 V lies at a summed code of about 37, so the trim reaches about 37 steps down and 25 steps up from it. The trim search at tt chose codes 19 and 18 (sum 37) in the sign-off run.
