@@ -182,7 +182,7 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 The locked corners pair the slow process with the cold, low-supply end and the fast process with the hot, high-supply end. Five more corners cross them: ff at 125 °C and 1.14 V (ff_125_low), ss at -40 °C and 1.14 V with the resistors and capacitors at bcs (ss_m40_bcs), ff at 125 °C and 1.26 V with them at wcs (ff_125_wcs), and sf and fs at 27 °C and 1.2 V (sf_27, fs_27). `make crossings` runs each block's shortest bench once at each of them, without mismatch, outside CI. The blocks are simulated from their schematics and core_step from the extracted core. The last run is summed up below. The locked column comes from `signoff sim benches/crossings.toml BENCH --corner CORNER` on the same netlists, made only where a comparison was needed, or from the entry named.
 
-ota_loop was not run at any crossed corner, because the OTA was being changed. Run it with `make crossings CROSSED_BENCHES=ota_loop`. The comparator's mismatch samples, the whole-stage benches and noise were not run at the crossed corners either.
+ota_loop was run afterwards at each crossing's own temperature (`signoff sim --samples 0 benches/crossings.toml ota_loop --corner CORNER --at temp=T`), on the OTA as it stands (Blackman bench, extracted next-stage loads); its table follows the entries below. The comparator's mismatch samples, the whole-stage benches and noise were not run at the crossed corners either.
 
 | Bench | Figure | Budget | ff_125_low | ss_m40_bcs | ff_125_wcs | Locked, same bench | Result |
 |---|---|---|---|---|---|---|---|
@@ -213,3 +213,18 @@ At sf_27 the comparator reads +7.0 mV and 0.0 mV, and at fs_27 -0.5 mV and +10.0
 **Unsettled conversions at ff_125_low (open).** At ff, 125 °C and 1.14 V the errors of the four small conversions shrink from one conversion to the next (-6.0, +1.4, -1.2 and +0.8 mV), which points to a recovery from init that is still going on, and the fitted gain error of -1.14 % is mostly that recovery. The output common mode at the last E15 is 19.1 mV below 0.70 V, against 14.8 mV at ff_125. The ±0.45 V conversions ask for an output of 1.15 V, above the 1.14 V supply, and read -46.5 mV and +79.0 mV. Those two inputs lie outside the stage's residue range of ±0.5 V differential. At ff_125_wcs the same bench reads -1.2 mV for the first conversion and a settling residual of 0.99 mV, against -0.86 mV and 0.14 mV at ff_125.
 
 **Strobe margin at the fast corners.** The strobe rises 8.2 ps after the boosted φ1e falls through half of vddd at ff_125_wcs, and 10.9 ps after it at ff_125 (drivers). The φ1e switches are already off at that level, so the strobe still follows the sampling instant, but the margin is small.
+
+
+**ota_loop at the crossings.** The amplification, sampling and common-mode margins, the open-loop gain, the φ2 time constant and the smallest saturation margin of the first-stage pair read as follows, at the temperature of each crossing.
+
+| Corner | φ2 margin | Sampling margin | Common-mode margin | A0 | τ φ2 | Pair saturation margin |
+|---|---|---|---|---|---|---|
+| ff_125_low (125 °C) | 68.2° | 70.6° | 68.1° | 56.6 dB | 1.46 ns | -153 mV |
+| ss_m40_bcs (-40 °C) | 62.2° | 52.3° | 63.6° | 74.0 dB | 1.21 ns | +18 mV |
+| ff_125_wcs (125 °C) | 66.2° | 60.5° | 73.0° | 66.8 dB | 1.16 ns | -95 mV |
+| sf_27 | 67.1° | 62.2° | 67.2° | 72.8 dB | 1.19 ns | +23 mV |
+| fs_27 | 67.3° | 66.1° | 66.0° | 70.0 dB | 1.17 ns | -70 mV at the low end (high end not read) |
+
+**Sampling margin at ss_m40_bcs (open).** The sampling configuration reads 52.3° at ss, -40 °C and 1.14 V with the passives at bcs, below the 55° of the locked row, against 60.4° at the locked ss_m40 and -40 °C, whose passives are at wcs. The likely cause is the bcs passives, which make the Miller capacitors smaller. It was not traced further or mended. The OTA with the replica bias reads 71.7° there on the schematic at ss_m40 and -40 °C and was not run at this crossing.
+
+**First-stage pair in triode at the fast, hot crossings (open).** At 125 °C the pair lies 153 mV (ff_125_low) and 95 mV (ff_125_wcs) below its saturation edge, so A0 falls to 56.6 dB and 66.8 dB and the φ2 time constant at 1.14 V rises to 1.46 ns. This is the headroom at 125 °C that the OTA entries leave open, made worse at the low supply. At fs and 27 °C the pair lies 70 mV below its edge at the low end of the φ2 input common mode, with A0 still at 70.0 dB. At A0 56.6 dB and a feedback factor of 0.68 the gain error is about 0.2 %, about 1 mV at full scale.
