@@ -22,20 +22,20 @@ The figures below come from the sign-off run of a clean clone on commit 2af0c83 
 
 | Row | Limit | Worst figure | Run and where | Status |
 |---|---|---|---|---|
-| Residue error after trim, typical | ≤ 4 mV | 1.36 mV (trim codes 19 and 18) | residue, tt | met |
-| Residue error after trim, every corner | ≤ 4 mV | no figure: the trim search at ss_m40 and ff_125 stops on its settled check (R15) | residue | not met |
-| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 8 of 9 samples stop on their settled check (R15) | residue | not met |
-| Residue error before trim (stretch) | ≤ 12 mV | 13.7 mV at tt | residue, tt | not met |
-| Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV and -38.3 mV | comparator, ff_125 | met |
-| OTA phase margin, amplification | ≥ 55° | 60.0° at ff_125 and -40 °C | ota_loop, nine points | met |
-| OTA phase margin, sampling | ≥ 55° | 60.4° at ss_m40 and -40 °C | ota_loop | met |
-| Common-mode phase margin | ≥ 55° | 59.8° at ff_125 and -40 °C | ota_loop | met |
+| Residue error after trim, typical | ≤ 4 mV | 1.36 mV (trim codes 19 and 18) | residue, tt, extracted core | met |
+| Residue error after trim, every corner | ≤ 4 mV | no figure: the trim search at ss_m40 and ff_125 stops on its settled check (R15) | residue, extracted core | not met |
+| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 8 of 9 samples stop on their settled check (R15) | residue, extracted core | not met |
+| Residue error before trim (stretch) | ≤ 12 mV | 13.7 mV at tt | residue, tt, extracted core | not met |
+| Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV and -38.3 mV | comparator, ff_125, schematic | met |
+| OTA phase margin, amplification | ≥ 55° | 60.0° at ff_125 and -40 °C | ota_loop, nine points, schematic core under test with extracted loads | met |
+| OTA phase margin, sampling | ≥ 55° | 60.4° at ss_m40 and -40 °C | ota_loop, as above | met |
+| Common-mode phase margin | ≥ 55° | 59.8° at ff_125 and -40 °C | ota_loop, as above | met |
 | Phase margin of the drawn core alone | ≥ 55° | 75.5° at ff_125 and -40 °C | core_loop, extracted, nine points (`make core` in the same CI run) | met |
-| Supply spur, input-referred | ≤ 1 mV | 0.64 mV at tt, no figure at ss_m40 and ff_125 (not settled, R15) | supply | not met |
-| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.3 µV at ff_125 (310.1 µV at tt, 297.7 µV at ss_m40) | noise | not met |
-| Power, both supplies with the logic, 20 MS/s | ≤ 3 mW | 1.66 mW | power, tt | met |
-| Start-up | ≤ 10 conversions | 13 at tt and ss_m40, 9 at ff_125 | startup | not met |
-| Logic bench failures, outputs unknown after reset | 0 | 0 | logic | met |
+| Supply spur, input-referred | ≤ 1 mV | 0.64 mV at tt, no figure at ss_m40 and ff_125 (not settled, R15) | supply, extracted core | not met |
+| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.3 µV at ff_125 (310.1 µV at tt, 297.7 µV at ss_m40) | noise, extracted core | not met |
+| Power, both supplies with the logic, 20 MS/s | ≤ 3 mW | 1.66 mW | power, tt, extracted core, control as gate netlist | met |
+| Start-up | ≤ 10 conversions | 13 at tt and ss_m40, 9 at ff_125 | startup, extracted core | not met |
+| Logic bench failures, outputs unknown after reset | 0 | 0 | logic, RTL simulation | met |
 
 The output common mode of the OTA does not yet settle at vcm (design review R15). It sits tens of millivolts from vcm at ss_m40 and ff_125 and takes many conversions to get there after reset, so the start-up, supply, mismatch and corner residue rows fail there. The benches measure only after four unmeasured conversions and stop when the stage has still not settled. doc/design_notes.md records this, the three attempts at it and the other open causes.
 
