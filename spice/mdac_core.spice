@@ -14,7 +14,7 @@ xsplit a1p a2p kp a1n a2n kn inp inn outp outn cmc vcm vcm_b ib
 + p1e_h p1e_n p2_h p2_n pr_h pr_n init_h init_n vdda vss
 + ota_inp ota_inn ota_outp ota_outn b2p b2n
 
-xota ota_inp ota_inn ota_outp ota_outn cmc ib vdda vss ota
+xota ota_inp ota_inn ota_outp ota_outn cmc ib vdda vss init_h init_n ota
 xcmfb outp outn cmc vcm p1e_h p1e_n p2_h p2_n init_h init_n vdda vss cmfb
 xcap a1p a2p b2p kp a1n a2n b2n kn inp inn outp outn vcm_b
 + p1e_h p1e_n p2_h p2_n pr_h pr_n vss capnet
@@ -26,6 +26,7 @@ xinitn inn init_h vcm vss sg13_lv_nmos w=2u l=0.13u ng=1 m=1
 * ties conduct from power-up on
 xinitpp inp init_n vcm vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
 xinitpn inn init_n vcm vdda sg13_lv_pmos w=4u l=0.13u ng=1 m=1
+
 
 * estimated wire loads and MIM bottom plates, removed when the core is drawn
 xwfp b2p vss cparasitic c=2f

@@ -19,12 +19,12 @@ C {lab_pin.sym} -20 0 0 0 {name=l2 lab=ib}
 C {lab_pin.sym} 20 30 0 1 {name=l3 lab=vss}
 C {lab_pin.sym} 20 0 0 1 {name=l4 lab=vss}
 T {bias diode 10 uA, L 2u for ratio accuracy} 60 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M9 l=2u w=4u ng=1 m=16 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 0 160 0 0 {name=M9 l=2u w=4u ng=1 m=12 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 130 0 1 {name=l5 lab=tail}
 C {lab_pin.sym} -20 160 0 0 {name=l6 lab=ib}
 C {lab_pin.sym} 20 190 0 1 {name=l7 lab=vss}
 C {lab_pin.sym} 20 160 0 1 {name=l8 lab=vss}
-T {fixed tail 80 uA, wide: 0.15 V headroom at ss_m40} 60 150 0 0 0.2 0.2 {}
+T {fixed tail 60 uA, wide: 0.15 V headroom at ss_m40} 60 150 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 0 320 0 0 {name=M10 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 20 290 0 1 {name=l9 lab=pb}
 C {lab_pin.sym} -20 320 0 0 {name=l10 lab=ib}
@@ -85,30 +85,30 @@ C {lab_pin.sym} 380 320 0 0 {name=l46 lab=pb}
 C {lab_pin.sym} 420 290 0 1 {name=l47 lab=vdda}
 C {lab_pin.sym} 420 320 0 1 {name=l48 lab=vdda}
 T {load} 460 310 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M29 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 480 0 0 {name=M29 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 450 0 1 {name=l49 lab=vdda}
 C {lab_pin.sym} 380 480 0 0 {name=l50 lab=cmc}
 C {lab_pin.sym} 420 510 0 1 {name=l51 lab=lsa}
 C {lab_pin.sym} 420 480 0 1 {name=l52 lab=vss}
 T {follower, cmc sits near vdda} 460 470 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=M30 l=1u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 640 0 0 {name=M30 l=1u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 610 0 1 {name=l53 lab=vdda}
 C {lab_pin.sym} 380 640 0 0 {name=l54 lab=vdda}
 C {lab_pin.sym} 420 670 0 1 {name=l55 lab=lsb}
 C {lab_pin.sym} 420 640 0 1 {name=l56 lab=vss}
 T {follower, reference side} 460 630 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 800 0 0 {name=M31 l=2u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 770 0 1 {name=l57 lab=lsa}
 C {lab_pin.sym} 380 800 0 0 {name=l58 lab=ib}
 C {lab_pin.sym} 420 830 0 1 {name=l59 lab=vss}
 C {lab_pin.sym} 420 800 0 1 {name=l60 lab=vss}
-T {10 uA} 460 790 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 400 960 0 0 {name=M32 l=2u w=4u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+T {20 uA: follower pole far above the common-mode crossover} 460 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 400 960 0 0 {name=M32 l=2u w=4u ng=1 m=4 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 930 0 1 {name=l61 lab=lsb}
 C {lab_pin.sym} 380 960 0 0 {name=l62 lab=ib}
 C {lab_pin.sym} 420 990 0 1 {name=l63 lab=vss}
 C {lab_pin.sym} 420 960 0 1 {name=l64 lab=vss}
-T {10 uA} 460 950 0 0 0.2 0.2 {}
+T {20 uA} 460 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 400 1120 0 0 {name=M14 l=1u w=10u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 420 1090 0 1 {name=l65 lab=pe}
 C {lab_pin.sym} 380 1120 0 0 {name=l66 lab=lsa}
@@ -251,3 +251,109 @@ C {sg13g2_pr/cap_cmim.sym} 1600 640 0 0 {name=C2 model=cap_cmim w=23u l=23u m=1 
 C {lab_pin.sym} 1600 610 0 1 {name=l155 lab=zp}
 C {lab_pin.sym} 1600 670 0 1 {name=l156 lab=outp}
 T {Miller 0.79 pF} 1660 630 0 0 0.2 0.2 {}
+C {ipin.sym} -300 320 0 0 {name=p9 lab=init_h}
+C {ipin.sym} -300 360 0 0 {name=p10 lab=init_n}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 0 0 0 {name=M49 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 -30 0 1 {name=l157 lab=itail}
+C {lab_pin.sym} 1980 0 0 0 {name=l158 lab=ib}
+C {lab_pin.sym} 2020 30 0 1 {name=l159 lab=vss}
+C {lab_pin.sym} 2020 0 0 1 {name=l160 lab=vss}
+T {5 uA} 2060 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 160 0 0 {name=M50 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 130 0 1 {name=l161 lab=n50}
+C {lab_pin.sym} 1980 160 0 0 {name=l162 lab=lsa}
+C {lab_pin.sym} 2020 190 0 1 {name=l163 lab=itail}
+C {lab_pin.sym} 2020 160 0 1 {name=l164 lab=vss}
+T {slow common-mode path: pair of 8 um2 for a few mV of offset} 2060 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 320 0 0 {name=M51 l=2u w=4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 290 0 1 {name=l165 lab=ni}
+C {lab_pin.sym} 1980 320 0 0 {name=l166 lab=lsb}
+C {lab_pin.sym} 2020 350 0 1 {name=l167 lab=itail}
+C {lab_pin.sym} 2020 320 0 1 {name=l168 lab=vss}
+T {slow pair} 2060 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 480 0 0 {name=M52 l=2u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 510 0 1 {name=l169 lab=ni}
+C {lab_pin.sym} 1980 480 0 0 {name=l170 lab=ni}
+C {lab_pin.sym} 2020 450 0 1 {name=l171 lab=vdda}
+C {lab_pin.sym} 2020 480 0 1 {name=l172 lab=vdda}
+T {five units: M53 copies one fifth} 2060 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2000 640 0 0 {name=M53 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2020 670 0 1 {name=l173 lab=vs}
+C {lab_pin.sym} 1980 640 0 0 {name=l174 lab=ni}
+C {lab_pin.sym} 2020 610 0 1 {name=l175 lab=vdda}
+C {lab_pin.sym} 2020 640 0 1 {name=l176 lab=vdda}
+T {one fifth keeps the integrator zero near 1 MHz} 2060 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 800 0 0 {name=M44 l=2u w=4u ng=1 m=6 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 770 0 1 {name=l177 lab=tail}
+C {lab_pin.sym} 1980 800 0 0 {name=l178 lab=vs}
+C {lab_pin.sym} 2020 830 0 1 {name=l179 lab=vss}
+C {lab_pin.sym} 2020 800 0 1 {name=l180 lab=vss}
+T {slow tail share, 30 uA when vs sits at ib} 2060 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 960 0 0 {name=M45 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 930 0 1 {name=l181 lab=vs}
+C {lab_pin.sym} 1980 960 0 0 {name=l182 lab=init_h}
+C {lab_pin.sym} 2020 990 0 1 {name=l183 lab=ib}
+C {lab_pin.sym} 2020 960 0 1 {name=l184 lab=vss}
+T {presets vs to ib during init} 2060 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2000 1120 0 0 {name=M54 l=5u w=10u ng=1 m=2 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2020 1090 0 1 {name=l185 lab=vss}
+C {lab_pin.sym} 1980 1120 0 0 {name=l186 lab=vs}
+C {lab_pin.sym} 2020 1150 0 1 {name=l187 lab=vss}
+C {lab_pin.sym} 2020 1120 0 1 {name=l188 lab=vss}
+T {integrating capacitor, about 1 pF} 2060 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 0 0 0 {name=M55 l=2u w=2u ng=1 m=5 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 30 0 1 {name=l201 lab=n50}
+C {lab_pin.sym} 2780 0 0 0 {name=l202 lab=n50}
+C {lab_pin.sym} 2820 -30 0 1 {name=l203 lab=vdda}
+C {lab_pin.sym} 2820 0 0 1 {name=l204 lab=vdda}
+T {as M52} 2860 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 160 0 0 {name=M56 l=2u w=2u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 190 0 1 {name=l205 lab=nf}
+C {lab_pin.sym} 2780 160 0 0 {name=l206 lab=n50}
+C {lab_pin.sym} 2820 130 0 1 {name=l207 lab=vdda}
+C {lab_pin.sym} 2820 160 0 1 {name=l208 lab=vdda}
+T {as M53} 2860 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 320 0 0 {name=M57 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 290 0 1 {name=l209 lab=nf}
+C {lab_pin.sym} 2780 320 0 0 {name=l210 lab=nf}
+C {lab_pin.sym} 2820 350 0 1 {name=l211 lab=vss}
+C {lab_pin.sym} 2820 320 0 1 {name=l212 lab=vss}
+T {folds the M50 side down, so vs can sit near ib} 2860 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 480 0 0 {name=M58 l=2u w=2u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 450 0 1 {name=l213 lab=vs}
+C {lab_pin.sym} 2780 480 0 0 {name=l214 lab=nf}
+C {lab_pin.sym} 2820 510 0 1 {name=l215 lab=vss}
+C {lab_pin.sym} 2820 480 0 1 {name=l216 lab=vss}
+T {as M57} 2860 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 640 0 0 {name=M59 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 610 0 1 {name=l217 lab=vdda}
+C {lab_pin.sym} 2780 640 0 0 {name=l218 lab=ks}
+C {lab_pin.sym} 2820 670 0 1 {name=l219 lab=ib}
+C {lab_pin.sym} 2820 640 0 1 {name=l220 lab=vss}
+T {kick: lifts ib while the supply comes up} 2860 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=M60 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 2820 770 0 1 {name=l221 lab=ks}
+C {lab_pin.sym} 2780 800 0 0 {name=l222 lab=ib}
+C {lab_pin.sym} 2820 830 0 1 {name=l223 lab=vss}
+C {lab_pin.sym} 2820 800 0 1 {name=l224 lab=vss}
+T {clears the kick once ib conducts} 2860 790 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 960 0 0 {name=M61 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 990 0 1 {name=l225 lab=vss}
+C {lab_pin.sym} 2780 960 0 0 {name=l226 lab=kp}
+C {lab_pin.sym} 2820 930 0 1 {name=l227 lab=pb}
+C {lab_pin.sym} 2820 960 0 1 {name=l228 lab=vdda}
+T {kick: pulls pb down while the supply comes up} 2860 950 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1120 0 0 {name=M62 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2820 1150 0 1 {name=l229 lab=kp}
+C {lab_pin.sym} 2780 1120 0 0 {name=l230 lab=pb}
+C {lab_pin.sym} 2820 1090 0 1 {name=l231 lab=vdda}
+C {lab_pin.sym} 2820 1120 0 1 {name=l232 lab=vdda}
+T {clears the kick once pb conducts} 2860 1110 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 -30 0 1 {name=l900 lab=vdda}
+C {lab_pin.sym} 3200 30 0 1 {name=l901 lab=ks}
+T {holds ks at vdda during the ramp} 3260 -10 0 0 0.2 0.2 {}
+C {sg13g2_pr/cap_cmim.sym} 3200 160 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
+C {lab_pin.sym} 3200 130 0 1 {name=l902 lab=kp}
+C {lab_pin.sym} 3200 190 0 1 {name=l903 lab=vss}
+T {holds kp at vss during the ramp} 3260 150 0 0 0.2 0.2 {}
