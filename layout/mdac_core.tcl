@@ -3,11 +3,13 @@
 # Device sizes from the schematics (um; w is the total width, as in xschem)
 array set size {
     ota.m0   {w 4    l 2    ng 1  m 2}
-    ota.m9   {w 4    l 2    ng 1  m 16}
+    ota.m9   {w 4    l 2    ng 1  m 12}
     ota.m10  {w 4    l 2    ng 1  m 2}
     ota.m16  {w 4    l 2    ng 1  m 8}
-    ota.m31  {w 4    l 2    ng 1  m 2}
-    ota.m32  {w 4    l 2    ng 1  m 2}
+    ota.m31  {w 4    l 2    ng 1  m 4}
+    ota.m32  {w 4    l 2    ng 1  m 4}
+    ota.m49  {w 4    l 2    ng 1  m 1}
+    ota.m44  {w 4    l 2    ng 1  m 6}
     ota.m1   {w 28   l 0.5  ng 8  m 1}
     ota.m3   {w 32   l 0.3  ng 4  m 1}
     ota.m12  {w 1.1  l 2    ng 1  m 1}
@@ -15,7 +17,7 @@ array set size {
     ota.m13  {w 5    l 1    ng 1  m 2}
     ota.m5   {w 5    l 1    ng 1  m 12}
     ota.m23  {w 5    l 1    ng 1  m 2}
-    ota.m29  {w 2    l 1    ng 1  m 1}
+    ota.m29  {w 4    l 1    ng 1  m 1}
     ota.m14  {w 10   l 1    ng 1  m 1}
     ota.m33  {w 2.5  l 0.5  ng 1  m 4}
     ota.m17  {w 2.5  l 0.5  ng 1  m 4}
@@ -31,6 +33,21 @@ array set size {
     ota.m37  {w 0.5  l 0.5  ng 1  m 1}
     ota.r1   {w 0.5  l 170}
     ota.c1   {w 23   l 23}
+    ota.m50  {w 4    l 2    ng 1  m 1}
+    ota.m51  {w 4    l 2    ng 1  m 1}
+    ota.m52  {w 2    l 2    ng 1  m 5}
+    ota.m53  {w 2    l 2    ng 1  m 1}
+    ota.m55  {w 2    l 2    ng 1  m 5}
+    ota.m56  {w 2    l 2    ng 1  m 1}
+    ota.m57  {w 2    l 2    ng 1  m 1}
+    ota.m58  {w 2    l 2    ng 1  m 1}
+    ota.m45  {w 1    l 0.13 ng 1  m 1}
+    ota.m54  {w 10   l 5    ng 1  m 2}
+    ota.m59  {w 1    l 1    ng 1  m 1}
+    ota.m60  {w 1    l 2    ng 1  m 1}
+    ota.m61  {w 1    l 1    ng 1  m 1}
+    ota.m62  {w 1    l 2    ng 1  m 1}
+    ota.c3   {w 8    l 8}
     cmfb.c1  {w 8.1  l 8.1}
     cmfb.m1  {w 1    l 0.13 ng 1  m 1}
     cmfb.m2  {w 1    l 0.13 ng 1  m 1}
@@ -64,11 +81,12 @@ array set size {
     ota.m15  {w 10   l 1    ng 1  m 1}
     ota.m19  {w 20   l 0.3  ng 2  m 1}
     ota.m21  {w 136  l 1    ng 16 m 1}
-    ota.m30  {w 2    l 1    ng 1  m 1}
+    ota.m30  {w 4    l 1    ng 1  m 1}
     ota.m36  {w 0.5  l 1    ng 1  m 1}
     ota.m38  {w 0.5  l 0.5  ng 1  m 1}
     ota.r2   {w 0.5  l 170}
     ota.c2   {w 23   l 23}
+    ota.c4   {w 8    l 8}
     cmfb.c2  {w 8.1  l 8.1}
     cmfb.c3  {w 8.1  l 8.1}
     cmfb.c4  {w 8.1  l 8.1}
@@ -83,6 +101,7 @@ array set size {
 foreach {one others} {
     ota.m1 ota.m2  ota.m3 ota.m4  ota.m5 ota.m6  ota.m7 ota.m8  ota.m14 ota.m15  ota.m18 ota.m19
     ota.m20 ota.m21  ota.m29 ota.m30  ota.m35 ota.m36  ota.m37 ota.m38  ota.r1 ota.r2  ota.c1 ota.c2
+    ota.c3 ota.c4
     cmfb.c1 {cmfb.c2 cmfb.c3 cmfb.c4}  cap.c1 {cap.c2 cap.c11 cap.c12}  cap.c3 cap.c13
 } {
     foreach other $others {
@@ -100,9 +119,10 @@ proc fingers {device {fold 1} {parts 1}} {
     return [list [expr {double($s(w)) / $s(ng) / $fold}] $s(l) [expr {$count / $parts}]]
 }
 
-# Check a bank that shares gate and source: count the fingers of each drain net
-# (a finger lies between two stripes, one of them the source) against the devices
-proc bank {stripes source devices} {
+# Check a bank that shares its source: count the fingers of each drain net (a finger
+# lies between two stripes, one of them the source) against the devices, each finger
+# folded into fold narrower ones
+proc bank {stripes source devices {fold 1}} {
     set count [dict create]
     foreach left [lrange $stripes 0 end-1] right [lrange $stripes 1 end] {
         if {$left ne $source && $right ne $source} { error "bank finger $left-$right has no $source side" }
@@ -111,10 +131,10 @@ proc bank {stripes source devices} {
     set finger {}
     foreach {net device} $devices {
         array set s $::size($device)
-        set shape [list [expr {double($s(w)) / $s(ng)}] $s(l)]
+        set shape [list [expr {double($s(w)) / $s(ng) / $fold}] $s(l)]
         if {$finger eq ""} { set finger $shape }
         if {$shape ne $finger} { error "bank $stripes: $device has fingers $shape, the bank $finger" }
-        set want [expr {$s(ng) * $s(m)}]
+        set want [expr {$s(ng) * $s(m) * $fold}]
         if {![dict exists $count $net] || [dict get $count $net] != $want} {
             error "bank $stripes: $net has [expr {[dict exists $count $net] ? [dict get $count $net] : 0}] fingers, $device needs $want"
         }
@@ -213,15 +233,16 @@ proc draw_tracks {} {
     }
 }
 
-# Device cells from the kit's generators, one a geometry
-proc device_cell {type w l nf gate} {
-    set name [string map {. p} "${type}_w${w}_l${l}_f${nf}_$gate"]
+# Device cells from the kit's generators, one a geometry; joined 0 leaves each gate
+# with a Metal1 pad of its own
+proc device_cell {type w l nf gate {joined 1}} {
+    set name [string map {. p} "${type}_w${w}_l${l}_f${nf}_$gate[expr {$joined ? "" : "_split"}]"]
     if {[lsearch -exact $::cells $name] < 0} {
         load $name -silent
         box values 0 0 0 0
         set top [expr {$gate eq "up"}]
         set params [dict merge [sg13g2::sg13_lv_${type}_defaults] \
-            [list w $w l $l nf $nf m 1 guard 0 topc $top botc [expr {!$top}] viagate 0 conn_gates 1 doports 0]]
+            [list w $w l $l nf $nf m 1 guard 0 topc $top botc [expr {!$top}] viagate 0 conn_gates $joined doports 0]]
         sg13g2::sg13_lv_${type}_draw $params
         lappend ::cells $name
         load mdac_core
@@ -264,6 +285,58 @@ proc mos {type w l nf xc yc gate pin stripes gate_net sd_channel gate_channel} {
     }
     lappend ::devices [list $type $xc $yc $w $l $nf]
     return [list $first $last]
+}
+
+# A bank whose fingers have gates on more than one net: gate_of names the gate of
+# each drain net. Neighbouring fingers of one gate share a pad, and each pad rises or
+# falls from the middle of a finger, clear of the stripes, to its track.
+proc split_mos {type w l nf xc yc gate stripes source gate_of sd_channel gate_channel} {
+    if {[llength $stripes] != $nf + 1} { error "$nf fingers need [expr {$nf + 1}] stripes: $stripes" }
+    set cell [device_cell $type $w $l $nf $gate 0]
+    set shift [expr {$gate eq "up" ? 0.095 : -0.095}]
+    box values [snap $xc]um [snap [expr {$yc + $shift}]]um [snap $xc]um [snap [expr {$yc + $shift}]]um
+    getcell $cell child 0 0
+    set p [expr {$l + 0.38}]
+    set first [expr {$xc - $nf * $p / 2.0}]
+    set reach [expr {$w / 2.0 - 0.03}]
+    set sd_end [expr {$gate eq "up" ? $yc - $reach : $yc + $reach}]
+    set i 0
+    foreach net $stripes {
+        set x [expr {$first + $i * $p}]
+        lappend ::shapes [list m2 $net [snap [expr {$x - 0.1}]] [snap [expr {$yc - $reach}]] \
+            [snap [expr {$x + 0.1}]] [snap [expr {$yc + $reach}]]]
+        stub $sd_channel $net $x $sd_end
+        incr i
+    }
+
+    # gate of each finger, then runs of one gate
+    set gates {}
+    foreach left [lrange $stripes 0 end-1] right [lrange $stripes 1 end] {
+        lappend gates [dict get $gate_of [expr {$left eq $source ? $right : $left}]]
+    }
+    set runs {}
+    set start 0
+    for {set i 1} {$i <= $nf} {incr i} {
+        if {$i == $nf || [lindex $gates $i] ne [lindex $gates $start]} {
+            lappend runs [list $start [expr {$i - 1}] [lindex $gates $start]]
+            set start $i
+        }
+    }
+
+    set bar [expr {$gate eq "up" ? $yc + $w / 2.0 + 0.22 : $yc - $w / 2.0 - 0.22}]
+    set half [expr {$l / 2.0 - 0.02}]
+    foreach run $runs {
+        lassign $run from to net
+        set x1 [expr {$first + ($from + 0.5) * $p - $half}]
+        set x2 [expr {$first + ($to + 0.5) * $p + $half}]
+        rect m1 $x1 [expr {$bar - 0.08}] $x2 [expr {$bar + 0.08}]
+        set xg [expr {$first + (($from + $to) / 2 + 0.5) * $p}]
+        rect m1 [expr {$xg - 0.15}] [expr {$bar - 0.15}] [expr {$xg + 0.15}] [expr {$bar + 0.15}]
+        via via1 $xg $bar $net
+        stub $gate_channel $net $xg $bar
+    }
+    lappend ::devices [list $type $xc $yc $w $l $nf]
+    return [list $first [expr {$first + $nf * $p}]]
 }
 
 # A device and its mirror image about the axis (x = 0), nets of the other side
@@ -708,7 +781,7 @@ lassign [fingers ota.m18] xw xl xnf
 lassign [fingers ota.m20] nw nl -
 set o4_y [expr {$k3b_top + $xw / 2.0 + 0.6}]
 set k4_base [expr {$o4_y + $xw / 2.0 + 0.9}]
-set k4_top [channel k4 $k4_base {vdda cmc lsb lsa vcn ctl vcn2 ib}]
+set k4_top [channel k4 $k4_base {vdda cmc lsb lsa vcn ctl vcn2 ib vs}]
 set sink [bank {vss op vss on vss op vss on vss op vss on vss op vss on vss op vss on vss op vss on vss op vss on vss op vss on vss} vss \
     {op ota.m21 on ota.m20}]
 set sink_nf [expr {[llength $sink] - 1}]
@@ -746,20 +819,106 @@ tie p $o4_left $tie_y $o4_right
 tie_stub k3b vss [expr {$o4_left + 0.3}] $tie_y
 tie_stub k3b vss [expr {$o4_right - 0.3}] $tie_y
 
-# bias mirror bank from ib (gates down, sharing the ib track)
+# bias mirror bank from ib (gates down, sharing the ib track), the tail of the slow
+# pair at its left end, and the slow tail share in two halves beside it
 lassign [fingers ota.m0] mw ml -
 set o5_y [expr {$k4_top - $pitch + $mw / 2.0 + 0.9}]
 set k5_base [expr {$o5_y + $mw / 2.0 + 1.2}]
-set k5_top [channel k5 $k5_base {vss ib tail pb cmtail lsa lsb}]
-set mirror [bank {vss lsa vss tail vss cmtail vss tail vss tail vss cmtail vss tail vss ib vss pb vss tail vss cmtail vss tail vss tail vss cmtail vss tail vss lsb vss} vss \
-    {lsa ota.m31 tail ota.m9 cmtail ota.m16 ib ota.m0 pb ota.m10 lsb ota.m32}]
+set k5_top [channel k5 $k5_base {vss tail pb cmtail itail ib lsa lsb nf vs init_h ks}]
+set mirror [bank {itail vss lsa vss lsa vss tail vss cmtail vss tail vss tail vss cmtail vss ib vss pb vss cmtail vss tail vss tail vss cmtail vss tail vss lsb vss lsb vss} vss \
+    {itail ota.m49 lsa ota.m31 tail ota.m9 cmtail ota.m16 ib ota.m0 pb ota.m10 lsb ota.m32}]
 set mirror_nf [expr {[llength $mirror] - 1}]
 lassign [mos nmos $mw $ml $mirror_nf 0 $o5_y down both $mirror ib k5 k4] mirror_first mirror_last
+lassign [half_row [expr {$mirror_first - 1.2}] $o5_y down k5 k4 {
+    {nmos ota.m44 {1 2} {vss tail vss tail} vs}
+}] o5_end -
 set tie_y [expr {$o5_y + $mw / 2.0 + 0.6}]
-set o5_end [expr {$mirror_first - 1.2}]
 tie p $o5_end $tie_y [expr {-$o5_end}]
 tie_stub k5 vss [expr {$o5_end + 0.3}] $tie_y
 tie_stub k5 vss [expr {-$o5_end - 0.3}] $tie_y
+
+# Slow common-mode path and the kick of ib (NMOS, gates down): the slow pair ABBA in
+# the middle, its folding mirror, the preset switch and the kick on the left, the
+# integrating capacitor on the right
+lassign [fingers ota.m54 2] mos_cap_w mos_cap_l mos_cap_nf
+set o6_y [expr {$k5_top - $pitch + $mos_cap_w / 2.0 + 0.9}]
+set k6_base [expr {$o6_y + $mos_cap_w / 2.0 + 1.2}]
+# the OTA's kp is drawn as ota_kp, because the core's kp is another net
+set k6_top [channel k6 $k6_base {itail ib ks vss vs nf n50 ni vdda ota_kp pb}]
+lassign [fingers ota.m50 2] sw sl -
+set slow [bank {n50 itail ni itail n50} itail {n50 ota.m50 ni ota.m51} 2]
+set slow_nf [expr {[llength $slow] - 1}]
+lassign [split_mos nmos $sw $sl $slow_nf 0 $o6_y down $slow itail {n50 lsa ni lsb} k6 k5] slow_first slow_last
+set folding [bank {vs vss nf vss vs} vss {nf ota.m57 vs ota.m58} 2]
+set cursor [expr {$slow_first - 1.2}]
+foreach item [list [list ota.m57 2 $folding nf] {ota.m45 1 {ib vs} init_h} {ota.m59 1 {ib vdda} ks} {ota.m60 1 {ks vss} ib}] {
+    lassign $item key fold stripes gate_net
+    lassign [fingers $key $fold] w l -
+    set nf [expr {[llength $stripes] - 1}]
+    set last $cursor
+    set first [expr {$last - $nf * ($l + 0.38)}]
+    mos nmos $w $l $nf [expr {($first + $last) / 2.0}] $o6_y down l $stripes $gate_net k6 k5
+    set cursor [expr {$first - 1.2}]
+}
+set o6_left $cursor
+set first [expr {$slow_last + 1.2}]
+set last [expr {$first + $mos_cap_nf * ($mos_cap_l + 0.38)}]
+mos nmos $mos_cap_w $mos_cap_l $mos_cap_nf [expr {($first + $last) / 2.0}] $o6_y down r {vss vss vss vss vss} vs k6 k5
+set o6_right [expr {$last + 1.2}]
+set tie_y [expr {$o6_y + $mos_cap_w / 2.0 + 0.6}]
+tie p $o6_left $tie_y $o6_right
+tie_stub k6 vss [expr {$o6_left + 0.3}] $tie_y
+tie_stub k6 vss [expr {$o6_right - 0.3}] $tie_y
+
+# PMOS of the slow path and the kick of pb (gates up): both mirrors interdigitated in
+# one bank, each the mirror image of the other, with the kick devices beside it
+lassign [fingers ota.m52 2] tw tl -
+set twin [bank {vdda ni vdda n50 vdda ni vdda n50 vdda ni vdda vs vdda nf vdda n50 vdda ni vdda n50 vdda ni vdda n50 vdda} vdda \
+    {ni ota.m52 vs ota.m53 n50 ota.m55 nf ota.m56} 2]
+set twin_nf [expr {[llength $twin] - 1}]
+set o7_y [expr {$k6_top - $pitch + $tw / 2.0 + 1.2}]
+set k7_base [expr {$o7_y + $tw / 2.0 + 0.9}]
+set k7_top [channel k7 $k7_base {ni n50 ota_kp pb}]
+lassign [split_mos pmos $tw $tl $twin_nf 0 $o7_y up $twin vdda {ni ni vs ni n50 n50 nf n50} k6 k7] twin_first twin_last
+lassign [fingers ota.m61] kw kl knf
+set last [expr {$twin_first - 1.2}]
+set first [expr {$last - $knf * ($kl + 0.38)}]
+mos pmos $kw $kl $knf [expr {($first + $last) / 2.0}] $o7_y up l {vss pb} ota_kp k6 k7
+set o7_left $first
+lassign [fingers ota.m62] kw kl knf
+set first [expr {$twin_last + 1.2}]
+set last [expr {$first + $knf * ($kl + 0.38)}]
+mos pmos $kw $kl $knf [expr {($first + $last) / 2.0}] $o7_y up r {vdda ota_kp} pb k6 k7
+set vdda_xs [list $first]
+set o7_right $last
+set tie_y [expr {$o7_y - $tw / 2.0 - 0.6}]
+rect nwell [expr {$o7_left - 0.46}] [expr {$tie_y - 0.39}] [expr {$o7_right + 0.46}] [expr {$o7_y + $tw / 2.0 + 0.35}]
+tie n [expr {$o7_left - 0.15}] $tie_y [expr {$o7_right + 0.15}]
+# join the tie to the vdda stripes on Metal1: the stubs of the row leave no room for
+# a stub of its own
+set x $twin_first
+foreach net $twin {
+    if {$net eq "vdda"} { lappend vdda_xs $x }
+    set x [expr {$x + $tl + 0.38}]
+}
+foreach x $vdda_xs {
+    rect m1 [expr {$x - 0.15}] $tie_y [expr {$x + 0.15}] [expr {$o7_y - $tw / 2.0 + 0.1}]
+}
+
+# Kick capacitors at the ends of the slow path: C3 (vdda over ks) left, C4 (kp over
+# vss) right
+lassign $size(ota.c3) - kick_w - kick_l
+set kick_plate [expr {$kick_w / 2.0 + 0.6}]
+set kick_top [expr {$kick_w / 2.0 - 0.2}]
+set kick_x [expr {$ring_outer - $kick_plate}]
+set kick_y [expr {($k6_base + $k6_top - $pitch) / 2.0}]
+foreach s {-1 1} top {vdda ota_kp} bottom {ks vss} {
+    set x [expr {$s * $kick_x}]
+    mim $kick_w $kick_l $x $kick_y
+    set in [expr {$s < 0 ? "e" : "w"}]
+    top_tap [expr {$x - $s * $kick_top}] [expr {$kick_y - 2.0}] $in 2.0 $top k6
+    bottom_tap [expr {$x - $s * $kick_plate}] [expr {$kick_y + 2.0}] $in 2.2 $bottom k6
+}
 
 # Miller capacitors beside the output stage: top plate z, bottom plate out
 lassign $size(ota.c1) - mw_c - ml_c
@@ -794,8 +953,8 @@ foreach s {-1 1} {
 # Links between channels
 foreach {net x names} {
     tail   0.0  {k1 k3b k5}
-    ib    -1.2  {k4 k5}
-    pb     1.2  {k2 k3a k5}
+    ib    -1.2  {k4 k5 k6}
+    pb     1.2  {k2 k3a k5 k6 k7}
     cmtail 2.4  {k3b k5}
     lsa   -2.4  {k3b k4 k5}
     lsb    3.6  {k3b k4 k5}
@@ -806,6 +965,14 @@ foreach {net x names} {
     pe    -6.0  {k2 k3a k3b}
     kd     7.2  {k0 k1 k2}
     cmc   -7.2  {sg k4}
+    vs     6.0  {k4 k5 k6}
+    itail -6.0  {k5 k6}
+    nf    -7.2  {k5 k6}
+    ks    -8.4  {k5 k6}
+    ni    -4.8  {k6 k7}
+    n50    4.8  {k6 k7}
+    ota_kp 7.2  {k6 k7}
+    init_h -28.5 {ck k5}
 } { link $net $x $names }
 foreach {net x names} {
     xp   -8.4  {k1 k2 k3a}
@@ -820,11 +987,11 @@ foreach {net x names} {
 set vss_x [expr {$ring_outer - $ring_width / 2.0}]
 set vdda_x [expr {$ring_outer + 0.9}]
 foreach s {-1 1} {
-    link vss [expr {$s * $vss_x}] {sg k0 k1 k3b k5}
+    link vss [expr {$s * $vss_x}] {sg k0 k1 k3b k5 k6}
     rect m4 [expr {$s * $vss_x - 0.1}] [expr {$ring_width / 2.0 - 0.15}] [expr {$s * $vss_x + 0.1}] [track_y sg vss] vss
     via via4 [expr {$s * $vss_x}] [expr {$ring_width / 2.0}] vss
     via via4 [expr {$s * $vss_x}] [expr {$ring_top - $ring_width / 2.0}] vss
-    link vdda [expr {$s * $vdda_x}] {sg k0 k2 k3b k4}
+    link vdda [expr {$s * $vdda_x}] {sg k0 k2 k3b k4 k6}
 }
 
 # Port labels on their tracks

@@ -2,7 +2,7 @@
 
 ![Layout of mdac_core](mdac_core.png)
 
-The core is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rsil) and wires them by hand. The array of unit capacitors sits at the bottom, the row of switches above it, and the OTA rows above that. The two sides are mirror images about x = 0, with every net of one side replaced by its partner on the other (inp by inn, a1p by a1n and so on). The core measures 122.2 µm by 204.0 µm (24 929 µm²).
+The core is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rsil) and wires them by hand. The array of unit capacitors sits at the bottom, the row of switches above it, and the OTA rows above that, with the slow common-mode path and the start-up kicks of the bias in the two top rows. The two sides are mirror images about x = 0, with every net of one side replaced by its partner on the other (inp by inn, a1p by a1n and so on). The core measures 122.2 µm by 225.6 µm (27 568 µm²).
 
 ## Running it
 
@@ -14,6 +14,8 @@ LVS compares the layout with `build/netlist/mdac_core_drawn.spice`, which is `sp
 
 Every device size of the core (W, L, ng, m, R, C) is in the table at the top of the script, copied from the schematics. A new W, L, R or C is one edit there, made for both devices of a pair, since the script stops when the two differ. The interdigitated banks list the net of each source or drain stripe, so a new m of a banked device also needs its stripe list. The script stops when a bank's fingers do not match the m and ng of its devices or when their finger sizes differ.
 
+The banks of the slow common-mode path are folded: each finger of the schematic is drawn as two of half its width, and their checks count the folded fingers. In the slow pair and in the PMOS bank of the slow path the fingers do not share one gate. The script names the gate of each drain net there, and every run of fingers with one gate gets a pin of its own.
+
 ## Floorplan
 
 | Part | Arrangement |
@@ -23,28 +25,30 @@ Every device size of the core (W, L, ng, m, R, C) is in the table at the top of 
 | Ck | One 2.65 µm square per side (11.0 fF) between the array and the signal channel. |
 | switches | One row: the capnet and init switches beside the axis, the CMFB switches outward. Sources and drains go down to the signal channel, gates up to the clock channel, so no clock line runs beside a floating node. The φ2 and b2 switches have b2p and a2p on their inner stripes. The output short is one finger on each side of the axis, so that outp and outn each have one stripe of it. The PMOS with their body on a1p or outp each have a well of their own. |
 | input pair | Common-centroid quad of four 4-finger quarters, the upper row shifted by half a finger pitch so that both rows share one channel. The cascodes are interdigitated beside it (ABAB). |
-| loads and mirrors | Interdigitated banks that share gate and source: the pb bank (xn, xp, vcn, pb, vcn2), the ib bank (ib, tail, pb, cmtail, lsa, lsb), the sink pair (on, op) and the ctl mirror. |
+| loads and mirrors | Interdigitated banks that share gate and source: the pb bank (xn, xp, vcn, pb, vcn2), the ib bank (itail, lsa, tail, cmtail, ib, pb, lsb, with the one itail finger at its left end), the sink pair (on, op) and the ctl mirror. The slow tail share M44 (gate vs) is split into two halves of three fingers beside the ib bank. |
 | output stage | The output PMOS, the nulling resistors (20 rsil segments in series) and the 0.79 pF Miller capacitors at the outer ends, one side each. |
+| slow common-mode path | An NMOS row above the ib bank and a PMOS row above that, which share the channel between them for their sources and drains. The slow pair M50 and M51 is drawn ABBA at the axis. Its NMOS mirror M57 and M58 (also ABBA), the preset switch M45 and the ib kick lie on its left, and the MOS capacitor M54 (four fingers of 5 µm by 5 µm) on its right. The PMOS mirrors M52 with M53 and M55 with M56 share one bank of 24 fingers, in which each mirror is the image of the other about the axis. |
+| start-up kicks | M59 and M60 sit in the NMOS row of the slow path, and M61 and M62 at the ends of its PMOS bank, in the same well. C3 (vdda over ks) and C4 (kp over vss) are at the left and right edges beside these two rows. The OTA's kp is a net of its own, apart from the core's kp, and the script calls it ota_kp. |
 
 Wires follow one scheme: sources, drains and gate pins rise or fall in Metal2 to horizontal Metal3 tracks in the channel beside their row, and Metal4 links join a net's tracks in different channels. The script checks every pair of registered wires of different nets for their spacing and stops on a clash.
 
 ## Loop gain
 
-core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from the `make core` run inside the sign-off run of a clean clone on commit 2af0c83 (signoff 1.6c), on the extracted core with Ck at 11.0 fF, drawn with the OTA currents for the 1 pF network (tail 80 µA, output stage 340 µA, Miller 0.79 pF). The last column is the output common mode from vcm that the bench prints.
+core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from `make core` on branch wt_layout, extracted core (signoff 1.6c), with Ck at 11.0 fF and the OTA with its slow common-mode path (fixed tail 60 µA and the slow tail share, followers at 20 µA, output stage 340 µA, Miller 0.79 pF). The last column is the output common mode from vcm that the bench prints.
 
 | Corner | Temperature | Phase margin | Crossover | Loop gain at 1 kHz | Output common mode |
 |---|---|---|---|---|---|
-| tt | -40 °C | 80.1° | 180 MHz | 71.3 dB | -58.0 mV |
-| tt | 27 °C | 79.3° | 173 MHz | 68.8 dB | -38.3 mV |
-| tt | 125 °C | 80.2° | 145 MHz | 54.5 dB | -2.2 mV |
-| ss_m40 | -40 °C | 85.9° | 181 MHz | 70.7 dB | -70.0 mV |
-| ss_m40 | 27 °C | 83.8° | 169 MHz | 63.5 dB | -47.3 mV |
-| ss_m40 | 125 °C | 86.2° | 132 MHz | 47.4 dB | -4.0 mV |
-| ff_125 | -40 °C | 75.5° | 185 MHz | 70.6 dB | -41.3 mV |
-| ff_125 | 27 °C | 76.3° | 176 MHz | 68.0 dB | -26.3 mV |
-| ff_125 | 125 °C | 77.6° | 156 MHz | 58.1 dB | +5.0 mV |
+| tt | -40 °C | 80.2° | 179 MHz | 70.6 dB | -3.4 mV |
+| tt | 27 °C | 79.5° | 172 MHz | 68.4 dB | -4.1 mV |
+| tt | 125 °C | 80.1° | 145 MHz | 54.5 dB | -4.3 mV |
+| ss_m40 | -40 °C | 86.3° | 178 MHz | 69.7 dB | -3.4 mV |
+| ss_m40 | 27 °C | 84.4° | 168 MHz | 62.6 dB | -4.1 mV |
+| ss_m40 | 125 °C | 86.2° | 132 MHz | 47.4 dB | -4.3 mV |
+| ff_125 | -40 °C | 75.6° | 185 MHz | 70.2 dB | -3.2 mV |
+| ff_125 | 27 °C | 76.3° | 176 MHz | 67.7 dB | -3.8 mV |
+| ff_125 | 125 °C | 77.6° | 156 MHz | 58.2 dB | -4.6 mV |
 
-With 0.66 pF Miller capacitors an earlier run gave 69.7° worst, at ff_125 and -40 °C. The row holds the margin to 55°. The crossover of 130 MHz to 188 MHz is a closed-loop time constant of 0.85 ns to 1.2 ns. With the earlier OTA currents (tail 40 µA, output stage 170 µA, Miller 0.6 pF) the same bench gave 5.0° to 10.4° less margin (59.3° at ff_125 and -40 °C), a crossover of 79 MHz to 125 MHz and 1.5 dB to 4.9 dB more loop gain at 1 kHz.
+The row holds the margin to 55°. The crossover of 132 MHz to 185 MHz is a closed-loop time constant of 0.86 ns to 1.2 ns. Against the sign-off run of a clean clone on commit 2af0c83, whose OTA had no slow path, the margin moved by less than 0.7°, the crossover by less than 4 MHz and the loop gain at 1 kHz by no more than about 1 dB. The output common mode was between -70.0 mV and +5.0 mV from vcm in that run and is now within 4.6 mV of it. Earlier runs gave 69.7° worst with 0.66 pF Miller capacitors (ff_125, -40 °C) and 59.3° worst with the currents before the 1 pF network (tail 40 µA, output stage 170 µA, Miller 0.6 pF).
 
 ## Floating-node capacitance
 
