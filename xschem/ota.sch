@@ -327,33 +327,63 @@ C {lab_pin.sym} 2820 480 0 1 {name=l216 lab=vss}
 T {as M57} 2860 470 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 640 0 0 {name=M59 l=1u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2820 610 0 1 {name=l217 lab=vdda}
-C {lab_pin.sym} 2780 640 0 0 {name=l218 lab=ks}
+C {lab_pin.sym} 2780 640 0 0 {name=l218 lab=kib}
 C {lab_pin.sym} 2820 670 0 1 {name=l219 lab=ib}
 C {lab_pin.sym} 2820 640 0 1 {name=l220 lab=vss}
 T {kick: lifts ib while the supply comes up} 2860 630 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2800 800 0 0 {name=M60 l=2u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
-C {lab_pin.sym} 2820 770 0 1 {name=l221 lab=ks}
+C {lab_pin.sym} 2820 770 0 1 {name=l221 lab=kib}
 C {lab_pin.sym} 2780 800 0 0 {name=l222 lab=ib}
 C {lab_pin.sym} 2820 830 0 1 {name=l223 lab=vss}
 C {lab_pin.sym} 2820 800 0 1 {name=l224 lab=vss}
 T {clears the kick once ib conducts} 2860 790 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 960 0 0 {name=M61 l=1u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2820 990 0 1 {name=l225 lab=vss}
-C {lab_pin.sym} 2780 960 0 0 {name=l226 lab=kp}
+C {lab_pin.sym} 2780 960 0 0 {name=l226 lab=kpb}
 C {lab_pin.sym} 2820 930 0 1 {name=l227 lab=pb}
 C {lab_pin.sym} 2820 960 0 1 {name=l228 lab=vdda}
 T {kick: pulls pb down while the supply comes up} 2860 950 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 2800 1120 0 0 {name=M62 l=2u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
-C {lab_pin.sym} 2820 1150 0 1 {name=l229 lab=kp}
+C {lab_pin.sym} 2820 1150 0 1 {name=l229 lab=kpb}
 C {lab_pin.sym} 2780 1120 0 0 {name=l230 lab=pb}
 C {lab_pin.sym} 2820 1090 0 1 {name=l231 lab=vdda}
 C {lab_pin.sym} 2820 1120 0 1 {name=l232 lab=vdda}
 T {clears the kick once pb conducts} 2860 1110 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 0 0 0 {name=C3 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
 C {lab_pin.sym} 3200 -30 0 1 {name=l900 lab=vdda}
-C {lab_pin.sym} 3200 30 0 1 {name=l901 lab=ks}
-T {holds ks at vdda during the ramp} 3260 -10 0 0 0.2 0.2 {}
+C {lab_pin.sym} 3200 30 0 1 {name=l901 lab=kib}
+T {holds kib at vdda during the ramp} 3260 -10 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 3200 160 0 0 {name=C4 model=cap_cmim w=8u l=8u m=1 spiceprefix=X}
-C {lab_pin.sym} 3200 130 0 1 {name=l902 lab=kp}
+C {lab_pin.sym} 3200 130 0 1 {name=l902 lab=kpb}
 C {lab_pin.sym} 3200 190 0 1 {name=l903 lab=vss}
-T {holds kp at vss during the ramp} 3260 150 0 0 0.2 0.2 {}
+T {holds kpb at vss during the ramp} 3260 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 160 0 0 {name=M65 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 130 0 1 {name=l908 lab=vs}
+C {lab_pin.sym} 3580 160 0 0 {name=l909 lab=kd}
+C {lab_pin.sym} 3620 190 0 1 {name=l910 lab=ib}
+C {lab_pin.sym} 3620 160 0 1 {name=l911 lab=vss}
+T {holds vs at ib while the start-up clamp acts, so the slow path does not wind up} 3660 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 320 0 0 {name=M46 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 290 0 1 {name=l912 lab=outn}
+C {lab_pin.sym} 3580 320 0 0 {name=l913 lab=init_h}
+C {lab_pin.sym} 3620 350 0 1 {name=l914 lab=xn}
+C {lab_pin.sym} 3620 320 0 1 {name=l915 lab=vss}
+T {during init the output PMOS is a diode on its sink, so the outputs leave init near vcm} 3660 310 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 480 0 0 {name=M47 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 510 0 1 {name=l916 lab=outn}
+C {lab_pin.sym} 3580 480 0 0 {name=l917 lab=init_n}
+C {lab_pin.sym} 3620 450 0 1 {name=l918 lab=xn}
+C {lab_pin.sym} 3620 480 0 1 {name=l919 lab=vdda}
+T {beside M46: the node sits mid-rail} 3660 470 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3600 640 0 0 {name=M48 l=0.13u w=1u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3620 610 0 1 {name=l920 lab=outp}
+C {lab_pin.sym} 3580 640 0 0 {name=l921 lab=init_h}
+C {lab_pin.sym} 3620 670 0 1 {name=l922 lab=xp}
+C {lab_pin.sym} 3620 640 0 1 {name=l923 lab=vss}
+T {as M46} 3660 630 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3600 800 0 0 {name=M66 l=0.13u w=1u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 3620 830 0 1 {name=l924 lab=outp}
+C {lab_pin.sym} 3580 800 0 0 {name=l925 lab=init_n}
+C {lab_pin.sym} 3620 770 0 1 {name=l926 lab=xp}
+C {lab_pin.sym} 3620 800 0 1 {name=l927 lab=vdda}
+T {as M47} 3660 790 0 0 0.2 0.2 {}
