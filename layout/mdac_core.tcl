@@ -47,6 +47,9 @@ array set size {
     ota.m60  {w 1    l 2    ng 1  m 1}
     ota.m61  {w 1    l 1    ng 1  m 1}
     ota.m62  {w 1    l 2    ng 1  m 1}
+    ota.m65  {w 1    l 0.13 ng 1  m 1}
+    ota.m46  {w 1    l 0.13 ng 1  m 1}
+    ota.m47  {w 1    l 0.13 ng 1  m 1}
     ota.c3   {w 8    l 8}
     cmfb.c1  {w 8.1  l 8.1}
     cmfb.m1  {w 1    l 0.13 ng 1  m 1}
@@ -84,6 +87,8 @@ array set size {
     ota.m30  {w 4    l 1    ng 1  m 1}
     ota.m36  {w 0.5  l 1    ng 1  m 1}
     ota.m38  {w 0.5  l 0.5  ng 1  m 1}
+    ota.m48  {w 1    l 0.13 ng 1  m 1}
+    ota.m66  {w 1    l 0.13 ng 1  m 1}
     ota.r2   {w 0.5  l 170}
     ota.c2   {w 23   l 23}
     ota.c4   {w 8    l 8}
@@ -101,7 +106,7 @@ array set size {
 foreach {one others} {
     ota.m1 ota.m2  ota.m3 ota.m4  ota.m5 ota.m6  ota.m7 ota.m8  ota.m14 ota.m15  ota.m18 ota.m19
     ota.m20 ota.m21  ota.m29 ota.m30  ota.m35 ota.m36  ota.m37 ota.m38  ota.r1 ota.r2  ota.c1 ota.c2
-    ota.c3 ota.c4
+    ota.c3 ota.c4  ota.m46 ota.m48  ota.m47 ota.m66
     cmfb.c1 {cmfb.c2 cmfb.c3 cmfb.c4}  cap.c1 {cap.c2 cap.c11 cap.c12}  cap.c3 cap.c13
 } {
     foreach other $others {
@@ -677,7 +682,7 @@ set quad_stripes {}
 for {set i 0} {$i <= $qnf} {incr i} { lappend quad_stripes [expr {$i % 2 ? "tail" : "sn"}] }
 set tie_y [expr {$o1_y + $cw / 2.0 + 0.6}]
 set k1_base [expr {$tie_y + 0.6}]
-set k1_top [channel k1 $k1_base {vss kd tail sp sn xp xn}]
+set k1_top [channel k1 $k1_base {init_h vss kd tail sp sn xp xn}]
 pair nmos $qw $ql $qnf [expr {($quad_first - $quad_inner) / 2.0}] $o1_y down $quad_stripes inn k1 k0
 lassign [half_row [expr {$quad_first - 1.2}] $o1_y down k1 k0 {
     {nmos ota.m3 {1 2} {xp sn xp} vcn}
@@ -688,6 +693,7 @@ lassign [half_row [expr {$quad_first - 1.2}] $o1_y down k1 k0 {
 tie p $o1_end $tie_y [expr {-$o1_end}]
 tie_stub k1 vss [expr {$o1_end + 0.3}] $tie_y
 tie_stub k1 vss [expr {-$o1_end - 0.3}] $tie_y
+set o1_tie_y $tie_y
 
 # upper half of the quad, half a finger pitch outward so that its stubs fall between
 # those of the lower half (gates up)
@@ -703,7 +709,7 @@ pair nmos $qw $ql $qnf [expr {($quad_first - $quad_inner) / 2.0 - $shift}] $o2_y
 lassign [fingers ota.m7] ow ol onf
 set o3_y [expr {$k2_top - $pitch + $ow / 2.0 + 1.2}]
 set k3a_base [expr {$o3_y + $ow / 2.0 + 0.9}]
-set k3a_top [channel k3a $k3a_base {{xp xn} pb pe pd}]
+set k3a_top [channel k3a $k3a_base {{xp xn} pb pe pd init_n}]
 set k3b_top [channel k3b $k3a_top {pd pe vss op on {outp outn} tail ctl vcn2 vcn cmtail vdda lsa lsb}]
 # pb bank: sources on the even stripes, pb in the middle, the load pairs interdigitated
 lassign [fingers ota.m5] bw bl -
@@ -735,7 +741,22 @@ set out_stripes {}
 for {set i 0} {$i <= $onf} {incr i} { lappend out_stripes [expr {$i % 2 ? "vdda" : "outp"}] }
 set out_first [expr {-$out_inner - $onf * ($ol + 0.38)}]
 pair pmos $ow $ol $onf [expr {($out_first - $out_inner) / 2.0}] $o3_y up $out_stripes xp k2 k3a
-set o3_well [expr {-$out_first + 0.46}]
+
+# init switches between each output and its PMOS gate: the PMOS halves outside the
+# output devices in their well, the NMOS halves straight below in the row of the upper
+# quad, so that both halves drop onto the same k2 tracks
+lassign [half_row [expr {$out_first - 1.2}] $o3_y up k2 k3a {
+    {pmos ota.m47 1 {outp xp} init_n vdda}
+}] - init_pmos
+lassign [lindex $init_pmos 0] init_first init_last
+half_row $init_last $o2_y down k2 k1 {
+    {nmos ota.m46 1 {outp xp} init_h}
+}
+# run the tie of the lower quad row out under the NMOS halves, which have no tie of
+# their own within the latch-up distance
+tie p [expr {$init_first - 0.9}] $o1_tie_y $o1_end
+tie p [expr {-$o1_end}] $o1_tie_y [expr {-$init_first + 0.9}]
+set o3_well [expr {-$init_first + 0.46}]
 set tie_y [expr {$o3_y - $ow / 2.0 - 0.6}]
 rect nwell -$o3_well [expr {$tie_y - 0.39}] $o3_well [expr {$o3_y + $ow / 2.0 + 0.35}]
 tie n [expr {-$o3_well + 0.31}] $tie_y [expr {$o3_well - 0.31}]
@@ -824,7 +845,7 @@ tie_stub k3b vss [expr {$o4_right - 0.3}] $tie_y
 lassign [fingers ota.m0] mw ml -
 set o5_y [expr {$k4_top - $pitch + $mw / 2.0 + 0.9}]
 set k5_base [expr {$o5_y + $mw / 2.0 + 1.2}]
-set k5_top [channel k5 $k5_base {vss tail pb cmtail itail ib lsa lsb nf vs init_h ks}]
+set k5_top [channel k5 $k5_base {vss tail pb cmtail itail ib lsa lsb nf vs init_h kd kib}]
 set mirror [bank {itail vss lsa vss lsa vss tail vss cmtail vss tail vss tail vss cmtail vss ib vss pb vss cmtail vss tail vss tail vss cmtail vss tail vss lsb vss lsb vss} vss \
     {itail ota.m49 lsa ota.m31 tail ota.m9 cmtail ota.m16 ib ota.m0 pb ota.m10 lsb ota.m32}]
 set mirror_nf [expr {[llength $mirror] - 1}]
@@ -838,20 +859,19 @@ tie_stub k5 vss [expr {$o5_end + 0.3}] $tie_y
 tie_stub k5 vss [expr {-$o5_end - 0.3}] $tie_y
 
 # Slow common-mode path and the kick of ib (NMOS, gates down): the slow pair ABBA in
-# the middle, its folding mirror, the preset switch and the kick on the left, the
-# integrating capacitor on the right
+# the middle, its folding mirror, the two switches from vs to ib and the kick on the
+# left, the integrating capacitor on the right
 lassign [fingers ota.m54 2] mos_cap_w mos_cap_l mos_cap_nf
 set o6_y [expr {$k5_top - $pitch + $mos_cap_w / 2.0 + 0.9}]
 set k6_base [expr {$o6_y + $mos_cap_w / 2.0 + 1.2}]
-# the OTA's kp is drawn as ota_kp, because the core's kp is another net
-set k6_top [channel k6 $k6_base {itail ib ks vss vs nf n50 ni vdda ota_kp pb}]
+set k6_top [channel k6 $k6_base {itail ib kib vss vs nf n50 ni vdda kpb pb}]
 lassign [fingers ota.m50 2] sw sl -
 set slow [bank {n50 itail ni itail n50} itail {n50 ota.m50 ni ota.m51} 2]
 set slow_nf [expr {[llength $slow] - 1}]
 lassign [split_mos nmos $sw $sl $slow_nf 0 $o6_y down $slow itail {n50 lsa ni lsb} k6 k5] slow_first slow_last
 set folding [bank {vs vss nf vss vs} vss {nf ota.m57 vs ota.m58} 2]
 set cursor [expr {$slow_first - 1.2}]
-foreach item [list [list ota.m57 2 $folding nf] {ota.m45 1 {ib vs} init_h} {ota.m59 1 {ib vdda} ks} {ota.m60 1 {ks vss} ib}] {
+foreach item [list [list ota.m57 2 $folding nf] {ota.m45 1 {ib vs} init_h} {ota.m65 1 {vs ib} kd} {ota.m59 1 {ib vdda} kib} {ota.m60 1 {kib vss} ib}] {
     lassign $item key fold stripes gate_net
     lassign [fingers $key $fold] w l -
     set nf [expr {[llength $stripes] - 1}]
@@ -878,17 +898,17 @@ set twin [bank {vdda ni vdda n50 vdda ni vdda n50 vdda ni vdda vs vdda nf vdda n
 set twin_nf [expr {[llength $twin] - 1}]
 set o7_y [expr {$k6_top - $pitch + $tw / 2.0 + 1.2}]
 set k7_base [expr {$o7_y + $tw / 2.0 + 0.9}]
-set k7_top [channel k7 $k7_base {ni n50 ota_kp pb}]
+set k7_top [channel k7 $k7_base {ni n50 kpb pb}]
 lassign [split_mos pmos $tw $tl $twin_nf 0 $o7_y up $twin vdda {ni ni vs ni n50 n50 nf n50} k6 k7] twin_first twin_last
 lassign [fingers ota.m61] kw kl knf
 set last [expr {$twin_first - 1.2}]
 set first [expr {$last - $knf * ($kl + 0.38)}]
-mos pmos $kw $kl $knf [expr {($first + $last) / 2.0}] $o7_y up l {vss pb} ota_kp k6 k7
+mos pmos $kw $kl $knf [expr {($first + $last) / 2.0}] $o7_y up l {vss pb} kpb k6 k7
 set o7_left $first
 lassign [fingers ota.m62] kw kl knf
 set first [expr {$twin_last + 1.2}]
 set last [expr {$first + $knf * ($kl + 0.38)}]
-mos pmos $kw $kl $knf [expr {($first + $last) / 2.0}] $o7_y up r {vdda ota_kp} pb k6 k7
+mos pmos $kw $kl $knf [expr {($first + $last) / 2.0}] $o7_y up r {vdda kpb} pb k6 k7
 set vdda_xs [list $first]
 set o7_right $last
 set tie_y [expr {$o7_y - $tw / 2.0 - 0.6}]
@@ -905,14 +925,14 @@ foreach x $vdda_xs {
     rect m1 [expr {$x - 0.15}] $tie_y [expr {$x + 0.15}] [expr {$o7_y - $tw / 2.0 + 0.1}]
 }
 
-# Kick capacitors at the ends of the slow path: C3 (vdda over ks) left, C4 (kp over
-# vss) right
+# Kick capacitors at the ends of the slow path: C3 (vdda over kib) left, C4 (kpb
+# over vss) right
 lassign $size(ota.c3) - kick_w - kick_l
 set kick_plate [expr {$kick_w / 2.0 + 0.6}]
 set kick_top [expr {$kick_w / 2.0 - 0.2}]
 set kick_x [expr {$ring_outer - $kick_plate}]
 set kick_y [expr {($k6_base + $k6_top - $pitch) / 2.0}]
-foreach s {-1 1} top {vdda ota_kp} bottom {ks vss} {
+foreach s {-1 1} top {vdda kpb} bottom {kib vss} {
     set x [expr {$s * $kick_x}]
     mim $kick_w $kick_l $x $kick_y
     set in [expr {$s < 0 ? "e" : "w"}]
@@ -968,12 +988,16 @@ foreach {net x names} {
     vs     6.0  {k4 k5 k6}
     itail -6.0  {k5 k6}
     nf    -7.2  {k5 k6}
-    ks    -8.4  {k5 k6}
+    kib   -8.4  {k5 k6}
     ni    -4.8  {k6 k7}
     n50    4.8  {k6 k7}
-    ota_kp 7.2  {k6 k7}
-    init_h -28.5 {ck k5}
+    kpb    7.2  {k6 k7}
+    init_h -28.5 {ck k1 k5}
+    init_n 28.5 {ck k3a}
 } { link $net $x $names }
+# kd climbs to the slow path over a vdda stripe of the pb bank, clear of the xn link
+# that its first link runs beside
+link kd 15.18 {k2 k5}
 foreach {net x names} {
     xp   -8.4  {k1 k2 k3a}
     inp  -9.6  {sg k0 k2}

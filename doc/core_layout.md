@@ -2,7 +2,7 @@
 
 ![Layout of mdac_core](mdac_core.png)
 
-The core is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rsil) and wires them by hand. The array of unit capacitors sits at the bottom, the row of switches above it, and the OTA rows above that, with the slow common-mode path and the start-up kicks of the bias in the two top rows. The two sides are mirror images about x = 0, with every net of one side replaced by its partner on the other (inp by inn, a1p by a1n and so on). The core measures 122.2 µm by 225.6 µm (27 568 µm²).
+The core is drawn by `layout/mdac_core.tcl`, a Magic script that places the kit's device generators (sg13_lv_nmos, sg13_lv_pmos, cap_cmim, rsil) and wires them by hand. The array of unit capacitors sits at the bottom, the row of switches above it, and the OTA rows above that, with the slow common-mode path and the start-up kicks of the bias in the two top rows. The two sides are mirror images about x = 0, with every net of one side replaced by its partner on the other (inp by inn, a1p by a1n and so on). The core measures 122.2 µm by 227.4 µm (27 788 µm²).
 
 ## Running it
 
@@ -27,28 +27,29 @@ The banks of the slow common-mode path are folded: each finger of the schematic 
 | input pair | Common-centroid quad of four 4-finger quarters, the upper row shifted by half a finger pitch so that both rows share one channel. The cascodes are interdigitated beside it (ABAB). |
 | loads and mirrors | Interdigitated banks that share gate and source: the pb bank (xn, xp, vcn, pb, vcn2), the ib bank (itail, lsa, tail, cmtail, ib, pb, lsb, with the one itail finger at its left end), the sink pair (on, op) and the ctl mirror. The slow tail share M44 (gate vs) is split into two halves of three fingers beside the ib bank. |
 | output stage | The output PMOS, the nulling resistors (20 rsil segments in series) and the 0.79 pF Miller capacitors at the outer ends, one side each. |
-| slow common-mode path | An NMOS row above the ib bank and a PMOS row above that, which share the channel between them for their sources and drains. The slow pair M50 and M51 is drawn ABBA at the axis. Its NMOS mirror M57 and M58 (also ABBA), the preset switch M45 and the ib kick lie on its left, and the MOS capacitor M54 (four fingers of 5 µm by 5 µm) on its right. The PMOS mirrors M52 with M53 and M55 with M56 share one bank of 24 fingers, in which each mirror is the image of the other about the axis. |
-| start-up kicks | M59 and M60 sit in the NMOS row of the slow path, and M61 and M62 at the ends of its PMOS bank, in the same well. C3 (vdda over ks) and C4 (kp over vss) are at the left and right edges beside these two rows. The OTA's kp is a net of its own, apart from the core's kp, and the script calls it ota_kp. |
+| init switches | The PMOS half of each switch that joins an output to the gate of its output PMOS (M66 for outp, M47 for outn) sits just outside that device, in the same well. The NMOS half (M48, M46) lies straight below it in the row of the upper quad, so both halves drop onto the same two tracks between the rows. The substrate tie of the lower quad row runs out under the NMOS halves. |
+| slow common-mode path | An NMOS row above the ib bank and a PMOS row above that, which share the channel between them for their sources and drains. The slow pair M50 and M51 is drawn ABBA at the axis. Its NMOS mirror M57 and M58 (also ABBA), the preset switch M45, the switch M65 that holds vs at ib while kd is high, and the ib kick lie on its left, and the MOS capacitor M54 (four fingers of 5 µm by 5 µm) on its right. The PMOS mirrors M52 with M53 and M55 with M56 share one bank of 24 fingers, in which each mirror is the image of the other about the axis. |
+| start-up kicks | M59 and M60 sit in the NMOS row of the slow path, and M61 and M62 at the ends of its PMOS bank, in the same well. C3 (vdda over kib) and C4 (kpb over vss) are at the left and right edges beside these two rows. |
 
-Wires follow one scheme: sources, drains and gate pins rise or fall in Metal2 to horizontal Metal3 tracks in the channel beside their row, and Metal4 links join a net's tracks in different channels. The script checks every pair of registered wires of different nets for their spacing and stops on a clash.
+Wires follow one scheme: sources, drains and gate pins rise or fall in Metal2 to horizontal Metal3 tracks in the channel beside their row, and Metal4 links join a net's tracks in different channels. The link that takes kd up to M65 runs over a vdda stripe of the pb bank, clear of the xn link. The script checks every pair of registered wires of different nets for their spacing and stops on a clash.
 
 ## Loop gain
 
-core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from `make core` on branch wt_layout, extracted core (signoff 1.6c), with Ck at 11.0 fF and the OTA with its slow common-mode path (fixed tail 60 µA and the slow tail share, followers at 20 µA, output stage 340 µA, Miller 0.79 pF). The last column is the output common mode from vcm that the bench prints.
+core_loop takes a copy of the extracted netlist in which the gates of the input pair sit on two new nodes, and breaks the loop there by double injection: a zero-volt source from the gates to inp (or inn) and a current source into inp, driven one after the other in two AC runs. The core is in amplification (φ2) with its levels from the bias block, its input switches open, its shift source idle and the next stage, drawn as well, sampling its outputs. The figures below are from `make core` on branch wt_layout, extracted core (signoff 1.6c), with Ck at 11.0 fF and the OTA with its slow common-mode path, M65 and the init switches of the output stage (fixed tail 60 µA and the slow tail share, followers at 20 µA, output stage 340 µA, Miller 0.79 pF). The last column is the output common mode from vcm that the bench prints.
 
 | Corner | Temperature | Phase margin | Crossover | Loop gain at 1 kHz | Output common mode |
 |---|---|---|---|---|---|
-| tt | -40 °C | 80.2° | 179 MHz | 70.6 dB | -3.4 mV |
-| tt | 27 °C | 79.5° | 172 MHz | 68.4 dB | -4.1 mV |
-| tt | 125 °C | 80.1° | 145 MHz | 54.5 dB | -4.3 mV |
-| ss_m40 | -40 °C | 86.3° | 178 MHz | 69.7 dB | -3.4 mV |
-| ss_m40 | 27 °C | 84.4° | 168 MHz | 62.6 dB | -4.1 mV |
-| ss_m40 | 125 °C | 86.2° | 132 MHz | 47.4 dB | -4.3 mV |
-| ff_125 | -40 °C | 75.6° | 185 MHz | 70.2 dB | -3.2 mV |
-| ff_125 | 27 °C | 76.3° | 176 MHz | 67.7 dB | -3.8 mV |
-| ff_125 | 125 °C | 77.6° | 156 MHz | 58.2 dB | -4.6 mV |
+| tt | -40 °C | 79.8° | 177 MHz | 70.6 dB | -3.4 mV |
+| tt | 27 °C | 79.1° | 171 MHz | 68.4 dB | -4.1 mV |
+| tt | 125 °C | 79.8° | 144 MHz | 54.5 dB | -4.3 mV |
+| ss_m40 | -40 °C | 85.9° | 176 MHz | 69.7 dB | -3.4 mV |
+| ss_m40 | 27 °C | 84.0° | 166 MHz | 62.6 dB | -4.1 mV |
+| ss_m40 | 125 °C | 85.9° | 131 MHz | 47.4 dB | -4.3 mV |
+| ff_125 | -40 °C | 75.2° | 183 MHz | 70.2 dB | -3.2 mV |
+| ff_125 | 27 °C | 76.0° | 174 MHz | 67.7 dB | -3.8 mV |
+| ff_125 | 125 °C | 77.3° | 154 MHz | 58.2 dB | -4.6 mV |
 
-The row holds the margin to 55°. The crossover of 132 MHz to 185 MHz is a closed-loop time constant of 0.86 ns to 1.2 ns. Against the sign-off run of a clean clone on commit 2af0c83, whose OTA had no slow path, the margin moved by less than 0.7°, the crossover by less than 4 MHz and the loop gain at 1 kHz by no more than about 1 dB. The output common mode was between -70.0 mV and +5.0 mV from vcm in that run and is now within 4.6 mV of it. Earlier runs gave 69.7° worst with 0.66 pF Miller capacitors (ff_125, -40 °C) and 59.3° worst with the currents before the 1 pF network (tail 40 µA, output stage 170 µA, Miller 0.6 pF).
+The row holds the margin to 55°. The crossover of 131 MHz to 183 MHz is a closed-loop time constant of 0.87 ns to 1.2 ns. Against the same run on the previous layout (commit deb94f0, before M65 and the init switches), the margin fell by 0.2° to 0.5° and the crossover by 1 MHz to 3 MHz, while the loop gain at 1 kHz and the output common mode moved by no more than 0.1 dB and 0.1 mV. The extraction shows about 3.4 fF more between each output and the gate of its output PMOS, which the init switches and their wiring add. In the sign-off run of a clean clone on commit 2af0c83, whose OTA had no slow path, the output common mode was between -70.0 mV and +5.0 mV from vcm. Earlier runs gave 69.7° worst with 0.66 pF Miller capacitors (ff_125, -40 °C) and 59.3° worst with the currents before the 1 pF network (tail 40 µA, output stage 170 µA, Miller 0.6 pF).
 
 ## Floating-node capacitance
 
