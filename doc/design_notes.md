@@ -76,6 +76,16 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 **A replica tail bias removed most of the offset but did not yet settle the residue (third attempt, not taken yet).** The third attempt traced the offset to the tail bias: the fixed tail, the load bias and the control share were mirrored from diodes whose drains sat far from those of their copies, and the kit's NMOS current moves by about 0.45 % per 10 mV of VDS at any length. The tail and the load bias were then made to follow one replica of the tail held at the tail voltage (one unit size and density for the fixed tail, the control share, the tail diode and the replica, one finger of each input device holding the replica, the error amplifier's two halves subtracted), with the output devices at 135 µm for the cascode's headroom, 1.8 kΩ nulling resistors, 1.0 pF Miller capacitors and 200 fF refresh capacitors in the CMFB. The loop-break bench read 87.4°, 68.0° and 74.1° (φ2, φ1, common mode) at tt and 27 °C with a φ2 time constant of 1.06 ns and the output common mode 5.8 mV below vcm (schematic OTA). The startup bench on the core drawn for it counted 4 conversions at tt and 7 at ff_125 (extracted, 100 fF refresh capacitors), and 3 at ss_m40 on the schematic core, against 13 at tt for the stage as it stands. The drawn core signed off with DRC and LVS clean and 80.1° worst in core_loop, 20 % larger because the wider output rows no longer fit beside the capacitor array. Three faults kept it out of the stage. The outputs still leave init near the upper rail (+184 mV at tt and +474 mV at ff_125 at conversion 1), so the common mode creeps toward its settled -12 mV offset for about eight conversions, and the residue bench at tt stopped on its settled check (0.86 mV between two conversions of one input, limit 0.5 mV), where the stage as it stands meets the typical row. The loop-break bench's operating point solves or fails by corner and nodeset, and only three of its nine points were run. The extracted core stays in its dead state after init in core_step at tt, because pb is fed only by the replica fingers and the start-up clamp's feed M34 hangs on pb. The next step is a defined output common mode through init that does not load vcm, and operating points for the loop-break bench taken from a settled transient.
 
+**Common-mode runaway at the cold end.** At ff, 1.26 V and -40 °C with the passives at bcs (ff_125 at -40 °C), the stage collapsed again and again: with ±0.30 V in turn the alternate bench counted 8 failed conversions of 8 on the extracted core (before the change below), and the startup bench read a residue error of -40 mV with the output common mode 91 mV below vcm. A development deck of the OTA alone, its inputs tied at a level X and cmc at the level that the CMFB's refresh keeps (vdda + Vocm - vcm, vcm 0.67 V), shows the cause. The output common mode follows X with a slope of 0.25 at tt and 0.5 at ss_m40, and it settles 52 mV below X at tt, while at ss_m40 no level satisfies Vocm = X at all. The common-mode error amplifier must be unbalanced to deliver the tail share that each corner needs: the tail devices sit at the tail's VDS (0.15 V to 0.41 V) while their diodes sit at VGS, and the kit's NMOS current moves by 0.35 % to 0.5 % per 10 mV of VDS even at L 8 µm, so the control share needed 67 µA to 78 µA against 60 µA at balance. At ss_m40 its weak-inversion pair then ran 8.6 µA against 26.7 µA and lost most of its gain, the input pair's tail (0.15 V to 0.2 V) came close to triode, and in φ2, where the input common mode moves twice as far as the output common mode through the series capacitors, the loop ran away into the dead state.
+
+**A wider error amplifier with a drain-matched control diode helped the offset and cost the margin (fourth attempt, first cut).** Doubling the error amplifier (80 µA, 20 µm pair, followers at 20 µA) and holding the drain of the control diode near the tail with a cascode on the tail-riding vcn line brought the settled offsets to -8 mV (tt), -11 mV (ff, -40 °C), -29 mV (ss_m40) and +40 mV (ff_125) in the development deck. The common-mode crossover rose from 20 MHz to 40 MHz and ota_loop read 49.1° on the common-mode loop at ff_125 and -40 °C. The cascode also latched the stage at power-up: with the tail at 0 V it starved the control diode, ctl rose to vdda and the control share held the tail at 3 mV through init (tt, whole stage, schematic core). It was not taken.
+
+**A slow common-mode path removed the offset (fourth attempt, taken).** A second pair on the followers' outputs (2.5 µA a side, 8 µm² devices) integrates the remaining error of the error amplifier on a 1 pF MOS capacitor (vs) through mirrors of one fifth, and vs sets a slow tail share of 30 µA (M44, the unit of the bias diode). The fixed tail fell from 80 µA to 60 µA to make room. At DC the error amplifier then ends balanced at every corner: the development deck settles -0.6 mV to +3.5 mV from vcm at tt, ss_m40, ff_125, ff at -40 °C and the five crossed corners, with a slope of 0.02 at most. The first cut of the path, with mirrors of one and a 2 pF capacitor, cost 13° of common-mode margin at tt (ota_loop, 53.4°), and mirrors of one fifth with 1 pF still cost 6.5° (53.3° at ff_125 and -40 °C). With the followers at 20 µA, which move their pole clear of the common-mode crossover, ota_loop reads 60.0° (φ2), 60.4° (sampling) and 58.8° (common mode) at worst over its nine points (schematic OTA, extracted loads), against 60.0°, 60.4° and 59.8° before.
+
+**The OTA's bias lines settled after init.** 10 µA into ib must charge about 6 pF of mirror gates, so ib reached 0.29 V of its 0.333 V at the init release at tt and 0.32 V of 0.40 V at ss_m40, and pb lagged behind it. Start-up kicks as in the bias block now lift ib and pull pb down while the supply comes up, each cleared by its own line once it conducts: at the reset release (140 ns) ib now lies within 15 mV of its settled level at tt, ss_m40 and ff at -40 °C, against 160 mV to 290 mV below it before (whole stage, schematic core).
+
+**Init left the outputs at a rail.** During init the OTA has neither its differential nor its common-mode loop, so its outputs went to a rail: split at tt and ss_m40, both high at ff_125. From the upper rail at ff_125 the inputs followed the outputs to about 1.2 V in the first φ1, where the tail sits at 0.7 V and the first stage has no gain, and the slow path wound down while the stage crawled back, so the startup bench counted 12 conversions at ff_125 (schematic core). Three cures were tried. Holding the output stage off (xn and xp at vdda, the sinks off) with the outputs tied to vcm let the sinks return before the output PMOS, and the outputs fell to ground within 8 ns of the release at every corner. Holding the control share off during init sent the outputs to the lower rail at every corner and let the start-up clamp restart the stage, which met the startup row at ff_125 (7) but left the trim search at tt unsettled (1.4 mV to 1.7 mV between two conversions of one input) and stopped ss_m40 with a time-step failure. A start-up clamp of twice the strength made ss_m40 swing between the rails for five conversions. Diode-connecting each output PMOS to its first-stage node during init (taken) puts the outputs at vdda - VSG of the output device at the sink current, within 0.1 V of vcm at every corner, and the first stage leaves init at its own operating point. The slow path is held at its preset while the start-up clamp acts, so it cannot wind up in a dead state. The startup bench then counts 2, 3 and 4 conversions at tt, ss_m40 and ff_125 (schematic core) against 13, 13 and 9 on the extracted core before, and the alternate bench counts no failed conversion at ff_125 and -40 °C or at ss_m40 (schematic core).
+
 **ota_loop settled in the dead state.** Making the φ2 input common mode follow the bench's own output common mode formed a DC positive loop with a gain of two, and ngspice settled with the outputs at 0.28 V to 0.47 V and the tail at 20 mV. Taking the common mode from a forced φ1 copy cured it at tt and 27 °C.
 
 **The noise decks found the OTA's dead state.** In the sampling configuration the OTA sits in unity gain, and its operating point from scratch settled at every corner with inputs and outputs near 0.2 V and the input pair off, the state that the start-up clamp cannot leave at DC. Nothing checked it, so the earlier noise estimates were taken there. cmc, which only capacitors hold, also drifted to vdda through the leakage of the off switches at 125 °C. The noise decks now hold cmc at the level that the CMFB's refresh keeps (vdda + Vocm - vcm) and the φ2 input common mode at 2 Vocm + vcm_b - 2 vcm, settle each configuration in a 1 µs transient from its outputs at vcm, start the operating point from that state, and stop when an output lies more than 100 mV from vcm. The estimate at 125 °C is then 383 µV (tt), 367 µV (ss_m40) and 406 µV (ff_125) against 300 µV (noise bench, schematic).
