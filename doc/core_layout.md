@@ -53,20 +53,20 @@ The row holds the margin to 55°. The crossover of 131 MHz to 183 MHz is a close
 
 ## Floating-node capacitance
 
-The table gives the extracted wiring capacitance of each node (Magic, capacitance only, from `signoff extract signoff/mdac_core.toml mdac_core`) against the estimated wire load in `spice/mdac_core.spice`. Device capacitances (junctions and gates) are in the transistor models in both. The n side is within 0.5 fF of the p side except where noted.
+The table gives the extracted wiring capacitance of each node of the current core (Magic, capacitance only, from `signoff extract signoff/mdac_core.toml mdac_core`) against the estimated wire load in `spice/mdac_core.spice`. Device capacitances (junctions and gates) are in the transistor models in both. The n side is within 0.5 fF of the p side except where noted.
 
-| Node | Estimate (fF) | Extracted total (fF) | To supplies and levels (fF) | Largest couplings to signal nodes (fF) |
+| Node | Estimate (fF) | Extracted total (fF) | To vss, vdda, vcm and vcm_b (fF) | Largest couplings to signal nodes (fF) |
 |---|---|---|---|---|
-| a1p | 6 | 77.9 | 22.3 | b2p 31.4, inp 21.1, a2p 1.2 |
-| b2p | 2 | 61.3 | 17.9 | a1p 31.4, a2p 6.2, inp 4.6 |
-| kp | 1 | 6.4 (kn 6.6) | 3.5 | outp 2.1, a1p 0.5 |
-| inp | 4 | 78.1 | 39.2 | a1p 21.1, outp 5.3, b2p 4.6, vcn 2.2 |
-| a2p | 4 | 61.8 (a2n 60.9) | 38.9 | outp 13.6, b2p 6.2 |
-| outp | 8 | 107.2 (outn 103.8) | 56.6 | a2p 13.6, inp 5.3, op 5.2, xp 4.0 |
+| a1p | 6 | 77.9 | 22.2 | b2p 31.4, inp 21.1, a2p 1.2 |
+| b2p | 2 | 61.3 | 17.8 | a1p 31.4, a2p 6.2, inp 4.6 |
+| kp | 1 | 6.4 (kn 6.6) | 3.3 | outp 2.1, a1p 0.5 |
+| inp | 4 | 78.2 | 38.3 | a1p 21.1, outp 5.4, b2p 4.6, vcn 2.2 |
+| a2p | 4 | 61.8 (a2n 60.9) | 38.8 | outp 13.6, b2p 6.2 |
+| outp | 8 | 113.4 (outn 110.0) | 58.1 | a2p 13.6, xp 7.5, inp 5.4, op 5.2 |
 
 Magic does not extract the junction of an n-well to the substrate. The wells of the two PMOS switches whose body is a1p or outp are 2.96 µm by 5.34 µm each, which by the kit's n-well diode (70 aF/µm² and 0.47 fF/µm at 0 V) adds about 8.9 fF at 0 V and 7 fF at 0.67 V to a1p and to outp.
 
-Couplings between a1p and b2p, between a1p and inp and between a2p and b2p lie in parallel with a node pair that the network already joins or with C1 or C2, so they do not move the residue. The couplings that do are those that connect a moving plate to the virtual ground or to the output without the charge of the sampled input: inp to b2p (4.6 fF), inp to outp (5.3 fF) and a1p to a2p (1.2 fF). They lower the gain, so Ck is set on the extracted core for zero Y-mode gain error rather than to the parasitic of b2p alone. With 11.0 fF the core_step bench gave +0.0004 % at tt on the extracted core with the earlier OTA currents. The floating-node capacitances did not change with the new currents, so Ck was kept, and core_step has not been run on the current core. The figures before and after are in the design notes (MDAC core).
+Couplings between a1p and b2p, between a1p and inp and between a2p and b2p lie in parallel with a node pair that the network already joins or with C1 or C2, so they do not move the residue. The couplings that do are those that connect a moving plate to the virtual ground or to the output without the charge of the sampled input: inp to b2p (4.6 fF), inp to outp (5.4 fF) and a1p to a2p (1.2 fF). They lower the gain, so Ck is set on the extracted core for zero Y-mode gain error rather than to the parasitic of b2p alone. With 11.0 fF the core_step bench gave +0.0004 % at tt on the extracted core with the earlier OTA currents. The floating-node capacitances did not change with the new currents, so Ck was kept, and core_step has not been run on the current core. The figures before and after are in the design notes (MDAC core).
 
 ## Planted fault
 

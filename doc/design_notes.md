@@ -84,7 +84,7 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 **The OTA's bias lines settled after init.** 10 µA into ib must charge about 6 pF of mirror gates, so ib reached 0.29 V of its 0.333 V at the init release at tt and 0.32 V of 0.40 V at ss_m40, and pb lagged behind it. Start-up kicks as in the bias block now lift ib and pull pb down while the supply comes up, each cleared by its own line once it conducts: at the reset release (140 ns) ib now lies within 15 mV of its settled level at tt, ss_m40 and ff at -40 °C, against 160 mV to 290 mV below it before (whole stage, schematic core).
 
-**Init left the outputs at a rail.** During init the OTA has neither its differential nor its common-mode loop, so its outputs went to a rail: split at tt and ss_m40, both high at ff_125. From the upper rail at ff_125 the inputs followed the outputs to about 1.2 V in the first φ1, where the tail sits at 0.7 V and the first stage has no gain, and the slow path wound down while the stage crawled back, so the startup bench counted 12 conversions at ff_125 (schematic core). Three cures were tried. Holding the output stage off (xn and xp at vdda, the sinks off) with the outputs tied to vcm let the sinks return before the output PMOS, and the outputs fell to ground within 8 ns of the release at every corner. Holding the control share off during init sent the outputs to the lower rail at every corner and let the start-up clamp restart the stage, which met the startup row at ff_125 (7) but left the trim search at tt unsettled (1.4 mV to 1.7 mV between two conversions of one input) and stopped ss_m40 with a time-step failure. A start-up clamp of twice the strength made ss_m40 swing between the rails for five conversions. Diode-connecting each output PMOS to its first-stage node during init (taken) puts the outputs at vdda - VSG of the output device at the sink current, within 0.1 V of vcm at every corner, and the first stage leaves init at its own operating point. The slow path is held at its preset while the start-up clamp acts, so it cannot wind up in a dead state. The startup bench then counts 2, 3 and 4 conversions at tt, ss_m40 and ff_125 (schematic core) against 13, 13 and 9 on the extracted core before, and the alternate bench counts no failed conversion at ff_125 and -40 °C or at ss_m40 (schematic core).
+**Init left the outputs at a rail.** During init the OTA has neither its differential nor its common-mode loop, so its outputs went to a rail: split at tt and ss_m40, both high at ff_125. From the upper rail at ff_125 the inputs followed the outputs to about 1.2 V in the first φ1, where the tail sits at 0.7 V and the first stage has no gain, and the slow path wound down while the stage crawled back, so the startup bench counted 12 conversions at ff_125 (schematic core). Three cures were tried. Holding the output stage off (xn and xp at vdda, the sinks off) with the outputs tied to vcm let the sinks return before the output PMOS, and the outputs fell to ground within 8 ns of the release at every corner. Holding the control share off during init sent the outputs to the lower rail at every corner and let the start-up clamp restart the stage, which met the startup row at ff_125 (7) but left the trim search at tt unsettled (1.4 mV to 1.7 mV between two conversions of one input) and stopped ss_m40 with a time-step failure. A start-up clamp of twice the strength made ss_m40 swing between the rails for five conversions. Diode-connecting each output PMOS to its first-stage node during init (taken) puts the outputs at vdda - VSG of the output device at the sink current, within 0.1 V of vcm at every corner, and the first stage leaves init at its own operating point. The slow path is held at its preset while the start-up clamp acts, so it cannot wind up in a dead state. Tying the OTA inputs to the outputs instead of vcm during init also let core_step at ss_m40 convert from its first judged conversion (schematic core), but in the drawn core the ties added 4.4 fF between inp and outp, about -0.9 % of gain by the charge balance of the OTA input, so the ties stay on vcm. The startup bench then counts 2, 3 and 4 conversions at tt, ss_m40 and ff_125 (schematic core) against 13, 13 and 9 on the extracted core before, and the alternate bench counts no failed conversion at ff_125 and -40 °C or at ss_m40 (schematic core).
 
 **ota_loop settled in the dead state.** Making the φ2 input common mode follow the bench's own output common mode formed a DC positive loop with a gain of two, and ngspice settled with the outputs at 0.28 V to 0.47 V and the tail at 20 mV. Taking the common mode from a forced φ1 copy cured it at tt and 27 °C.
 
