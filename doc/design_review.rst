@@ -171,23 +171,14 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
        mode sat 28 mV below vcm, so it relaxed by half each conversion and
        moved the residue by several millivolts.
      - serious
-     - Open. The replica gate of the vcm_b follower is driven harder and
-       carries less capacitance, so vcm is within 2.85 mV (tt) and 8.77 mV
-       (ff_125) from 130 ns after a 5 ns supply ramp, against 7.5 mV and
-       18.6 mV before, and vcm_b recovers from a charge step as fast as
-       before. The output common mode still sits -17 mV (tt) to -65 mV
-       (ss_m40) and +45 mV (ff_125) from vcm, because the common-mode error
-       amplifier lacks gain. An integrating path that brought it within
-       2.5 mV slowed the recovery after init and was taken out, and a slow
-       path with a lag node never settled in the stage. A replica tail
-       bias brought the offset to about -12 mV in the stage and the
-       start-up count to 4, 3 and 7, but the outputs still leave init near
-       the upper rail and the residue at tt did not settle within the
-       warm-up, so it is not taken yet. Meanwhile every whole-stage run
-       converts four unmeasured conversions before it measures.
-     - ``levels_startup`` deck (vcm at 130 ns and 190 ns); DC section of
-       ``ota_loop_break``; ``startup`` bench, which prints the common-mode
-       error per conversion; the settled check of every whole-stage run.
+     - A slow path integrates the error amplifier's remaining error into a
+       30 µA tail share, and the output PMOS are diode-connected during
+       init, so the common mode leaves init near vcm and settles within
+       11 mV.
+     - ``levels_startup`` deck (vcm at 130 ns and 190 ns); ``startup``
+       bench, which prints the common-mode error per conversion;
+       ``alternate`` bench at -40 °C; the settled check of every
+       whole-stage run.
    * - R16
      - The shift current moved 0.29 % per 10 mV of vdda, which after trim
        gave -8.7 mV to +6.2 mV of residue error over supply and about

@@ -192,7 +192,7 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 The locked corners pair the slow process with the cold, low-supply end and the fast process with the hot, high-supply end. Five more corners cross them: ff at 125 °C and 1.14 V (ff_125_low), ss at -40 °C and 1.14 V with the resistors and capacitors at bcs (ss_m40_bcs), ff at 125 °C and 1.26 V with them at wcs (ff_125_wcs), and sf and fs at 27 °C and 1.2 V (sf_27, fs_27). `make crossings` runs each block's shortest bench once at each of them, without mismatch, outside CI. The blocks are simulated from their schematics and core_step from the extracted core. The last run is summed up below. The locked column comes from `signoff sim benches/crossings.toml BENCH --corner CORNER` on the same netlists, made only where a comparison was needed, or from the entry named.
 
-ota_loop was run afterwards at each crossing's own temperature (`signoff sim --samples 0 benches/crossings.toml ota_loop --corner CORNER --at temp=T`), on the OTA as it stands (Blackman bench, extracted next-stage loads); its table follows the entries below. The comparator's mismatch samples, the whole-stage benches and noise were not run at the crossed corners either.
+After the slow common-mode path and the init of the output stage went in, core_step (on the core as now drawn) and ota_loop at each crossing's own temperature (`signoff sim --samples 0 benches/crossings.toml ota_loop --corner CORNER --at temp=T`, Blackman bench, extracted next-stage loads) were run again; their rows and table below are from those runs, and the other benches were not run again. The comparator's mismatch samples, the whole-stage benches and noise were not run at the crossed corners either.
 
 | Bench | Figure | Budget | ff_125_low | ss_m40_bcs | ff_125_wcs | Locked, same bench | Result |
 |---|---|---|---|---|---|---|---|
@@ -208,8 +208,8 @@ ota_loop was run afterwards at each crossing's own temperature (`signoff sim --s
 | switch_ron | φ2 switches (Ω) | 600 | 96 | 156 | 83 | | met |
 | shift_source | trim range (%) | ±16 % of the plan | 30.58 | 30.62 | 30.62 | 30.6 (ss_m40, shift source entry) | as at the locked corners |
 | source_drift | shift current from the trim point (%) | ±0.18 | -0.149 | -0.294 | +0.248 | -0.294 (ss_m40), +0.248 (ff_125) | met at ff_125_low only, as at the locked corners |
-| core_step | gain error from ±0.05 V and ±0.10 V (%) | ±0.08 | -1.14 | -100.3 | -0.33 | -0.16 (ff_125), -99.3 (ss_m40) | missed, the core does not work at ss_m40_bcs |
-| core_step | settling residual (mV) | 0.2 | 7.85 | 61.7 | 0.99 | 0.14 (ff_125), 45.9 (ss_m40) | missed |
+| core_step | gain error from ±0.05 V and ±0.10 V (%) | ±0.08 | -0.22 | -10.1 | -0.17 | +0.0004 (ff_125), -10.1 (ss_m40), -0.029 (tt) | missed at the fast crossings and at ss, where the first judged conversion still starts in the dead state |
+| core_step | settling residual (mV) | 0.2 | 1.40 | 0.48 | 1.04 | 0.41 (ff_125), 5.04 (ss_m40), 0.09 (tt) | missed, met at tt |
 | comparator | systematic error, high and low threshold (mV) | ±45 | +29.5, -20.0 | -13.0, +20.0 | +32.0, -22.5 | +32.0, -22.5 (ff_125, comparator entry) | met |
 
 At sf_27 the comparator reads +7.0 mV and 0.0 mV, and at fs_27 -0.5 mV and +10.0 mV, against +2 mV and +5 mV at tt, with decisions within 1.69 ns and 3.8 mV to 4.3 mV of kickback left at the sampling instant. The shift per side at codes 16 and 16 is 249.0, 246.4 and 250.5 mV at the three crossings, and the trim step 2.43 mV to 2.47 mV. The passives do not enter source_drift, so its crossings read exactly as the locked corner of the same process and temperature. The budget of ±0.18 % is the 0.9 mV drift row of the residue budget at the 0.5 V shift. The core_step budgets are the rows for gain error and finite OTA gain (0.5 mV and 0.3 mV at 1 V) and for settling (0.2 mV).
@@ -218,9 +218,9 @@ At sf_27 the comparator reads +7.0 mV and 0.0 mV, and at fs_27 -0.5 mV and +10.0
 
 **Bias levels still settling at ff_125_wcs (open).** The bias bench finds a level more than 2 mV from its final value up to the end of its 400 ns window at ff_125_wcs, against 284 ns at ff_125 and 268 ns at ff_125_low. At 1073 ns vcm still lies 2.0 mV from its mean over 300 ns to 400 ns (0.3 mV at ff_125). The cause is the one under "vcm settling before the CMFB preset (R15)", with 22 % more capacitance and 33 % more resistance on the slow lines than at ff_125, whose passives are at bcs.
 
-**The core does not work at ss_m40_bcs, nor at ss_m40 (open).** core_step reads all four small conversions near 0 V at ss_m40_bcs (outputs 0.7 V below vcm at the last E15), and the same bench at the locked ss_m40 reads them near 0 V as well (-404 mV of output common mode). A development copy of core_step at ss_m40_bcs with the OTA's inner nodes saved shows why. During init the common-mode loop is held, the first-stage outputs xn and xp sit at 1.03 V with the tail node at 0.25 V, so the output PMOS devices are off and both outputs sit at 0 V. In the first φ1 the unity-gain loop then starts from 0 V, the start-up clamp (kd) needs about 70 ns to rise, and the OTA leaves the dead state only in the φ1 of the third conversion after init. In the next φ2 the input common mode falls with the output common mode and the outputs collapse to 0 V again. This is the input common-mode headroom that "Common-mode collapse in φ2" leaves open, and it lies in the OTA, which these runs did not change.
+**core_step at ss starts from the dead state (open).** With the slow common-mode path and the init of the output stage, core_step converts at ss_m40 and ss_m40_bcs from its second judged conversion on (±0.10 V within 0.14 mV, ±0.45 V within 6.5 mV), but its first judged conversion (+0.05 V) still reads -101 mV. The bench holds vcm at 0.70 V, while the output PMOS leave init at vdda - VSG, 0.557 V at ss and -40 °C, so the first φ1 pulls the OTA inputs to 0.55 V, the tail leaves saturation and the start-up clamp needs about three conversions to restart the OTA (development copy of core_step with the OTA's inner nodes saved, schematic core). In the stage, whose vcm is 0.690 V at ss_m40, the startup bench counts 3 conversions and the alternate bench none that failed (schematic core).
 
-**Unsettled conversions at ff_125_low (open).** At ff, 125 °C and 1.14 V the errors of the four small conversions shrink from one conversion to the next (-6.0, +1.4, -1.2 and +0.8 mV), which points to a recovery from init that is still going on, and the fitted gain error of -1.14 % is mostly that recovery. The output common mode at the last E15 is 19.1 mV below 0.70 V, against 14.8 mV at ff_125. The ±0.45 V conversions ask for an output of 1.15 V, above the 1.14 V supply, and read -46.5 mV and +79.0 mV. Those two inputs lie outside the stage's residue range of ±0.5 V differential. At ff_125_wcs the same bench reads -1.2 mV for the first conversion and a settling residual of 0.99 mV, against -0.86 mV and 0.14 mV at ff_125.
+**Unsettled conversions at ff_125_low (open).** At ff, 125 °C and 1.14 V core_step reads a gain error of -0.22 % and a settling residual of 1.40 mV, against -1.14 % and 7.85 mV before the slow common-mode path, and -0.17 % and 1.04 mV at ff_125_wcs. The output common mode at the last E15 is 55 mV below the bench's 0.70 V. The ±0.45 V conversions ask for an output of 1.15 V, above the 1.14 V supply, and read -20.9 mV; those two inputs lie outside the stage's residue range of ±0.5 V differential.
 
 **Strobe margin at the fast corners.** The strobe rises 8.2 ps after the boosted φ1e falls through half of vddd at ff_125_wcs, and 10.9 ps after it at ff_125 (drivers). The φ1e switches are already off at that level, so the strobe still follows the sampling instant, but the margin is small.
 
@@ -229,12 +229,12 @@ At sf_27 the comparator reads +7.0 mV and 0.0 mV, and at fs_27 -0.5 mV and +10.0
 
 | Corner | φ2 margin | Sampling margin | Common-mode margin | A0 | τ φ2 | Pair saturation margin |
 |---|---|---|---|---|---|---|
-| ff_125_low (125 °C) | 68.2° | 70.6° | 68.1° | 56.6 dB | 1.46 ns | -153 mV |
-| ss_m40_bcs (-40 °C) | 62.2° | 52.3° | 63.6° | 74.0 dB | 1.21 ns | +18 mV |
-| ff_125_wcs (125 °C) | 66.2° | 60.5° | 73.0° | 66.8 dB | 1.16 ns | -95 mV |
-| sf_27 | 67.1° | 62.2° | 67.2° | 72.8 dB | 1.19 ns | +23 mV |
-| fs_27 | 67.3° | 66.1° | 66.0° | 70.0 dB | 1.17 ns | -70 mV at the low end (high end not read) |
+| ff_125_low (125 °C) | 68.0° | 70.6° | 67.6° | 57.0 dB | 1.45 ns | -153 mV |
+| ss_m40_bcs (-40 °C) | 62.0° | 52.3° | 58.7° | 73.1 dB | 1.21 ns | +17 mV |
+| ff_125_wcs (125 °C) | 66.0° | 60.5° | 72.6° | 66.9 dB | 1.16 ns | -95 mV |
+| sf_27 | 67.3° | 62.2° | 64.2° | 72.2 dB | 1.19 ns | +22 mV |
+| fs_27 | 67.2° | 66.1° | 65.0° | 69.8 dB | 1.17 ns | -70 mV |
 
 **Sampling margin at ss_m40_bcs (open).** The sampling configuration reads 52.3° at ss, -40 °C and 1.14 V with the passives at bcs, below the 55° of the locked row, against 60.4° at the locked ss_m40 and -40 °C, whose passives are at wcs. The likely cause is the bcs passives, which make the Miller capacitors smaller. It was not traced further or mended. The OTA with the replica bias reads 71.7° there on the schematic at ss_m40 and -40 °C and was not run at this crossing.
 
-**First-stage pair in triode at the fast, hot crossings (open).** At 125 °C the pair lies 153 mV (ff_125_low) and 95 mV (ff_125_wcs) below its saturation edge, so A0 falls to 56.6 dB and 66.8 dB and the φ2 time constant at 1.14 V rises to 1.46 ns. This is the headroom at 125 °C that the OTA entries leave open, made worse at the low supply. At fs and 27 °C the pair lies 70 mV below its edge at the low end of the φ2 input common mode, with A0 still at 70.0 dB. At A0 56.6 dB and a feedback factor of 0.68 the gain error is about 0.2 %, about 1 mV at full scale.
+**First-stage pair in triode at the fast, hot crossings (open).** At 125 °C the pair lies 153 mV (ff_125_low) and 95 mV (ff_125_wcs) below its saturation edge, so A0 falls to 57.0 dB and 66.9 dB and the φ2 time constant at 1.14 V rises to 1.45 ns. This is the headroom at 125 °C that the OTA entries leave open, made worse at the low supply. At fs and 27 °C the pair lies 70 mV below its edge at the low end of the φ2 input common mode, with A0 still at 69.8 dB. At A0 57.0 dB and a feedback factor of 0.68 the gain error is about 0.2 %, about 1 mV at full scale.
