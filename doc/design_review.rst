@@ -171,10 +171,10 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
        mode sat 28 mV below vcm, so it relaxed by half each conversion and
        moved the residue by several millivolts.
      - serious
-     - A slow path integrates the error amplifier's remaining error into a
-       30 µA tail share, and the output PMOS are diode-connected during
-       init, so the common mode leaves init near vcm and settles within
-       11 mV.
+     - Open at ss. A slow path integrates the remaining common-mode error
+       into a 30 µA tail share; init diode-connects the output PMOS. At
+       ss_m40 the outputs leave init 109 mV low and the drawn core restarts
+       from its dead state.
      - ``levels_startup`` deck (vcm at 130 ns and 190 ns); ``startup``
        bench, which prints the common-mode error per conversion;
        ``alternate`` bench at -40 °C; the settled check of every

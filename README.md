@@ -37,7 +37,7 @@ The figures below come from the sign-off run of a clean clone on commit 2af0c83 
 | Start-up | ≤ 10 conversions | 13 at tt and ss_m40, 9 at ff_125 | startup, extracted core | not met |
 | Logic bench failures, outputs unknown after reset | 0 | 0 | logic, RTL simulation | met |
 
-The output common mode of the OTA does not yet settle at vcm (design review R15). It sits tens of millivolts from vcm at ss_m40 and ff_125 and takes many conversions to get there after reset, so the start-up, supply, mismatch and corner residue rows fail there. The benches measure only after four unmeasured conversions and stop when the stage has still not settled. doc/design_notes.md records this, the three attempts at it and the other open causes.
+At ss_m40 the OTA leaves init with its outputs about 110 mV below vcm, and on the extracted core it falls into its dead state and restarts only after several conversions (design review R15, row alternating_cold), so the start-up, supply, mismatch and corner residue rows fail there. The benches measure only after four unmeasured conversions and stop when the stage has still not settled. doc/design_notes.md records this, the attempts at it and the other open causes.
 
 Errors are taken after trim unless marked otherwise. `spec/table.md` lists each row at each corner after a sign-off run.
 

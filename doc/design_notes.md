@@ -84,7 +84,7 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 **The OTA's bias lines settled after init.** 10 µA into ib must charge about 6 pF of mirror gates, so ib reached 0.29 V of its 0.333 V at the init release at tt and 0.32 V of 0.40 V at ss_m40, and pb lagged behind it. Start-up kicks as in the bias block now lift ib and pull pb down while the supply comes up, each cleared by its own line once it conducts: at the reset release (140 ns) ib now lies within 15 mV of its settled level at tt, ss_m40 and ff at -40 °C, against 160 mV to 290 mV below it before (whole stage, schematic core).
 
-**Init left the outputs at a rail.** During init the OTA has neither its differential nor its common-mode loop, so its outputs went to a rail: split at tt and ss_m40, both high at ff_125. From the upper rail at ff_125 the inputs followed the outputs to about 1.2 V in the first φ1, where the tail sits at 0.7 V and the first stage has no gain, and the slow path wound down while the stage crawled back, so the startup bench counted 12 conversions at ff_125 (schematic core). Three cures were tried. Holding the output stage off (xn and xp at vdda, the sinks off) with the outputs tied to vcm let the sinks return before the output PMOS, and the outputs fell to ground within 8 ns of the release at every corner. Holding the control share off during init sent the outputs to the lower rail at every corner and let the start-up clamp restart the stage, which met the startup row at ff_125 (7) but left the trim search at tt unsettled (1.4 mV to 1.7 mV between two conversions of one input) and stopped ss_m40 with a time-step failure. A start-up clamp of twice the strength made ss_m40 swing between the rails for five conversions. Diode-connecting each output PMOS to its first-stage node during init (taken) puts the outputs at vdda - VSG of the output device at the sink current, within 0.1 V of vcm at every corner, and the first stage leaves init at its own operating point. The slow path is held at its preset while the start-up clamp acts, so it cannot wind up in a dead state. Tying the OTA inputs to the outputs instead of vcm during init also let core_step at ss_m40 convert from its first judged conversion (schematic core), but in the drawn core the ties added 4.4 fF between inp and outp, about -0.9 % of gain by the charge balance of the OTA input, so the ties stay on vcm. The startup bench then counts 2, 3 and 4 conversions at tt, ss_m40 and ff_125 (schematic core) against 13, 13 and 9 on the extracted core before, and the alternate bench counts no failed conversion at ff_125 and -40 °C or at ss_m40 (schematic core).
+**Init left the outputs at a rail.** During init the OTA has neither its differential nor its common-mode loop, so its outputs went to a rail: split at tt and ss_m40, both high at ff_125. From the upper rail at ff_125 the inputs followed the outputs to about 1.2 V in the first φ1, where the tail sits at 0.7 V and the first stage has no gain, and the slow path wound down while the stage crawled back, so the startup bench counted 12 conversions at ff_125 (schematic core). Three cures were tried. Holding the output stage off (xn and xp at vdda, the sinks off) with the outputs tied to vcm let the sinks return before the output PMOS, and the outputs fell to ground within 8 ns of the release at every corner. Holding the control share off during init sent the outputs to the lower rail at every corner and let the start-up clamp restart the stage, which met the startup row at ff_125 (7) but left the trim search at tt unsettled (1.4 mV to 1.7 mV between two conversions of one input) and stopped ss_m40 with a time-step failure. A start-up clamp of twice the strength made ss_m40 swing between the rails for five conversions. Diode-connecting each output PMOS to its first-stage node during init (taken) puts the outputs at vdda - VSG of the output device at the sink current, and the first stage leaves init at its own operating point. That level follows the PMOS threshold: at the first rise of φ1e the output common mode lay 135 mV below vcm at ss_m40 and 271 mV above it at ff and -40 °C (alternate bench, schematic core), and 109 mV below it at ss_m40 on the extracted core (see "The stage at ss_m40 restarts from the dead state" under Crossed corners). The slow path is held at its preset while the start-up clamp acts, so it cannot wind up in a dead state. Tying the OTA inputs to the outputs instead of vcm during init also let core_step at ss_m40 convert from its first judged conversion (schematic core), but in the drawn core the ties added 4.4 fF between inp and outp, about -0.9 % of gain by the charge balance of the OTA input, so the ties stay on vcm. The startup bench then counts 2, 3 and 4 conversions at tt, ss_m40 and ff_125 (schematic core) against 13, 13 and 9 on the extracted core before, and the alternate bench counts no failed conversion at ff_125 and -40 °C or at ss_m40 (schematic core).
 
 **ota_loop settled in the dead state.** Making the φ2 input common mode follow the bench's own output common mode formed a DC positive loop with a gain of two, and ngspice settled with the outputs at 0.28 V to 0.47 V and the tail at 20 mV. Taking the common mode from a forced φ1 copy cured it at tt and 27 °C.
 
@@ -219,6 +219,10 @@ At sf_27 the comparator reads +7.0 mV and 0.0 mV, and at fs_27 -0.5 mV and +10.0
 **Bias levels still settling at ff_125_wcs (open).** The bias bench finds a level more than 2 mV from its final value up to the end of its 400 ns window at ff_125_wcs, against 284 ns at ff_125 and 268 ns at ff_125_low. At 1073 ns vcm still lies 2.0 mV from its mean over 300 ns to 400 ns (0.3 mV at ff_125). The cause is the one under "vcm settling before the CMFB preset (R15)", with 22 % more capacitance and 33 % more resistance on the slow lines than at ff_125, whose passives are at bcs.
 
 **core_step at ss starts from the dead state (open).** With the slow common-mode path and the init of the output stage, core_step converts at ss_m40 and ss_m40_bcs from its second judged conversion on (±0.10 V within 0.14 mV, ±0.45 V within 6.5 mV), but its first judged conversion (+0.05 V) still reads -101 mV. The bench holds vcm at 0.70 V, while the output PMOS leave init at vdda - VSG, 0.557 V at ss and -40 °C, so the first φ1 pulls the OTA inputs to 0.55 V, the tail leaves saturation and the start-up clamp needs about three conversions to restart the OTA (development copy of core_step with the OTA's inner nodes saved, schematic core). In the stage, whose vcm is 0.690 V at ss_m40, the startup bench counts 3 conversions and the alternate bench none that failed (schematic core).
+
+**The stage at ss_m40 restarts from the dead state on the drawn core (open).** In the sign-off run of the design as now built, the alternate bench counted 5 failed conversions at ss_m40 and none at ff and -40 °C, and the startup bench 11 conversions at ss_m40 (extracted core). A copy of the alternate bench with the OTA's inner nodes saved (ss_m40, 400 ns, extracted core) shows the mechanism. The outputs leave init 109 mV below vcm, the first φ1 holds the OTA inputs near 0.56 V with the tail at 0.11 V, and in the first φ2 the inputs fall to 0.3 V and the tail to 6 mV. The start-up clamp's line kd carries about 30 fF of wiring in the drawn core against the 0.5 µA of its pull-up M34, so it rises over about 60 ns, where on the schematic core it rose within 10 ns and the stage restarted inside its first conversion. In netlist copies of the extraction with M34 two and four times wider (M35 and M36 as drawn, or two and four times wider), the stage restarted at its second or third conversion, or not within 400 ns. The clamp lets go at an input common mode of about 0.45 V to 0.55 V, below the 0.6 V that the input pair needs at ss and -40 °C, so where the stage lands depends on where in the phase sequence it lets go, and a faster clamp alone is no cure. The cure lies in the release and the init level: a detector that releases only once a replica of the pair's tail is back in saturation, or an init that leaves the outputs at vcm. Neither is built yet.
+
+**ota_loop stalled at tt and -40 °C.** With the kick and slow common-mode nodes of its eight OTAs, which sit on capacitors at near-zero current, the bench's operating point at tt and -40 °C stayed in gmin stepping for more than 30 minutes, and the sign-off run ran out of time. A 1 TΩ shunt on every node (`rshunt`) brought that run to about 4 minutes, and a run that reached the operating point without it (`itl1=1000`) gave the same loop figures.
 
 **Unsettled conversions at ff_125_low (open).** At ff, 125 °C and 1.14 V core_step reads a gain error of -0.22 % and a settling residual of 1.40 mV, against -1.14 % and 7.85 mV before the slow common-mode path, and -0.17 % and 1.04 mV at ff_125_wcs. The output common mode at the last E15 is 55 mV below the bench's 0.70 V. The ±0.45 V conversions ask for an output of 1.15 V, above the 1.14 V supply, and read -20.9 mV; those two inputs lie outside the stage's residue range of ±0.5 V differential.
 
