@@ -220,7 +220,9 @@ At sf_27 the comparator reads +7.0 mV and 0.0 mV, and at fs_27 -0.5 mV and +10.0
 
 **core_step at ss starts from the dead state (open).** With the slow common-mode path and the init of the output stage, core_step converts at ss_m40 and ss_m40_bcs from its second judged conversion on (±0.10 V within 0.14 mV, ±0.45 V within 6.5 mV), but its first judged conversion (+0.05 V) still reads -101 mV. The bench holds vcm at 0.70 V, while the output PMOS leave init at vdda - VSG, 0.557 V at ss and -40 °C, so the first φ1 pulls the OTA inputs to 0.55 V, the tail leaves saturation and the start-up clamp needs about three conversions to restart the OTA (development copy of core_step with the OTA's inner nodes saved, schematic core). In the stage, whose vcm is 0.690 V at ss_m40, the startup bench counts 3 conversions and the alternate bench none that failed (schematic core).
 
-**The stage at ss_m40 restarts from the dead state on the drawn core (open).** In the sign-off run of the design as now built, the alternate bench counted 5 failed conversions at ss_m40 and none at ff and -40 °C, and the startup bench 11 conversions at ss_m40 (extracted core). A copy of the alternate bench with the OTA's inner nodes saved (ss_m40, 400 ns, extracted core) shows the mechanism. The outputs leave init 109 mV below vcm, the first φ1 holds the OTA inputs near 0.56 V with the tail at 0.11 V, and in the first φ2 the inputs fall to 0.3 V and the tail to 6 mV. The start-up clamp's line kd carries about 30 fF of wiring in the drawn core against the 0.5 µA of its pull-up M34, so it rises over about 60 ns, where on the schematic core it rose within 10 ns and the stage restarted inside its first conversion. In netlist copies of the extraction with M34 two and four times wider (M35 and M36 as drawn, or two and four times wider), the stage restarted at its second or third conversion, or not within 400 ns. The clamp lets go at an input common mode of about 0.45 V to 0.55 V, below the 0.6 V that the input pair needs at ss and -40 °C, so where the stage lands depends on where in the phase sequence it lets go, and a faster clamp alone is no cure. The cure lies in the release and the init level: a detector that releases only once a replica of the pair's tail is back in saturation, or an init that leaves the outputs at vcm. Neither is built yet.
+**The stage at ss_m40 restarts from the dead state on the drawn core (open).** In the sign-off run of the design as now built, the alternate bench counted 5 failed conversions at ss_m40 and none at ff and -40 °C, and the startup bench 11 conversions at ss_m40 (extracted core). A copy of the alternate bench with the OTA's inner nodes saved (ss_m40, 400 ns, extracted core) shows the mechanism. The outputs leave init 109 mV below vcm, the first φ1 holds the OTA inputs near 0.56 V with the tail at 0.11 V, and in the first φ2 the inputs fall to 0.3 V and the tail to 6 mV. The start-up clamp's line kd carries about 30 fF of wiring in the drawn core against the 0.5 µA of its pull-up M34, so it rises over about 60 ns, where on the schematic core it rose within 10 ns and the stage restarted inside its first conversion. In netlist copies of the extraction with M34 two and four times wider (M35 and M36 as drawn, or two and four times wider), the stage restarted at its second or third conversion, or not within 400 ns. The clamp lets go at an input common mode of about 0.45 V to 0.55 V, below the 0.6 V that the input pair needs at ss and -40 °C, so where the stage lands depends on where in the phase sequence it lets go, and a faster clamp alone is no cure. The cure lies in the release and the init level: a detector that releases only once a replica of the pair's tail is back in saturation, or an init that leaves the outputs at vcm.
+
+**A replica-tail detector restarted the stage but stalled core_loop (attempt, not taken).** M35 and M36 took their sources from a node kt, which one more 4 µm by 2 µm finger of the ib bank (M63) sinks, and M34 fed 2 µA, 0.4 of M63, so kd clears only while the replica tail can conduct. In netlist copies of the extraction with this change, the alternate bench counted no failed conversion at ss_m40, at ff and -40 °C, at tt and at ff_125. At ss_m40 the first conversion after init still collapsed, but from the second on the output common mode stayed within 22 mV of vcm, and kd sat near 50 mV in normal operation. A replica under each of M35 and M36 (2 µm by 2 µm each) restarted the stage at ss_m40 and let it fall back one conversion later. The core drawn with M63 in the ib bank passed DRC and LVS (119 devices), but core_loop at tt and -40 °C then found no operating point, as gmin and source stepping both failed with or without a 1 TΩ shunt. The same happened with kt tied to vss and only M34 at 2 µA, while the core as it stands solves there (79.8°). So the stronger pull-up of kd is what the bench's DC solution trips on, and that has to be resolved before the detector can go into the stage.
 
 **ota_loop stalled at tt and -40 °C.** With the kick and slow common-mode nodes of its eight OTAs, which sit on capacitors at near-zero current, the bench's operating point at tt and -40 °C stayed in gmin stepping for more than 30 minutes, and the sign-off run ran out of time. A 1 TΩ shunt on every node (`rshunt`) brought that run to about 4 minutes, and a run that reached the operating point without it (`itl1=1000`) gave the same loop figures.
 
