@@ -18,23 +18,24 @@ The stage needs no reference voltage. It is a current-mode reference shifting (C
 
 The MDAC core is drawn in Magic (`make core`, doc/core_layout.md) and every whole-stage bench simulates its extraction, with capacitance only. The loop-gain bench of the stage (ota_loop) places a schematic copy of the core for the amplifier under test and extracted copies for its loads. The other blocks are schematics with estimated wire loads. Corners are tt (1.20 V, 27 °C), ss_m40 (1.14 V, -40 °C) and ff_125 (1.26 V, 125 °C).
 
-The figures below come from the sign-off run of a clean clone on commit 2af0c83 (`make test`, the three locked corners, mismatch samples where the row asks for them), unless the table says otherwise. The MDAC core is the extracted one in every whole-stage row. Every unmet row is on the list of open items (`signoff/pending`) with its reason.
+The figures below come from the sign-off run of a clean clone on commit 293e939 (`make test`, the three locked corners, mismatch samples where the row asks for them). The MDAC core is the extracted one in every whole-stage row. The run took 101 minutes. Every unmet row is on the list of open items (`signoff/pending`) with its reason.
 
 | Row | Limit | Worst figure | Run and where | Status |
 |---|---|---|---|---|
-| Residue error after trim, typical | ≤ 4 mV | 1.36 mV (trim codes 19 and 18) | residue, tt, extracted core | met |
-| Residue error after trim, every corner | ≤ 4 mV | no figure: the trim search at ss_m40 and ff_125 stops on its settled check (R15) | residue, extracted core | not met |
-| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 8 of 9 samples stop on their settled check (R15) | residue, extracted core | not met |
-| Residue error before trim (stretch) | ≤ 12 mV | 13.7 mV at tt | residue, tt, extracted core | not met |
+| Residue error after trim, typical | ≤ 4 mV | 0.85 mV (trim codes 17 and 17) | residue, tt, extracted core | met |
+| Residue error after trim, every corner | ≤ 4 mV | no figure: at ss_m40 the warm-up conversions read errors of +52 mV to -507 mV (dead state after init), and at ff_125 the run stops on its settled check (1.16 mV, limit 0.5 mV) | residue, extracted core | not met |
+| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 1.36 mV, 0.51 mV and 1.21 mV at tt; no figure at ss_m40 (dead state) or ff_125 (settled check, time-step failures) | residue, extracted core | not met |
+| Residue error before trim (stretch) | ≤ 12 mV | 5.86 mV at tt, no figure at ss_m40 and ff_125 | residue, tt, extracted core | not met |
 | Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV and -38.3 mV | comparator, ff_125, schematic | met |
-| OTA phase margin, amplification | ≥ 55° | 60.0° at ff_125 and -40 °C | ota_loop, nine points, schematic core under test with extracted loads | met |
-| OTA phase margin, sampling | ≥ 55° | 60.4° at ss_m40 and -40 °C | ota_loop, as above | met |
-| Common-mode phase margin | ≥ 55° | 59.8° at ff_125 and -40 °C | ota_loop, as above | met |
-| Phase margin of the drawn core alone | ≥ 55° | 75.5° at ff_125 and -40 °C | core_loop, extracted, nine points (`make core` in the same CI run) | met |
-| Supply spur, input-referred | ≤ 1 mV | 0.64 mV at tt, no figure at ss_m40 and ff_125 (not settled, R15) | supply, extracted core | not met |
-| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.3 µV at ff_125 (310.1 µV at tt, 297.7 µV at ss_m40) | noise, extracted core | not met |
-| Power, both supplies with the logic, 20 MS/s | ≤ 3 mW | 1.66 mW | power, tt, extracted core, control as gate netlist | met |
-| Start-up | ≤ 10 conversions | 13 at tt and ss_m40, 9 at ff_125 | startup, extracted core | not met |
+| OTA phase margin, amplification | ≥ 55° | 59.9° at ff_125 and -40 °C | ota_loop, nine points, schematic core under test with extracted loads | met |
+| OTA phase margin, sampling | ≥ 55° | 63.2° at ff_125 and -40 °C | ota_loop, as above | met |
+| Common-mode phase margin | ≥ 55° | 58.7° at ff_125 and -40 °C | ota_loop, as above | met |
+| Phase margin of the drawn core alone | ≥ 55° | 75.2° at ff_125 and -40 °C | core_loop, extracted, nine points (`make core` in the same CI run) | met |
+| Supply spur, input-referred | ≤ 1 mV | 0.39 mV at tt; no figure at ss_m40 (time-step failure) or ff_125 (settled check, 0.90 mV) | supply, extracted core | not met |
+| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.1 µV at ff_125, 309.8 µV at tt; at ss_m40 the operating point lies in the dead state | noise, extracted core | not met |
+| Power, both supplies with the logic, 20 MS/s | ≤ 3 mW | 1.70 mW | power, tt, extracted core, control as gate netlist | met |
+| Start-up | ≤ 10 conversions | 11 at ss_m40 (2 at tt, 5 at ff_125) | startup, extracted core | not met |
+| Alternating ±0.30 V at -40 °C (own row) | 0 failed conversions | 5 at ss_m40, 0 at ff_125 | alternate, extracted core | not met |
 | Logic bench failures, outputs unknown after reset | 0 | 0 | logic, RTL simulation | met |
 
 At ss_m40 the OTA leaves init with its outputs about 110 mV below vcm, and on the extracted core it falls into its dead state and restarts only after several conversions (design review R15, row alternating_cold), so the start-up, supply, mismatch and corner residue rows fail there. The benches measure only after four unmeasured conversions and stop when the stage has still not settled. doc/design_notes.md records this, the attempts at it and the other open causes.
