@@ -16,10 +16,9 @@ OTA loop gain of the MDAC core
 .include ../build/netlist/capnet.spice
 
 .param vcb=0.55 vcmv=0.70 vcmbv=0.70 vincm=0.70 lbig=1e6
-* 1 Tohm from each node to ground: the eight OTAs' kick and slow common-mode nodes
-* sit on capacitors and near-zero currents, and without it the operating point at tt
-* and -40 C stayed in gmin stepping for over 30 minutes; a run there that reached it
-* without (itl1=1000) gave the same loop figures
+* 1 Tohm from each node to ground: without it the operating point at tt and -40 C
+* stayed in gmin stepping for over 30 minutes; a run there that reached it without
+* (itl1=1000) gave the same loop figures
 .option rshunt=1e12
 
 * supplies and levels
