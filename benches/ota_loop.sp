@@ -1,5 +1,7 @@
-OTA loop gain of the MDAC core
-* The core's ports give no series break, so each loop gain comes from Blackman's
+OTA loop gain of the MDAC core in amplification
+* scripts/ota_loop.tcl runs this deck with the drawn core in place of the schematic's,
+* and breaks the sampling loop itself, at the gates of the input pair.
+* The core's ports give no series break, so each loop gain here comes from Blackman's
 * relation T = Zdead/Zloop - 1 at a node that every loop of its kind passes through.
 * Differential: the impedance across the OTA inputs, dead when the outputs are held at
 * AC ground (the OTA output impedance is far below that of the network near crossover).
@@ -160,48 +162,15 @@ vdrn drn 0 dc 0 ac -0.5
 cdrp drp outpc 1
 cdrn drn outnc 1
 
-* sampling, unity gain, working loop
-xs a1ps a2ps kps a1ns a2ns kns inps inns outps outns cmcs vcm vcm_b ibs
-+ hi lo lo dh lo dh lo dh vdda 0 mdac_core
-ibs vdda ibs 10u
-xswps vin a1ps a2ps kns dh lo bsts vddd 0 input_switch
-xswns vin a1ns a2ns kps dh lo bsts vddd 0 input_switch
-vbsts bsts 0 {vincm + vddd}
-esps shps 0 vol='vcmv + (v(outps) - v(outns)) / 2'
-esns shns 0 vol='vcmv - (v(outps) - v(outns)) / 2'
-lfps shps inps {lbig}
-lfns shns inns {lbig}
-ecms cms 0 vol='vdd + (v(outps) + v(outns)) / 2 - vcmv'
-lcms cms cmcs {lbig}
-iinps 0 inps dc 0 ac 0.5
-iinns 0 inns dc 0 ac -0.5
-* next stage amplifying its own residue: input switches open
-xoswp outps ox ox ox lo dh lo vddd 0 input_switch
-xoswn outns ox ox ox lo dh lo vddd 0 input_switch
-vox ox 0 {vcmbv}
-xocmph outps outns lo oqh oqhn oibh vdda 0 comparator
-xocmpl outns outps lo oql oqln oibl vdda 0 comparator
-ioibh vdda oibh 10u
-ioibl vdda oibl 10u
-
-* sampling, outputs at AC ground
-xt a1pt a2pt kpt a1nt a2nt knt inpt innt outpt outnt cmct vcm vcm_b ibt
-+ hi lo lo dh lo dh lo dh vdda 0 mdac_core
-ibt vdda ibt 10u
-xswpt vin a1pt a2pt knt dh lo bstt vddd 0 input_switch
-xswnt vin a1nt a2nt kpt dh lo bstt vddd 0 input_switch
-vbstt bstt 0 {vincm + vddd}
-espt shpt 0 vol='vcmv + (v(outpt) - v(outnt)) / 2'
-esnt shnt 0 vol='vcmv - (v(outpt) - v(outnt)) / 2'
-lfpt shpt inpt {lbig}
-lfnt shnt innt {lbig}
-ecmt cmt 0 vol='vdd + (v(outpt) + v(outnt)) / 2 - vcmv'
-lcmt cmt cmct {lbig}
-cgpt outpt 0 1
-cgnt outnt 0 1
-iinpt 0 inpt dc 0 ac 0.5
-iinnt 0 innt dc 0 ac -0.5
-
+* start every OTA in its working state: the dead state at low common mode also solves
+* the DC equations, and without these the operating point at ff_125 and -40 C fell back
+* to a transient operating point that ran for more than 10 minutes
+.nodeset v(outpa)=0.7 v(outna)=0.7 v(inpa)=0.7 v(inna)=0.7 v(cmca)=1.2
+.nodeset v(outpb)=0.7 v(outnb)=0.7 v(inpb)=0.7 v(innb)=0.7 v(cmcb)=1.2
+.nodeset v(outpc)=0.7 v(outnc)=0.7 v(inpc)=0.7 v(innc)=0.7 v(cmcc)=1.2
+.nodeset v(outpd)=0.7 v(outnd)=0.7 v(inpd)=0.7 v(innd)=0.7 v(cmcd)=1.2
+.nodeset v(noutp)=0.7 v(noutn)=0.7 v(ninp)=0.7 v(ninn)=0.7 v(ncmc)=1.2
+.nodeset v(dnoutp)=0.7 v(dnoutn)=0.7 v(dninp)=0.7 v(dninn)=0.7 v(dncmc)=1.2
 
 .control
 set num_threads=1
@@ -210,49 +179,45 @@ set num_threads=1
 ac dec 40 1k 3g
 let tdm = (v(inpb) - v(innb)) / (v(inpa) - v(inna)) - 1
 let tcm = (v(outpd) + v(outnd)) / (v(outpa) + v(outna)) - 1
-let tug = (v(inpt) - v(innt)) / (v(inps) - v(inns)) - 1
 let beta = (v(inpc) - v(innc)) / (v(outpc) - v(outnc))
 let gain = tdm / beta
 let tdm_db = db(tdm)
 let tdm_ph = 180 / pi * cph(tdm)
 let tcm_db = db(tcm)
 let tcm_ph = 180 / pi * cph(tcm)
-let tug_db = db(tug)
-let tug_ph = 180 / pi * cph(tug)
 let gain_db = db(gain)
 let beta_mag = abs(beta)
 meas ac f_dm when tdm_db=0 fall=1
 meas ac ph_dm find tdm_ph at=f_dm
 meas ac f_cm when tcm_db=0 fall=1
 meas ac ph_cm find tcm_ph at=f_cm
-meas ac f_ug when tug_db=0 fall=1
-meas ac ph_ug find tug_ph at=f_ug
 meas ac a0_db find gain_db at=10k
 meas ac beta_mid find beta_mag at=f_dm
 * margins from the phase wrapped into (-360, 0]
 let phase_margin_deg = 180 + ph_dm - 360 * ceil(ph_dm / 360)
 let cm_phase_margin_deg = 180 + ph_cm - 360 * ceil(ph_cm / 360)
-let sampling_phase_margin_deg = 180 + ph_ug - 360 * ceil(ph_ug / 360)
 let ugf_mhz = f_dm / 1e6
 let tau_ns = 1e9 / (2 * pi * f_dm)
 echo "phase_margin_deg = $&phase_margin_deg"
 echo "cm_phase_margin_deg = $&cm_phase_margin_deg"
-echo "sampling_phase_margin_deg = $&sampling_phase_margin_deg"
 echo "dc_gain_db = $&a0_db"
 echo "ugf_mhz = $&ugf_mhz"
 echo "closed_loop_tau_ns = $&tau_ns"
 echo "feedback_factor = $&beta_mid"
 
-* saturation margins (VDS - VDSAT) in phi2, stepping the stage input common mode from
-* vcm to vcm - 25 mV and to vcm + 25 mV
+* saturation margins (VDS - VDSAT) in phi2, with the stage input common mode at vcm - 25 mV
+* and at vcm + 25 mV, each from an operating point of its own: a dc sweep takes its first
+* point without the dynamic gmin steps that the operating point converges with, and at
+* -40 C it fell back to a transient operating point that ran for more than 15 minutes
 save all @n.xa.xota.xm1.nsg13_lv_nmos[vds] @n.xa.xota.xm1.nsg13_lv_nmos[vdss] @n.xa.xota.xm2.nsg13_lv_nmos[vds] @n.xa.xota.xm2.nsg13_lv_nmos[vdss] @n.xa.xota.xm3.nsg13_lv_nmos[vds] @n.xa.xota.xm3.nsg13_lv_nmos[vdss] @n.xa.xota.xm4.nsg13_lv_nmos[vds] @n.xa.xota.xm4.nsg13_lv_nmos[vdss] @n.xa.xota.xm9.nsg13_lv_nmos[vds] @n.xa.xota.xm9.nsg13_lv_nmos[vdss] @n.xa.xota.xm28.nsg13_lv_nmos[vds] @n.xa.xota.xm28.nsg13_lv_nmos[vdss]
 save @n.xa.xota.xm20.nsg13_lv_nmos[vds] @n.xa.xota.xm20.nsg13_lv_nmos[vdss] @n.xa.xota.xm21.nsg13_lv_nmos[vds] @n.xa.xota.xm21.nsg13_lv_nmos[vdss] @n.xa.xota.xm18.nsg13_lv_nmos[vds] @n.xa.xota.xm18.nsg13_lv_nmos[vdss] @n.xa.xota.xm19.nsg13_lv_nmos[vds] @n.xa.xota.xm19.nsg13_lv_nmos[vdss] @n.xa.xota.xm7.nsg13_lv_pmos[vds] @n.xa.xota.xm7.nsg13_lv_pmos[vdss] @n.xa.xota.xm8.nsg13_lv_pmos[vds] @n.xa.xota.xm8.nsg13_lv_pmos[vdss]
 
-dc vin 0.7 0.675 -0.025
-let pair = 1e3 * min(min(@n.xa.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss][1]))
-let tail = 1e3 * min(@n.xa.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss][1])
-let outp = 1e3 * min(@n.xa.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss][1])
-let outn = 1e3 * min(min(@n.xa.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss][1]))
+alter vin dc=0.675
+op
+let pair = 1e3 * min(min(@n.xa.xota.xm1.nsg13_lv_nmos[vds] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss], @n.xa.xota.xm2.nsg13_lv_nmos[vds] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss]), min(@n.xa.xota.xm3.nsg13_lv_nmos[vds] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss], @n.xa.xota.xm4.nsg13_lv_nmos[vds] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss]))
+let tail = 1e3 * min(@n.xa.xota.xm9.nsg13_lv_nmos[vds] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss], @n.xa.xota.xm28.nsg13_lv_nmos[vds] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss])
+let outp = 1e3 * min(@n.xa.xota.xm7.nsg13_lv_pmos[vds] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss], @n.xa.xota.xm8.nsg13_lv_pmos[vds] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss])
+let outn = 1e3 * min(min(@n.xa.xota.xm20.nsg13_lv_nmos[vds] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss], @n.xa.xota.xm21.nsg13_lv_nmos[vds] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss]), min(@n.xa.xota.xm18.nsg13_lv_nmos[vds] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss], @n.xa.xota.xm19.nsg13_lv_nmos[vds] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss]))
 let output = min(outp, outn)
 echo "sat_margin_pair_low_mv = $&pair"
 echo "sat_margin_tail_low_mv = $&tail"
@@ -260,11 +225,12 @@ echo "sat_margin_output_low_mv = $&output"
 let low_min = min(pair, min(tail, output))
 set low_min = "$&low_min"
 
-dc vin 0.7 0.725 0.025
-let pair = 1e3 * min(min(@n.xa.xota.xm1.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm2.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm3.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm4.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss][1]))
-let tail = 1e3 * min(@n.xa.xota.xm9.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm28.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss][1])
-let outp = 1e3 * min(@n.xa.xota.xm7.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss][1], @n.xa.xota.xm8.nsg13_lv_pmos[vds][1] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss][1])
-let outn = 1e3 * min(min(@n.xa.xota.xm20.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm21.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss][1]), min(@n.xa.xota.xm18.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss][1], @n.xa.xota.xm19.nsg13_lv_nmos[vds][1] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss][1]))
+alter vin dc=0.725
+op
+let pair = 1e3 * min(min(@n.xa.xota.xm1.nsg13_lv_nmos[vds] - @n.xa.xota.xm1.nsg13_lv_nmos[vdss], @n.xa.xota.xm2.nsg13_lv_nmos[vds] - @n.xa.xota.xm2.nsg13_lv_nmos[vdss]), min(@n.xa.xota.xm3.nsg13_lv_nmos[vds] - @n.xa.xota.xm3.nsg13_lv_nmos[vdss], @n.xa.xota.xm4.nsg13_lv_nmos[vds] - @n.xa.xota.xm4.nsg13_lv_nmos[vdss]))
+let tail = 1e3 * min(@n.xa.xota.xm9.nsg13_lv_nmos[vds] - @n.xa.xota.xm9.nsg13_lv_nmos[vdss], @n.xa.xota.xm28.nsg13_lv_nmos[vds] - @n.xa.xota.xm28.nsg13_lv_nmos[vdss])
+let outp = 1e3 * min(@n.xa.xota.xm7.nsg13_lv_pmos[vds] - @n.xa.xota.xm7.nsg13_lv_pmos[vdss], @n.xa.xota.xm8.nsg13_lv_pmos[vds] - @n.xa.xota.xm8.nsg13_lv_pmos[vdss])
+let outn = 1e3 * min(min(@n.xa.xota.xm20.nsg13_lv_nmos[vds] - @n.xa.xota.xm20.nsg13_lv_nmos[vdss], @n.xa.xota.xm21.nsg13_lv_nmos[vds] - @n.xa.xota.xm21.nsg13_lv_nmos[vdss]), min(@n.xa.xota.xm18.nsg13_lv_nmos[vds] - @n.xa.xota.xm18.nsg13_lv_nmos[vdss], @n.xa.xota.xm19.nsg13_lv_nmos[vds] - @n.xa.xota.xm19.nsg13_lv_nmos[vdss]))
 let output = min(outp, outn)
 echo "sat_margin_pair_high_mv = $&pair"
 echo "sat_margin_tail_high_mv = $&tail"

@@ -5,8 +5,10 @@ OTA loop gain of the MDAC core
 * at the OTA outputs, where the CMFB loop and the one through the series capacitors and the
 * tail both pass. mdac_core_split brings the OTA's own nets out for this.
 * Every core takes its levels and its OTA current from its own bias block, as in the stage.
-* Its operating point converges at tt 27 C, ss_m40 -40 C and ff_125 125 C, but not yet at
-* tt -40 C or tt 125 C, so the rows are still read from ota_loop.sp.
+* It places the schematic core under test and no sign-off row reads it: the sampling row
+* comes from the drawn core's break in scripts/ota_loop.tcl, the amplification and
+* common-mode rows from benches/ota_loop.sp. Its operating point converges at tt 27 C,
+* ss_m40 -40 C and ff_125 125 C, but not at tt -40 C or tt 125 C.
 
 .include ../spice/mdac_core.spice
 

@@ -243,12 +243,13 @@ runs at tt. Each finding is repaired as below. Figures are from the schematic.
      - ``ota_loop_break`` breaks the φ2, φ1 and common-mode loops by Tian's
        double injection at the OTA. The nulling resistors went from
        3.9 kΩ to 2.4 kΩ (φ1 59.2°, φ2 77.8°, common mode 66.0° at tt and
-       27 °C). The rows still read the Blackman bench, because the break's
-       operating point fails at tt and -40 °C or 125 °C. The drawn core's
-       own row (core_phase_margin) is read by double injection at the
-       gates of the input pair in the extraction: 75.5° worst, at ff_125
-       and -40 °C with 0.79 pF Miller capacitors. Open for the stage's
-       rows.
+       27 °C). ota_loop breaks the sampling loop at the input-pair gates
+       of the drawn core: 50.5° at ff_125 with 2.4 kΩ, so the resistors
+       are now 1.9 kΩ (58.5° worst). The amplification and common-mode
+       rows still read Blackman's relation. The drawn core's own row
+       (core_phase_margin) is read by double injection at the gates of
+       the input pair in the extraction: 74.2° worst, at ff_125 and
+       -40 °C. Open for the amplification and common-mode rows.
      - ``ota_loop_break`` at tt 27 °C, ss_m40 -40 °C and ff_125 125 °C;
        the rows' ``ota_loop`` bench; ``core_loop`` of the drawn core and
        the tests of its margin arithmetic (known two-pole loops within

@@ -31,7 +31,7 @@ array set size {
     ota.m34  {w 1    l 2    ng 1  m 1}
     ota.m35  {w 0.5  l 1    ng 1  m 1}
     ota.m37  {w 0.5  l 0.5  ng 1  m 1}
-    ota.r1   {w 0.5  l 170}
+    ota.r1   {w 0.5  l 140}
     ota.c1   {w 23   l 23}
     ota.m50  {w 4    l 2    ng 1  m 1}
     ota.m51  {w 4    l 2    ng 1  m 1}
@@ -89,7 +89,7 @@ array set size {
     ota.m38  {w 0.5  l 0.5  ng 1  m 1}
     ota.m48  {w 1    l 0.13 ng 1  m 1}
     ota.m66  {w 1    l 0.13 ng 1  m 1}
-    ota.r2   {w 0.5  l 170}
+    ota.r2   {w 0.5  l 140}
     ota.c2   {w 23   l 23}
     ota.c4   {w 8    l 8}
     cmfb.c2  {w 8.1  l 8.1}

@@ -10,55 +10,11 @@ stage::require_env core_loop {SIGNOFF_DIR SIGNOFF_HEADER SIGNOFF_NETLIST}
 set folder $env(SIGNOFF_DIR)
 set root [pwd]
 
-# Copy the extracted core with the gates of the OTA input pair moved onto two new
-# ports (gp, gn). The extraction joins those gates to inp and inn, the OTA's own
-# nodes are named after the schematic's (xsplit_xota_...), and the input pair is the
-# only device from the tail to sp or sn.
-proc break_core {netlist target} {
-    set handle [open $netlist r]
-    set lines [split [read $handle] "\n"]
-    close $handle
-    set out {}
-    set inside 0
-    set moved {inp 0 inn 0}
-    foreach line $lines {
-        if {[regexp -nocase {^\.subckt\s+mdac_core\s} $line]} {
-            set inside 1
-            set line [string map {"mdac_core " "mdac_core_break "} $line]
-            set header [llength $out]
-        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
-            set inside 0
-        } elseif {$inside && [regexp -nocase {^x\S*\s+(\S+)\s+(inp|inn)\s+(\S+)\s+\S+\s+sg13_lv_nmos\s} $line -> drain gate source]} {
-            set pair [expr {$gate eq "inp" ? "xsplit_xota_sp" : "xsplit_xota_sn"}]
-            if {[lsort [list $drain $source]] eq [lsort [list $pair xsplit_xota_tail]]} {
-                set words [regexp -all -inline {\S+} $line]
-                lset words 2 [expr {$gate eq "inp" ? "gp" : "gn"}]
-                set line [join $words " "]
-                dict incr moved $gate
-            }
-        }
-        lappend out $line
-    }
-    if {![info exists header]} { error "$netlist has no subcircuit mdac_core" }
-    # the port list may run on over continuation lines: add the ports on a line of their own
-    set next [expr {$header + 1}]
-    while {[string match "+*" [lindex $out $next]]} { incr next }
-    set out [linsert $out $next "+ gp gn"]
-    dict for {gate count} $moved {
-        if {$count == 0} { error "no input-pair device with its gate on $gate in $netlist" }
-        puts "core_loop: $count fingers of the input pair moved from $gate"
-    }
-    if {[dict get $moved inp] != [dict get $moved inn]} { error "unequal input-pair fingers moved: $moved" }
-    set handle [open $target w]
-    puts $handle [join $out "\n"]
-    close $handle
-}
-
 set broken [file join $folder core_break.spice]
 set data [file join $folder core_loop.dat]
 set deck [file join $folder core_loop.sp]
 if {[catch {
-    break_core $env(SIGNOFF_NETLIST) $broken
+    loop::break_core $env(SIGNOFF_NETLIST) $broken
     set handle [open $deck w]
     puts $handle "* core loop in amplification, broken at the input-pair gates
 .include $env(SIGNOFF_HEADER)

@@ -73,3 +73,75 @@ proc loop::margin {frequencies ratios} {
     }
     error "the return ratio never falls through 0 dB (from [format %.1f [lindex $gains 0]] dB to [format %.1f [lindex $gains end]] dB)"
 }
+
+# Copy the extracted core with the gates of the OTA input pair moved onto two new
+# ports (gp, gn). The extraction joins those gates to inp and inn, the OTA's own
+# nodes are named after the schematic's (xsplit_xota_...), and the input pair is the
+# only device from the tail to sp or sn.
+proc loop::break_core {netlist target} {
+    if {![file exists $netlist]} { error "no netlist $netlist" }
+    set handle [open $netlist r]
+    set lines [split [read $handle] "\n"]
+    close $handle
+    set out {}
+    set inside 0
+    set moved {inp 0 inn 0}
+    foreach line $lines {
+        if {[regexp -nocase {^\.subckt\s+mdac_core\s} $line]} {
+            set inside 1
+            set line [string map {"mdac_core " "mdac_core_break "} $line]
+            set header [llength $out]
+        } elseif {$inside && [regexp -nocase {^\.ends} $line]} {
+            set inside 0
+        } elseif {$inside && [regexp -nocase {^x\S*\s+(\S+)\s+(inp|inn)\s+(\S+)\s+\S+\s+sg13_lv_nmos\s} $line -> drain gate source]} {
+            set pair [expr {$gate eq "inp" ? "xsplit_xota_sp" : "xsplit_xota_sn"}]
+            if {[lsort [list $drain $source]] eq [lsort [list $pair xsplit_xota_tail]]} {
+                set words [regexp -all -inline {\S+} $line]
+                lset words 2 [expr {$gate eq "inp" ? "gp" : "gn"}]
+                set line [join $words " "]
+                dict incr moved $gate
+            }
+        }
+        lappend out $line
+    }
+    if {![info exists header]} { error "$netlist has no subcircuit mdac_core" }
+    # the port list may run on over continuation lines: add the ports on a line of their own
+    set next [expr {$header + 1}]
+    while {[string match "+*" [lindex $out $next]]} { incr next }
+    set out [linsert $out $next "+ gp gn"]
+    dict for {gate count} $moved {
+        if {$count == 0} { error "no input-pair device with its gate on $gate in $netlist" }
+        puts "break_core: $count fingers of the input pair moved from $gate"
+    }
+    if {[dict get $moved inp] != [dict get $moved inn]} { error "unequal input-pair fingers moved: $moved" }
+    set handle [open $target w]
+    puts $handle [join $out "\n"]
+    close $handle
+}
+
+# Sub-circuit NAME cut out of a netlist file
+proc loop::subcircuit {path name} {
+    if {![file exists $path]} { error "no netlist $path" }
+    set handle [open $path r]
+    set text [read $handle]
+    close $handle
+    set pattern "(?wi)^\\.subckt\\s+$name\\s.*?^\\.ends\\s+$name\[ \t\]*$"
+    if {![regexp $pattern $text found]} { error "$path has no sub-circuit $name" }
+    return $found
+}
+
+# Figures that a log prints as 'name = number', as a dictionary, and the log's text
+proc loop::figures {log} {
+    if {![file exists $log]} { error "no log $log" }
+    set handle [open $log r]
+    set text [read $handle]
+    close $handle
+    set found {}
+    foreach {line name value} [regexp -all -inline -line {^(\w+) = (\S+)$} $text] {
+        if {![regexp -nocase {^[-+]?([0-9]+[.]?[0-9]*|[.][0-9]+)(e[-+]?[0-9]+)?$} $value]} {
+            error "$log prints $name as '$value'"
+        }
+        dict set found $name $value
+    }
+    return [list $found $text]
+}

@@ -235,14 +235,14 @@ C {lab_pin.sym} 1580 0 0 0 {name=l146 lab=kd}
 C {lab_pin.sym} 1620 30 0 1 {name=l147 lab=vss}
 C {lab_pin.sym} 1620 0 0 1 {name=l148 lab=vss}
 T {off in normal operation} 1660 -10 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1600 160 0 0 {name=R1 w=0.5u l=170u model=rsil body=vss spiceprefix=X b=0 m=1}
+C {sg13g2_pr/rsil.sym} 1600 160 0 0 {name=R1 w=0.5u l=140u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 130 0 1 {name=l149 lab=xn}
 C {lab_pin.sym} 1600 190 0 1 {name=l150 lab=zn}
-T {nulling 2.4 kohm: its pole with the output gate stays clear of the unity-gain crossover} 1660 150 0 0 0.2 0.2 {}
-C {sg13g2_pr/rsil.sym} 1600 320 0 0 {name=R2 w=0.5u l=170u model=rsil body=vss spiceprefix=X b=0 m=1}
+T {nulling 1.9 kohm: low enough for the unity-gain loop (gm1 Rz sets its gain above the zero), high enough for the phi2 margin} 1660 150 0 0 0.2 0.2 {}
+C {sg13g2_pr/rsil.sym} 1600 320 0 0 {name=R2 w=0.5u l=140u model=rsil body=vss spiceprefix=X b=0 m=1}
 C {lab_pin.sym} 1600 290 0 1 {name=l151 lab=xp}
 C {lab_pin.sym} 1600 350 0 1 {name=l152 lab=zp}
-T {nulling 2.4 kohm} 1660 310 0 0 0.2 0.2 {}
+T {nulling 1.9 kohm} 1660 310 0 0 0.2 0.2 {}
 C {sg13g2_pr/cap_cmim.sym} 1600 480 0 0 {name=C1 model=cap_cmim w=23u l=23u m=1 spiceprefix=X}
 C {lab_pin.sym} 1600 450 0 1 {name=l153 lab=zn}
 C {lab_pin.sym} 1600 510 0 1 {name=l154 lab=outn}

@@ -100,3 +100,64 @@ check loop_without_crossing_fails {
     lassign [two_pole 0.5 1e4 1e7] frequencies ratios
     fails {loop::margin $frequencies $ratios} "*never falls through 0 dB*"
 }
+
+# A small extracted core: two fingers of the pair on each side, a tie device on inp
+# that is not in the pair, the port list continued over a second line
+set core_text {* extracted
+.subckt mdac_core a1p inp inn outp
++ vdda vss
+X1 xsplit_xota_sp inp xsplit_xota_tail vss sg13_lv_nmos w=3.5u l=0.5u
+X2 xsplit_xota_tail inp xsplit_xota_sp vss sg13_lv_nmos w=3.5u l=0.5u
+X3 xsplit_xota_sn inn xsplit_xota_tail vss sg13_lv_nmos w=3.5u l=0.5u
+X4 xsplit_xota_tail inn xsplit_xota_sn vss sg13_lv_nmos w=3.5u l=0.5u
+X5 inp vss vcm vss sg13_lv_nmos w=2u l=0.13u
+X6 kd inp vss vss sg13_lv_nmos w=0.5u l=1u
+.ends
+.subckt other inp
+X9 a inp xsplit_xota_tail vss sg13_lv_nmos w=1u l=1u
+.ends
+}
+
+check break_core_moves_pair_gates_only {
+    waveform $scratch/core.spice $core_text
+    loop::break_core $scratch/core.spice $scratch/broken.spice
+    set handle [open $scratch/broken.spice r]
+    set text [read $handle]
+    close $handle
+    if {![regexp -line {^\.subckt mdac_core_break a1p inp inn outp$} $text]} { error "sub-circuit not renamed: $text" }
+    if {![regexp {\+ vdda vss\n\+ gp gn\n} $text]} { error "ports gp gn not added after the port list" }
+    foreach {device gate} {X1 gp X2 gp X3 gn X4 gn X5 vss X6 inp X9 inp} {
+        if {![regexp -line "^$device \\S+ $gate " $text]} { error "$device has not its gate on $gate" }
+    }
+}
+
+check break_core_unequal_or_missing_fails {
+    waveform $scratch/uneven.spice [string map {"X4 xsplit_xota_tail inn" "X4 xsplit_xota_tail vss"} $core_text]
+    fails {loop::break_core $scratch/uneven.spice $scratch/broken.spice} "unequal input-pair fingers*"
+    waveform $scratch/nopair.spice [string map {" inn xsplit" " vss xsplit"} $core_text]
+    fails {loop::break_core $scratch/nopair.spice $scratch/broken.spice} "no input-pair device with its gate on inn*"
+    waveform $scratch/nocore.spice [string map {mdac_core other_core} $core_text]
+    fails {loop::break_core $scratch/nocore.spice $scratch/broken.spice} "*has no subcircuit mdac_core"
+    fails {loop::break_core $scratch/absent.spice $scratch/broken.spice} "no netlist*"
+}
+
+check subcircuit_cut_out {
+    waveform $scratch/two.spice "* two\n.subckt first a b\nr1 a b 1k\n.ends first\n\n.subckt second a\nr2 a 0 2k\n.ends second\n"
+    set text [loop::subcircuit $scratch/two.spice second]
+    if {$text ne ".subckt second a\nr2 a 0 2k\n.ends second"} { error "cut out: '$text'" }
+    set text [loop::subcircuit $scratch/two.spice first]
+    if {[string match "*r2*" $text] || ![string match "*r1 a b 1k*" $text]} { error "cut out: '$text'" }
+    fails {loop::subcircuit $scratch/two.spice third} "*has no sub-circuit third"
+    fails {loop::subcircuit $scratch/none.spice first} "no netlist*"
+}
+
+check figures_read_and_garbled_fail {
+    waveform $scratch/run.log "Circuit: x\nphase_margin_deg = 6.1234e+01\nf_dm                =  1.2e+08\nv(outp) = 6.8e-01\ngain = -3\n"
+    lassign [loop::figures $scratch/run.log] found
+    near [dict get $found phase_margin_deg] 61.234 1e-6
+    near [dict get $found gain] -3 1e-9
+    if {[dict size $found] != 2} { error "read $found" }
+    waveform $scratch/bad.log "phase_margin_deg = nan\n"
+    fails {loop::figures $scratch/bad.log} "*prints phase_margin_deg as 'nan'"
+    fails {loop::figures $scratch/nolog.log} "no log*"
+}
