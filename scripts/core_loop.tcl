@@ -99,41 +99,17 @@ lncm ncms ncmc {lbig}
 set num_threads=1
 op
 print v(vcm) v(vcm_b) v(outp) v(outn) v(inp) v(inn)
-ac dec 40 1k 3g
-let tv = -(v(inp) - v(inn)) / (v(gp) - v(gn))
-alter @vbp\[acmag\] = 0
-alter @vbn\[acmag\] = 0
-alter @ibp\[acmag\] = 0.5
-alter @ibn\[acmag\] = 0.5
-ac dec 40 1k 3g
-let iy = i(vbn) - i(vbp)
-let ti = (1 - iy) / iy
-let tv_re = real(ac1.tv)
-let tv_im = imag(ac1.tv)
-let ti_re = real(ti)
-let ti_im = imag(ti)
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-wrdata $data tv_re tv_im ti_re ti_im
+[loop::break_runs $data]
 quit
 .endc
 .end"
     close $handle
     stage::simulate [list $deck]
 
-    # levels at the operating point: outputs near vcm, or the loop is not the working one
     set handle [open [file rootname $deck].log r]
     set text [read $handle]
     close $handle
-    foreach name {vcm outp outn} {
-        if {![regexp -line "^v\\($name\\) = (\\S+)" $text -> value($name)]} { error "no operating point of $name in the log" }
-    }
-    foreach name {outp outn} {
-        if {abs($value($name) - $value(vcm)) > 0.1} {
-            error "$name sits at $value($name) V, more than 0.1 V from vcm ($value(vcm) V)"
-        }
-    }
+    set levels [loop::working_levels $text {}]
 
     lassign [loop::read_break $data] frequencies ratios
     lassign [loop::margin $frequencies $ratios] margin crossover gain
@@ -144,4 +120,4 @@ quit
 puts [format "phase_margin_deg = %.2f" $margin]
 puts [format "ugf_mhz = %.2f" [expr {$crossover / 1e6}]]
 puts [format "loop_gain_db = %.2f" $gain]
-puts [format "output_cm_error_mv = %.2f" [expr {1e3 * (($value(outp) + $value(outn)) / 2 - $value(vcm))}]]
+puts [format "output_cm_error_mv = %.2f" [expr {1e3 * (([dict get $levels outp] + [dict get $levels outn]) / 2 - [dict get $levels vcm])}]]

@@ -145,3 +145,47 @@ proc loop::figures {log} {
     }
     return [list $found $text]
 }
+
+# Control lines of a break at the input-pair gates (gp, gn) against inp and inn: an .ac
+# run with the voltage sources vbp and vbn driven, then one with the current sources ibp
+# and ibn, and both halves of the return ratio written to DATA for loop::read_break
+proc loop::break_runs {data} {
+    return [string map [list @DATA@ $data] {ac dec 40 1k 3g
+set first = "$curplot"
+let tv = -(v(inp) - v(inn)) / (v(gp) - v(gn))
+alter @vbp[acmag] = 0
+alter @vbn[acmag] = 0
+alter @ibp[acmag] = 0.5
+alter @ibn[acmag] = 0.5
+ac dec 40 1k 3g
+let iy = i(vbn) - i(vbp)
+let ti = (1 - iy) / iy
+let tv_re = real({$first}.tv)
+let tv_im = imag({$first}.tv)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+set wr_singlescale
+set wr_vecnames
+option numdgt=8
+wrdata @DATA@ tv_re tv_im ti_re ti_im}]
+}
+
+# Operating-point levels that a log prints as 'v(NAME) = number', as a dictionary; the
+# outputs must lie within 0.1 V of vcm, or the loop is not the working one
+proc loop::working_levels {text names} {
+    set levels {}
+    foreach name [lsort -unique [concat vcm outp outn $names]] {
+        if {![regexp -line "^v\\($name\\) = (\\S+)\\s*$" $text -> value] || ![string is double -strict $value]} {
+            error "no operating point of $name in the log"
+        }
+        dict set levels $name $value
+    }
+    foreach name {outp outn} {
+        set value [dict get $levels $name]
+        if {abs($value - [dict get $levels vcm]) > 0.1} {
+            error "$name sits at $value V, more than 0.1 V from vcm ([dict get $levels vcm] V)"
+        }
+    }
+    return $levels
+}
+

@@ -144,24 +144,7 @@ break
 end
 end
 print v(vcm) v(vcm_b) v(outp) v(outn) v(inp) v(inn) v(tie)
-ac dec 40 1k 3g
-set first = \"\$curplot\"
-let tv = -(v(inp) - v(inn)) / (v(gp) - v(gn))
-alter @vbp\[acmag\] = 0
-alter @vbn\[acmag\] = 0
-alter @ibp\[acmag\] = 0.5
-alter @ibn\[acmag\] = 0.5
-ac dec 40 1k 3g
-let iy = i(vbn) - i(vbp)
-let ti = (1 - iy) / iy
-let tv_re = real({\$first}.tv)
-let tv_im = imag({\$first}.tv)
-let ti_re = real(ti)
-let ti_im = imag(ti)
-set wr_singlescale
-set wr_vecnames
-option numdgt=8
-wrdata $data tv_re tv_im ti_re ti_im
+[loop::break_runs $data]
 quit
 .endc
 .end"
@@ -184,15 +167,7 @@ if {[catch {
     sampling_deck $sampling $broken $data $root
     stage::simulate [list $sampling]
     lassign [loop::figures [file rootname $sampling].log] - text
-    foreach name {vcm outp outn tie} {
-        if {![regexp -line "^v\\($name\\) = (\\S+)" $text -> value($name)]} { error "no operating point of $name in the sampling log" }
-    }
-    # outputs near vcm, or the loop is not the working one
-    foreach name {outp outn} {
-        if {abs($value($name) - $value(vcm)) > 0.1} {
-            error "sampling: $name sits at $value($name) V, more than 0.1 V from vcm ($value(vcm) V)"
-        }
-    }
+    set levels [loop::working_levels $text tie]
     lassign [loop::read_break $data] frequencies ratios
     lassign [loop::margin $frequencies $ratios] margin crossover gain
 } message]} {
@@ -200,9 +175,9 @@ if {[catch {
     exit 1
 }
 dict for {name number} $printed { puts "$name = $number" }
-set outcm [expr {($value(outp) + $value(outn)) / 2}]
+set outcm [expr {([dict get $levels outp] + [dict get $levels outn]) / 2}]
 puts [format "sampling_phase_margin_deg = %.2f" $margin]
 puts [format "sampling_ugf_mhz = %.2f" [expr {$crossover / 1e6}]]
 puts [format "sampling_loop_gain_db = %.2f" $gain]
-puts [format "sampling_input_level_mv = %.2f" [expr {1e3 * $value(tie)}]]
-puts [format "sampling_level_offset_mv = %.2f" [expr {1e3 * ($value(tie) - $outcm)}]]
+puts [format "sampling_input_level_mv = %.2f" [expr {1e3 * [dict get $levels tie]}]]
+puts [format "sampling_level_offset_mv = %.2f" [expr {1e3 * ([dict get $levels tie] - $outcm)}]]

@@ -161,3 +161,23 @@ check figures_read_and_garbled_fail {
     fails {loop::figures $scratch/bad.log} "*prints phase_margin_deg as 'nan'"
     fails {loop::figures $scratch/nolog.log} "no log*"
 }
+
+check working_levels_read_and_judged {
+    set text "Doing analysis\nv(vcm) = 6.9e-01\nv(outp) = 6.85e-01\nv(outn) = 7.05e-01\nv(tie) = 6.8e-01\n"
+    set levels [loop::working_levels $text tie]
+    near [dict get $levels tie] 0.68 1e-9
+    near [dict get $levels outn] 0.705 1e-9
+    # an output 0.2 V below vcm, on either side, is the dead state
+    fails {loop::working_levels [string map {"v(outp) = 6.85e-01" "v(outp) = 4.9e-01"} $text] {}} "outp sits at 4.9e-01 V*"
+    fails {loop::working_levels [string map {"v(outn) = 7.05e-01" "v(outn) = 4.9e-01"} $text] {}} "outn sits at 4.9e-01 V*"
+    fails {loop::working_levels $text gp} "no operating point of gp*"
+    fails {loop::working_levels [string map {"6.9e-01" "nan?"} $text] {}} "no operating point of vcm*"
+}
+
+check break_runs_name_the_data_and_sources {
+    set text [loop::break_runs /tmp/x.dat]
+    foreach line {"alter @vbp[acmag] = 0" "alter @ibn[acmag] = 0.5" "wrdata /tmp/x.dat tv_re tv_im ti_re ti_im" "let tv_re = real({$first}.tv)"} {
+        if {[string first $line $text] < 0} { error "missing '$line'" }
+    }
+    if {[regexp -all {ac dec} $text] != 2} { error "not two ac runs" }
+}
