@@ -68,7 +68,7 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 **Sampling-phase margin read high by Blackman's relation.** ota_loop read 58.5° for the φ1 loop, but a double-injection break of the same loop gives 36.9°, with the crossover at 325 MHz (tt, 27 °C). The 3.9 kΩ nulling resistor with the 90 µm output gate put a pole near 270 MHz. Resistors of 2.4 kΩ give 59.2° with a closed-loop time constant of 1.22 ns in φ2 (ota_loop_break, tt, 27 °C). By the row bench, which still uses Blackman's relation, the change costs about 6° of common-mode margin, and four of its points now miss 55°: φ1 53.7° at ff_125 and -40 °C, common mode 54.7° at tt and -40 °C, and 47.8° and 50.4° at ff_125 and -40 °C or 27 °C. The double-injection bench is kept beside the rows until its operating point converges at all nine points (it fails at tt and -40 °C or 125 °C).
 
-**Sampling-loop margin missed at ff_125 on the drawn core.** ota_loop still took the sampling margin from Blackman's relation and read 60.4° at ff_125 and -40 °C. ota_loop now breaks the sampling loop of the extracted core at the gates of its input pair (scripts/ota_loop.tcl: double injection, the stage's bias block from 10 µA, both input switches on with the input at vcm through 50 Ω, the idle shift source, the comparators and the stage's wire loads, the next stage's open switches and comparators as the load, and the OTA inputs held at DC at the output common mode they settle to). With the 2.4 kΩ nulling resistors this deck read 50.5° at ff_125 and 125 °C (crossover 261 MHz), 52.5° at 27 °C, 55.4° at -40 °C, and 55.2° at tt and 27 °C. The cause: above the zero of the nulling resistor the loop gain no longer falls, at about gm1 (Rz - 1/gm2) with a feedback factor near one, so the unity-gain loop crosses where the output pole and the pole of Rz with the output gate have taken their phase, not on the Miller slope. The Miller capacitors hardly move it (26 µm squares: 52.4° against 50.5° at ff_125 and 125 °C), the resistor does: 1.63 kΩ gave 60.2° to 69.2° over the nine points, but the φ2 margin at ff_125 and -40 °C fell to 54.3° (from 59.9°) with its crossover 11 % lower. 1.9 kΩ (140 µm) keeps both: sampling 58.5° worst (ff_125, 125 °C), φ2 57.0° and common mode 57.1° worst (ff_125, -40 °C), the φ2 crossover 7 % lower there (142 MHz against 152 MHz), and core_loop 74.2° worst against 75.2°. The resistor and capacitor sweeps were run on copies of the extracted netlist with their sizes edited; the 1.63 kΩ and 1.9 kΩ figures come from ota_loop on the core drawn with them (signoff sim, nine points). With the drawn 1.9 kΩ core the operating point of benches/ota_loop.sp at ff_125 and -40 °C fell back to a transient operating point that ran for more than 10 minutes, and the saturation sweep did the same at tt and -40 °C, so the deck now starts every OTA from node sets at its working levels and takes each saturation point from an operating point of its own (the same saturation figures within 0.05 mV as the swept ones of the 1.63 kΩ run at the eight points where both ran; the resistor carries no DC current).
+**Sampling-loop margin missed at ff_125 on the drawn core.** ota_loop still took the sampling margin from Blackman's relation and read 60.4° at ff_125 and -40 °C. ota_loop now breaks the sampling loop of the extracted core at the gates of its input pair (scripts/ota_loop.tcl: double injection, the stage's bias block from 10 µA, both input switches on with the input at vcm through 50 Ω, the idle shift source, the comparators and the stage's wire loads, the next stage's open switches and comparators as the load, and the OTA inputs held at DC at the output common mode they settle to). With the 2.4 kΩ nulling resistors this deck read 50.5° at ff_125 and 125 °C (crossover 261 MHz), 52.5° at 27 °C, 55.4° at -40 °C, and 55.2° at tt and 27 °C. The cause: above the zero of the nulling resistor the loop gain no longer falls, at about gm1 (Rz - 1/gm2) with a feedback factor near one, so the unity-gain loop crosses where the output pole and the pole of Rz with the output gate have taken their phase, not on the Miller slope. The Miller capacitors hardly move it (26 µm squares: 52.4° against 50.5° at ff_125 and 125 °C), the resistor does: 1.63 kΩ gave 60.2° to 69.2° over the nine points, but the φ2 margin at ff_125 and -40 °C fell to 54.3° (from 59.9°) with its crossover 11 % lower. 1.9 kΩ (140 µm) keeps both: sampling 58.5° worst (ff_125, 125 °C), φ2 57.0° and common mode 57.1° worst (ff_125, -40 °C), the φ2 crossover 7 % lower there (142 MHz against 152 MHz), and core_loop 74.2° worst against 75.2°. It costs accuracy at tt: the residue bench read 1.22 mV after trim against 0.85 mV with 2.4 kΩ (1.54 mV with 1.63 kΩ), 6.20 mV before trim against 5.86 mV, and 1.41, 0.70 and 1.25 mV in the three mismatch samples against 1.36, 0.51 and 1.21 mV, at the same trim codes (17 and 17; extracted core, `signoff sim` outside the sign-off run, against the sign-off run of 293e939). The error follows the resistor, most likely because the slower φ2 loop lets the OTA inputs move further while the shift current flows; that was not isolated. The resistor and capacitor sweeps were run on copies of the extracted netlist with their sizes edited; the 1.63 kΩ and 1.9 kΩ figures come from ota_loop on the core drawn with them (signoff sim, nine points). With the drawn 1.9 kΩ core the operating point of benches/ota_loop.sp at ff_125 and -40 °C fell back to a transient operating point that ran for more than 10 minutes, and the saturation sweep did the same at tt and -40 °C, so the deck now starts every OTA from node sets at its working levels and takes each saturation point from an operating point of its own (the same saturation figures within 0.05 mV as the swept ones of the 1.63 kΩ run at the eight points where both ran; the resistor carries no DC current).
 
 **Output common-mode error from -65 mV to +45 mV over the corners.** The common-mode error amplifier turns cmc into tail current at only about 0.43 mS. At tt its weak-inversion pair runs 19.3 µA against 23.5 µA, which costs 14.6 mV, and over the corners the tail current that the OTA needs moves by 20 µA to 30 µA because the PMOS loads follow channel-length modulation. The settled output common mode is -17.0 mV from vcm in φ2 at tt, -64.6 mV at ss_m40 and +45.1 mV at ff_125 (ota_loop_break). Since the CMFB is preset to vcm during init, the common mode then relaxes by about half each conversion, and the residue follows it by 0.1 mV to 0.2 mV per mV, so the residue moved 1.3, 0.9 and 0.3 mV from one conversion to the same input two conversions later (tt, whole stage, X mode). Until the error amplifier has the gain, the whole-stage benches convert three unmeasured pairs (six conversions) before they measure.
 
