@@ -18,21 +18,21 @@ The stage needs no reference voltage. It is a current-mode reference shifting (C
 
 The MDAC core is drawn in Magic (`make core`, doc/core_layout.md) and every whole-stage bench simulates its extraction, with capacitance only. The loop-gain bench of the stage (ota_loop) breaks the sampling loop at the gates of the input pair of the extracted core. For the amplification and common-mode margins it still takes Blackman's relation, with a schematic copy of the core for the amplifier under test and extracted copies for its loads. The other blocks are schematics with estimated wire loads. Corners are tt (1.20 V, 27 °C), ss_m40 (1.14 V, -40 °C) and ff_125 (1.26 V, 125 °C).
 
-The figures below come from the sign-off run of a clean clone on commit 293e939 (`make test`, the three locked corners, mismatch samples where the row asks for them). The MDAC core is the extracted one in every whole-stage row. The run took 101 minutes. Every unmet row is on the list of open items (`signoff/pending`) with its reason.
+The figures below come from the sign-off run of a clean clone on commit 68ca96b (`make test`, the three locked corners, mismatch samples where the row asks for them). The MDAC core is the extracted one in every whole-stage row. The run took 113 minutes. Every unmet row is on the list of open items (`signoff/pending`) with its reason.
 
 | Row | Limit | Worst figure | Run and where | Status |
 |---|---|---|---|---|
-| Residue error after trim, typical | ≤ 4 mV | 0.85 mV (trim codes 17 and 17) | residue, tt, extracted core | met |
-| Residue error after trim, every corner | ≤ 4 mV | no figure: at ss_m40 the warm-up conversions read errors of +52 mV to -507 mV (dead state after init), and at ff_125 the run stops on its settled check (1.16 mV, limit 0.5 mV) | residue, extracted core | not met |
-| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 1.36 mV, 0.51 mV and 1.21 mV at tt; no figure at ss_m40 (dead state) or ff_125 (settled check, time-step failures) | residue, extracted core | not met |
-| Residue error before trim (stretch) | ≤ 12 mV | 5.86 mV at tt, no figure at ss_m40 and ff_125 | residue, tt, extracted core | not met |
+| Residue error after trim, typical | ≤ 4 mV | 1.22 mV (trim codes 17 and 17) | residue, tt, extracted core | met |
+| Residue error after trim, every corner | ≤ 4 mV | no figure: at ss_m40 the warm-up conversions read errors of +52 mV to -507 mV (dead state after init), and at ff_125 the run stops on its settled check (1.01 mV, limit 0.5 mV) | residue, extracted core | not met |
+| Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 1.41 mV, 0.70 mV and 1.25 mV at tt; no figure at ss_m40 (dead state) or ff_125 (settled check, 0.55 mV to 1.99 mV) | residue, extracted core | not met |
+| Residue error before trim (stretch) | ≤ 12 mV | 6.20 mV at tt, no figure at ss_m40 and ff_125 | residue, tt, extracted core | not met |
 | Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV and -38.3 mV | comparator, ff_125, schematic | met |
-| OTA phase margin, amplification | ≥ 55° | 57.0° at ff_125 and -40 °C | ota_loop, nine points, Blackman's relation, schematic core under test with extracted loads; `signoff sim` of the bench with 1.9 kΩ nulling resistors, outside the sign-off run | met |
-| OTA phase margin, sampling | ≥ 55° | 58.5° at ff_125 and 125 °C | ota_loop, nine points, loop broken at the input-pair gates of the extracted core; same run | met |
-| Common-mode phase margin | ≥ 55° | 57.1° at ff_125 and -40 °C | ota_loop, as the amplification row; same run | met |
-| Phase margin of the drawn core alone | ≥ 55° | 74.2° at ff_125 and -40 °C | core_loop, extracted, nine points (`make core` with 1.9 kΩ nulling resistors, outside the sign-off run) | met |
-| Supply spur, input-referred | ≤ 1 mV | 0.39 mV at tt; no figure at ss_m40 (time-step failure) or ff_125 (settled check, 0.90 mV) | supply, extracted core | not met |
-| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 327.1 µV at ff_125, 309.8 µV at tt; at ss_m40 the operating point lies in the dead state | noise, extracted core | not met |
+| OTA phase margin, amplification | ≥ 55° | 57.0° at ff_125 and -40 °C | ota_loop, nine points, Blackman's relation, schematic core under test with extracted loads | met |
+| OTA phase margin, sampling | ≥ 55° | 58.5° at ff_125 and 125 °C | ota_loop, nine points, loop broken at the input-pair gates of the extracted core | met |
+| Common-mode phase margin | ≥ 55° | 57.1° at ff_125 and -40 °C | ota_loop, as the amplification row | met |
+| Phase margin of the drawn core alone | ≥ 55° | 74.2° at ff_125 and -40 °C | core_loop, extracted, nine points (`make core` in the same CI run) | met |
+| Supply spur, input-referred | ≤ 1 mV | 0.39 mV at tt; no figure at ss_m40 (settled check, 148 mV, dead state) or ff_125 (settled check, 0.75 mV) | supply, extracted core | not met |
+| Input-referred noise at 125 °C (estimate from .noise) | ≤ 300 µV | 319.1 µV at ff_125, 302.8 µV at tt; at ss_m40 the operating point lies in the dead state | noise, extracted core | not met |
 | Power, both supplies with the logic, 20 MS/s | ≤ 3 mW | 1.70 mW | power, tt, extracted core, control as gate netlist | met |
 | Start-up | ≤ 10 conversions | 11 at ss_m40 (2 at tt, 5 at ff_125) | startup, extracted core | not met |
 | Alternating ±0.30 V at -40 °C (own row) | 0 failed conversions | 5 at ss_m40, 0 at ff_125 | alternate, extracted core | not met |

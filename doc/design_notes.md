@@ -120,7 +120,7 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 **XSPICE lowers trtol for the whole circuit.** ngspice sets trtol to 1 when an XSPICE device is present, which tightens the step control of every transistor. `.option xtrtol=7` cut the time points by a third but moved the X-mode residue by 1.0 mV, so it is not used. With xtrtol=2 the residue moved by 0.16 mV (Z), 0.04 mV (X) and 0.007 mV (Y) for 17 % less CPU, about as much as a 1 % change of reltol moves it (0.12 mV in Z). The sign-off configuration now sets xtrtol=2, because the drawn core made each whole-stage conversion about 1.3 times slower (trim search at tt, 900 s against 683 s for the schematic core under a similar load), and the sign-off run would otherwise have come close to its two-hour limit. The whole-stage benches also convert two unmeasured pairs instead of three: at tt the residue of the second pair lay within 0.2 mV of the third.
 
-**CPU time with the drawn core (open).** The whole-stage decks hold 1093 PSP devices with the control in d_cosim (stage 624, next-stage copy 469), and the power deck 2129, because its control is the gate netlist (1036 devices). ngspice spends 85 % of its time loading the device models, at about four Newton iterations a time point, so the CPU time follows the device count. Runs at tt on the extracted core, made on a machine with five to eight other runs going: the startup deck cut after four conversions took 299 s with the old 100 ps step limit and 240 s with a 1 ns limit (34 s a conversion, counting the 148 ns of reset as three), with residues within 0.03 mV of each other. The residue deck's corner run cut after nine conversions of ±0.5 V took 618 s (48 s a conversion) with the 1 ns limit. xtrtol=4 took 535 s and moved the residue by up to 0.17 mV, and xtrtol=7 took 463 s and moved it by up to 1.18 mV, so xtrtol stays at 2. The power deck took 579 s for reset and three conversions (97 s a conversion, 469 s with the schematic core), and at 11 conversions it ran past signoff's 30 minute limit in CI. The whole-stage decks now cap the step at 1 ns, and the power deck averages four conversions (Y, Z, Y, X) after two. A conversion still costs about 35 s to 48 s against the 25 s budget. The sign-off run of a clean clone on commit 2af0c83 then took 102 minutes (its rows 4420 s, the planted faults 1577 s, with `make trim` on two of the eight cores beside it), against 101 minutes before with the power deck cut off at 30 minutes. In that run the typical row read 1.36 mV against 1.26 mV in the run before the step limit changed. Most of the time is the whole-stage decks, and the run stays above the 60 minute aim.
+**CPU time with the drawn core (open).** The whole-stage decks hold 1093 PSP devices with the control in d_cosim (stage 624, next-stage copy 469), and the power deck 2129, because its control is the gate netlist (1036 devices). ngspice spends 85 % of its time loading the device models, at about four Newton iterations a time point, so the CPU time follows the device count. Runs at tt on the extracted core, made on a machine with five to eight other runs going: the startup deck cut after four conversions took 299 s with the old 100 ps step limit and 240 s with a 1 ns limit (34 s a conversion, counting the 148 ns of reset as three), with residues within 0.03 mV of each other. The residue deck's corner run cut after nine conversions of ±0.5 V took 618 s (48 s a conversion) with the 1 ns limit. xtrtol=4 took 535 s and moved the residue by up to 0.17 mV, and xtrtol=7 took 463 s and moved it by up to 1.18 mV, so xtrtol stays at 2. The power deck took 579 s for reset and three conversions (97 s a conversion, 469 s with the schematic core), and at 11 conversions it ran past signoff's 30 minute limit in CI. The whole-stage decks now cap the step at 1 ns, and the power deck averages four conversions (Y, Z, Y, X) after two. A conversion still costs about 35 s to 48 s against the 25 s budget. The sign-off run of a clean clone on commit 2af0c83 then took 102 minutes (its rows 4420 s, the planted faults 1577 s, with `make trim` on two of the eight cores beside it), against 101 minutes before with the power deck cut off at 30 minutes. In that run the typical row read 1.36 mV against 1.26 mV in the run before the step limit changed. Most of the time is the whole-stage decks, and the run stays above the 60 minute aim. The sign-off run of a clean clone on commit 68ca96b took 113 minutes (its rows 6098 s, the planted faults 409 s): the supply bench's three runs took 48 to 51 minutes each with their two decks side by side, the residue runs at the three corners without mismatch 55 to 56 minutes, and the two alternate runs started last, at 80 minutes, and took 21 minutes. The trim-search deck of the residue bench at tt took 548 s of CPU with the 1.9 kΩ nulling resistors and 546 s with the 2.4 kΩ ones, run side by side on the same machine, so the longer run does not come from the resistor change.
 
 **The driver bench measured a conversion that never came.** Since init keeps φ1e and the strobe off, the second fall of φ1e lay beyond the deck's 120 ns, and the deck did not include switch_drivers.spice, so every measure failed. It now measures the first conversion after init. Window widths from it: 6213.1 ps (ss_m40), 6223.8 ps (tt) and 6243.1 ps (ff_125).
 
