@@ -26,14 +26,8 @@ if {[catch {
 .include [file join $root build netlist bias.spice]
 .param lbig=1e6
 
-* supplies, phase levels and the stage input at vcm through 50 ohm
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vlo lo 0 0
-vdh dh 0 {vddd}
-ibias vdda ibias 10u
-xbias ibias vcm vcm_b vcb ib_ota ib_cmph ib_cmpl ib_srcp ib_srcn vdda 0 bias
-ehi hi 0 vol='v(vcb) + vddd'
+[loop::stage_levels]
+* the stage input at vcm through 50 ohm
 evin vin_src 0 vol='v(vcm)'
 rin vin_src vin 50
 

@@ -189,3 +189,15 @@ proc loop::working_levels {text names} {
     return $levels
 }
 
+# Deck lines of the stage's supplies, its logic levels (lo, dh), its bias block from
+# 10 uA and the boosted phase level hi (vcb above vddd), as the loop decks share them
+proc loop::stage_levels {} {
+    return {* supplies, logic and boosted phase levels, the bias block from 10 uA
+vdda vdda 0 {vdd}
+vddd vddd 0 {vddd}
+vlo lo 0 0
+vdh dh 0 {vddd}
+ibias vdda ibias 10u
+xbias ibias vcm vcm_b vcb ib_ota ib_cmph ib_cmpl ib_srcp ib_srcn vdda 0 bias
+ehi hi 0 vol='v(vcb) + vddd'}
+}

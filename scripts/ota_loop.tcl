@@ -52,27 +52,15 @@ proc blackman_deck {source target root} {
 # load (its input switches open, its comparators on their own bias block).
 proc sampling_deck {target broken data root} {
     global env
-    set netlist [file join $root build netlist]
     set handle [open $target w]
     puts $handle "* OTA loop in the sampling configuration, broken at the input-pair gates
 .include $env(SIGNOFF_HEADER)
 .include $env(SIGNOFF_NETLIST)
 .include $broken
 .include [file join $root spice quoshift_stage.spice]
-.include [file join $netlist input_switch.spice]
-.include [file join $netlist comparator.spice]
-.include [file join $netlist cmrs_source.spice]
-.include [file join $netlist bias.spice]
 .param lbig=1e9
 
-* supplies, phase levels, bias
-vdda vdda 0 {vdd}
-vddd vddd 0 {vddd}
-vlo lo 0 0
-vdh dh 0 {vddd}
-ibias vdda ibias 10u
-xbias ibias vcm vcm_b vcb ib_ota ib_cmph ib_cmpl ib_srcp ib_srcn vdda 0 bias
-ehi hi 0 vol='v(vcb) + vddd'
+[loop::stage_levels]
 
 * stage input at vcm, each side through 50 ohm, into the bootstrapped switches (on)
 evin vin_src 0 vol='v(vcm)'

@@ -181,3 +181,11 @@ check break_runs_name_the_data_and_sources {
     }
     if {[regexp -all {ac dec} $text] != 2} { error "not two ac runs" }
 }
+
+check stage_levels_lines {
+    set text [loop::stage_levels]
+    foreach line {"vdda vdda 0 {vdd}" "ibias vdda ibias 10u" "ehi hi 0 vol='v(vcb) + vddd'"} {
+        if {[string first $line $text] < 0} { error "missing '$line'" }
+    }
+    if {![regexp -line {^xbias ibias vcm vcm_b vcb ib_ota .* bias$} $text]} { error "no bias block" }
+}

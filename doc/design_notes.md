@@ -102,6 +102,8 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 
 ## Measurement scripts
 
+**The sampling break found no operating point at ss_m40.** The first cut of the sampling break held both OTA inputs at one DC level. That left the differential loop open at DC, so the operating point at ss_m40 and -40 °C failed in gmin and source stepping and fell back to a transient operating point. Each input now follows the level plus half the differential output, as in benches/ota_loop.sp, and the nine points converge in under a minute each. The same script first read its voltage injection from the plot `ac1`, but with the operating points of the level search before it, no plot carried that name. It now takes the name of the current plot right after the first .ac run. (scripts/ota_loop.tcl, extracted core)
+
 **Flicker noise integrated on a coarse grid.** The first window integral of the shift-source noise started its linear grid at 0 Hz with 160 kHz steps and took the 1 Hz density for the whole first step, which gave 6.3 mV instead of about 0.25 mV. The flicker region is now integrated on a log grid, and a test with a 1/f density of known integral (K T² (ln(1/(πT)) + 3/2 - γ - ln 2)) guards it. The noise estimate integrates from 1 kHz.
 
 ## Control and drivers
