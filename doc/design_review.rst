@@ -98,9 +98,10 @@ is on the pending list (``signoff/pending``).
    * - R13
      - The untrimmed residue row cannot be met with an external bias current.
      - finding
-     - None inside this architecture. The row is a stretch row and stays
-       printed.
-     - ``residue`` prints ``error_untrimmed_mv`` at every corner.
+     - None inside this architecture. The stretch row stays listed: met at
+       tt, failing at the ss and ff processes.
+     - ``residue`` prints ``error_untrimmed_mv`` at tt; at ss_m40 (warm-up)
+       and ff_125 (settled check) it stops before the untrimmed half.
 
 Second review
 -------------

@@ -25,8 +25,8 @@ The figures below come from the sign-off run of a clean clone on commit 68ca96b 
 | Residue error after trim, typical | ≤ 4 mV | 1.22 mV (trim codes 17 and 17) | residue, tt, extracted core | met |
 | Residue error after trim, every corner | ≤ 4 mV | no figure: at ss_m40 the warm-up conversions read errors of +52 mV to -507 mV (dead state after init), and at ff_125 the run stops on its settled check (1.01 mV, limit 0.5 mV) | residue, extracted core | not met |
 | Residue error with mismatch (3 samples a corner) | ≤ 4 mV | 1.41 mV, 0.70 mV and 1.25 mV at tt; no figure at ss_m40 (dead state) or ff_125 (settled check, 0.55 mV to 1.99 mV) | residue, extracted core | not met |
-| Residue error before trim (stretch) | ≤ 12 mV | 6.20 mV at tt, no figure at ss_m40 and ff_125 | residue, tt, extracted core | not met |
-| Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV and -38.3 mV | comparator, ff_125, schematic | met |
+| Residue error before trim (stretch) | ≤ 12 mV | 6.20 mV at tt; fails at the ss and ff processes, where the shift before trim follows the process and the capacitor corners (design review R13) | residue, tt, extracted core | not met |
+| Comparator threshold error, ±125 mV (3σ, 10 samples) | ±70 mV | 47.8 mV and -38.3 mV | comparator, ff_125, schematic; block bench strobed at 160 MHz; the stage strobes once a conversion, where the error is larger | met |
 | OTA phase margin, amplification | ≥ 55° | 57.0° at ff_125 and -40 °C | ota_loop, nine points, Blackman's relation, schematic core under test with extracted loads | met |
 | OTA phase margin, sampling | ≥ 55° | 58.5° at ff_125 and 125 °C | ota_loop, nine points, loop broken at the input-pair gates of the extracted core | met |
 | Common-mode phase margin | ≥ 55° | 57.1° at ff_125 and -40 °C | ota_loop, as the amplification row | met |

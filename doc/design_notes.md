@@ -28,6 +28,8 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **The trim does not hold at ss_m40, and the untrimmed record there is unsettled.** In the sign-off run at ss_m40 the codes chosen at 27 °C and 1.2 V (23 and 23) left +7.2 mV and -8.8 mV at ±0.30 V, a shift about 1.6 % low at -40 °C and 1.14 V, of which the source's own drift is about 0.26 % (source_drift). Two mechanisms inside the source were found since (see "NMOS trim step shrank at -40 °C" and "Charge of the source's output nodes" under Shift source), and the drivers' window is 6213 ps at ss_m40 against 6224 ps at tt (drivers bench), while the trim point of ss was not run. The MIM capacitance's own coefficient (3.6 ppm/K) gives only +0.02 % at -40 °C. The whole-stage run at ss_m40 has not been repeated, so the share of each is not measured there. The untrimmed half of the same record read up to 202 mV, because the trim code is switched in mid-run and the conversions right after the switch (settling residual up to 11.5 mV) had not settled, so that figure says nothing about the stage.
 
+**The untrimmed row was printed with no judgement at ss_m40 and ff_125.** The README row and the open item gave the untrimmed error at tt and "no figure" at the other corners, where the residue bench stops before its untrimmed half (on the warm-up at ss_m40, on the settled check at ff_125). Before trim the shift is (Ip + In)·Tw/Ceq with ibias from outside, so it follows the process and the MIM corners, and the 12 mV stretch row fails at the ss and ff processes (design review R13). The row and the open item now say so in words. No whole-stage run of this project has printed the untrimmed error at those processes; the figure at tt (6.20 mV) is from the sign-off run of 68ca96b.
+
 **The run script never saw an ngspice error line.** Its pattern for error lines used `\b`, which in a Tcl regular expression is a backspace, not a word boundary, so "Error: no such vector" went through and only a missing waveform file stopped the run. The pattern now uses `\y`, and a test holds an error line that must fail.
 
 **The startup script expected a sampling instant in the init conversion.** Since φ1e stays off during init, conversion 0 has none, and the script stopped. It now starts at conversion 1 and counts the init conversion as one.
@@ -141,6 +143,8 @@ At ss_m40 and ff_125 the bench's own fit cannot be used, because the first measu
 **Ratio of 4 gave half the threshold.** With 2 µm by 1.75 µm devices at 20 µA the pair sat in moderate inversion and the threshold was 45 mV to 50 mV. Devices of L 2.8 µm, a 40 µA tail and three switched-off balancing units on the signal side give +127 mV and -120 mV at tt.
 
 **Thresholds across the input common-mode range.** The comparator bench was run by hand with the input common mode 25 mV below and above vcm, without mismatch. The systematic errors did not move within the bench's 2.5 mV step: +2 mV and +5 mV at tt, -13 mV and +20 mV at ss_m40, +32 mV and -22.5 mV at ff_125 (high and low threshold, both ends alike). (comparator bench with `--at cmoff=-0.025,0.025 --samples 0`, schematic, with the reworked bias cell)
+
+**The block bench strobes more often than the stage.** The threshold-error row was written from the comparator bench, which strobes every 6.25 ns (160 MHz); in the stage each comparator is strobed once a conversion, every 50 ns. A run through the top level's delay cell and strobe buffer at ff_125, strobed once every 50 ns, read a larger high-threshold error than the same comparator strobed at 160 MHz. That run is not one of this project's benches, so its figures are not written here, and its cause was not found. The README row now names the block bench's strobe rate and says that the stage's error is larger. The comparator bench itself is unchanged.
 
 **Threshold asymmetry at start.** A deck that started the bias from 0 V with `uic` left the latches unevaluated for about 300 ns. The bench now starts from the operating point with the output latches set by `.ic`.
 
