@@ -28,7 +28,7 @@ Each entry records a design failure met while building the stage, its cause and 
 
 **The trim does not hold at ss_m40, and the untrimmed record there is unsettled.** In the sign-off run at ss_m40 the codes chosen at 27 °C and 1.2 V (23 and 23) left +7.2 mV and -8.8 mV at ±0.30 V, a shift about 1.6 % low at -40 °C and 1.14 V, of which the source's own drift is about 0.26 % (source_drift). Two mechanisms inside the source were found since (see "NMOS trim step shrank at -40 °C" and "Charge of the source's output nodes" under Shift source), and the drivers' window is 6213 ps at ss_m40 against 6224 ps at tt (drivers bench), while the trim point of ss was not run. The MIM capacitance's own coefficient (3.6 ppm/K) gives only +0.02 % at -40 °C. The whole-stage run at ss_m40 has not been repeated, so the share of each is not measured there. The untrimmed half of the same record read up to 202 mV, because the trim code is switched in mid-run and the conversions right after the switch (settling residual up to 11.5 mV) had not settled, so that figure says nothing about the stage.
 
-**The untrimmed row was printed with no judgement at ss_m40 and ff_125.** The README row and the open item gave the untrimmed error at tt and "no figure" at the other corners, where the residue bench stops before its untrimmed half (on the warm-up at ss_m40, on the settled check at ff_125). Before trim the shift is (Ip + In)·Tw/Ceq with ibias from outside, so it follows the process and the MIM corners, and the 12 mV stretch row fails at the ss and ff processes (design review R13). The row and the open item now say so in words. No whole-stage run of this project has printed the untrimmed error at those processes; the figure at tt (6.20 mV) is from the sign-off run of 68ca96b.
+**The untrimmed row gave no verdict at ss_m40 and ff_125.** The README row and the open item gave the untrimmed error at tt and "no figure" at the other corners, where the residue bench stops before its untrimmed half (on the warm-up at ss_m40, on the settled check at ff_125). Before trim the shift is (Ip + In)·Tw/Ceq with ibias from outside, so it follows the process and the MIM corners, and the 12 mV stretch row fails at the ss and ff processes (design review R13). The row and the open item now say so in words. No whole-stage run of this project has given a settled untrimmed figure at those processes (the 202 mV of an earlier run at ss_m40, above, was read before the conversions settled); the figure at tt (6.20 mV) is from the sign-off run of 68ca96b.
 
 **The run script never saw an ngspice error line.** Its pattern for error lines used `\b`, which in a Tcl regular expression is a backspace, not a word boundary, so "Error: no such vector" went through and only a missing waveform file stopped the run. The pattern now uses `\y`, and a test holds an error line that must fail.
 
